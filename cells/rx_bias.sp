@@ -1,0 +1,52 @@
+* receiver bias
+.subckt rx_bias iref en vgp ctaili ctailq vbp bi bq vdd vss
+
+* invert the enable
+xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; minimum inverter, drives gates only
+xne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* take iref in 4 diode units of 12.5 uA
+xnr1 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; L 1 um for matching and output resistance
+xnr2 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; W/L 4 keeps Vgs - Vth near 0.1 V
+xnr3 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnr4 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* sink the coupling tails, 40 units each
+* Each kit instance carries m=10 to keep the netlist short. The four instances still draw mismatch four times.
+xsi1 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.5 mA, saturated above about 0.2 V
+xsi2 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi3 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi4 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq1 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq2 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq4 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* feed the PMOS diode
+xnf1 vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2 units, 25 uA
+xnf2 vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* bias the OTA tails
+xpd1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; 2 units of 12.5 uA, wide for moderate inversion
+xpd2 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; which keeps the copies accurate at low drain voltage
+
+* feed the pair replica
+* At 1.14 V and -20 C vgp comes within 70 mV of vdd, so these units leave saturation.
+* The replica current then falls to about 45 uA and the tail still sits near 0.38 V.
+xpf1 vgp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; 4 units, 50 uA
+xpf2 vgp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xpf3 vgp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xpf4 vgp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+
+* set vgp from the pair replica
+xrep vgp vgp rs vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u   ; one pair finger at about 50 uA, near the pair's current density
+xrr rs vss vss rppd w=1u l=30u b=0   ; 7.8 kohm, puts the pair tail near 0.44 V at tt
+xcv vgp vss cap_cmim w=50u l=50u     ; 3.8 pF, decouples vgp from the pair gate resistors
+
+* hold the bias off with en low
+xpo vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; pulls vbp to vdd, nothing fights it
+xno iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; takes the 50 uA reference at about 20 mV
+xnv vgp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnbi bi enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; minimum size, about 1 nA of leakage at ff hot
+xnbq bq enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends rx_bias
