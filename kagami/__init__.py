@@ -1,0 +1,1 @@
+# kagami-quad measurements

@@ -1,0 +1,168 @@
+# Receiver main bench
+import math
+import os
+import sys
+
+import numpy as np
+
+from kagami import spectra
+from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
+
+TANKS = ("tip", "tin", "tqp", "tqn")
+IF_NODES = ("ifip", "ifin", "ifqp", "ifqn")
+WAVE = ("time",) + TANKS + IF_NODES + ("taili", "tailq", "src", "idd")
+CODES = 8
+SEARCH_TARGET = 2.442e9
+OFFSET_LIMIT = 5e-3
+SWING_LIMIT = 50e-3
+SETTLE = 50e-9
+LOCK_SPREAD = 1e-3
+PERIOD_SPREAD = 0.1
+IF_ESTIMATES = 4
+
+
+def check_operating_point(wave, path):
+    for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn")):
+        offset = wave[positive][0] - wave[negative][0]
+        if abs(offset) > OFFSET_LIMIT:
+            raise MeasurementError(
+                f"{path}: operating point has {offset * 1e3:.2f} mV between {positive} and {negative}")
+
+
+def tanks(wave):
+    return wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"]
+
+
+def check_lo(wave, start, stop, label):
+    # Require both tanks swinging, at one frequency, with Q lagging I
+    time = wave["time"]
+    tank_i, tank_q = tanks(wave)
+    for name, tank in (("I", tank_i), ("Q", tank_q)):
+        swing = spectra.amplitude(time, tank, start, stop)
+        if swing < SWING_LIMIT:
+            raise MeasurementError(
+                f"{label}: {name} tank swings {swing * 1e3:.1f} mV, nothing oscillates")
+    f_i = spectra.crossing_frequency(time, tank_i, start, stop)
+    f_q = spectra.crossing_frequency(time, tank_q, start, stop)
+    if abs(f_q - f_i) > LOCK_SPREAD * f_i:
+        raise MeasurementError(
+            f"{label}: I tank at {f_i / 1e6:.3f} MHz, Q tank at {f_q / 1e6:.3f} MHz, not locked")
+    phase = spectra.crossing_phase(time, tank_i, tank_q, start, stop)
+    if not -180 < phase < 0:
+        raise MeasurementError(f"{label}: LO phase of Q against I is {phase:+.2f} deg, wrong sense")
+    return f_i, phase
+
+
+def analysed_window(wave, f_rf, label):
+    # Find the last two IF periods, with the LO measured over the same window
+    time = wave["time"]
+    end = time[-1]
+    tank_i = tanks(wave)[0]
+    if end < SETTLE:
+        raise MeasurementError(f"{label}: record of {end * 1e9:.2f} ns is too short")
+    swing = spectra.amplitude(time, tank_i, end - SETTLE, end)
+    if swing < SWING_LIMIT:
+        raise MeasurementError(f"{label}: I tank swings {swing * 1e3:.1f} mV, nothing oscillates")
+    f_lo = spectra.crossing_frequency(time, tank_i, end - SETTLE, end)
+    for _ in range(IF_ESTIMATES):
+        f_if = f_rf - f_lo
+        if f_if <= 0:
+            raise MeasurementError(
+                f"{label}: RF {f_rf / 1e6:.3f} MHz is not above the LO at {f_lo / 1e6:.3f} MHz")
+        if end < 2 / f_if + SETTLE:
+            raise MeasurementError(
+                f"{label}: record of {end * 1e9:.2f} ns is shorter than two IF periods "
+                f"({2e9 / f_if:.2f} ns) plus 50 ns")
+        f_lo = spectra.crossing_frequency(time, tank_i, end - 2 / f_if, end)
+    f_if = f_rf - f_lo
+    if f_if <= 0 or end < 2 / f_if + SETTLE:
+        raise MeasurementError(f"{label}: IF at {f_if / 1e6:.3f} MHz leaves no analysed window")
+    return end - 2 / f_if, end, f_if
+
+
+def conversion(wave, f_rf, v_avail, label):
+    if v_avail <= 0:
+        raise MeasurementError(f"{label}: v_avail is {v_avail:g}")
+    start, stop, f_if = analysed_window(wave, f_rf, label)
+    f_lo, lo_phase = check_lo(wave, start, stop, label)
+    time = wave["time"]
+    gains = {}
+    phasors = {}
+    for cell, positive, negative in (("I", "ifip", "ifin"), ("Q", "ifqp", "ifqn")):
+        output = wave[positive] - wave[negative]
+        phasors[cell] = spectra.phasor(time, output, f_if, start, stop)
+        if abs(phasors[cell]) == 0:
+            raise MeasurementError(f"{label}: no IF on cell {cell}")
+        spread = spectra.period_spread(time, output, f_if, start, 2)
+        if spread > PERIOD_SPREAD:
+            raise MeasurementError(
+                f"{label}: cell {cell} IF differs by {spread * 100:.1f} percent between the two IF "
+                "periods, the record is not coherent")
+        gains[cell] = 20 * math.log10(abs(phasors[cell]) / v_avail)
+    if_phase = math.degrees(np.angle(phasors["Q"] / phasors["I"]))
+    if not 0 < if_phase < 180:
+        raise MeasurementError(f"{label}: IF phase of Q against I is {if_phase:+.2f} deg, wrong sense")
+    progress(f"{label}: LO {f_lo / 1e6:.3f} MHz, IF {f_if / 1e6:.4f} MHz, window "
+             f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns, gain I {gains['I']:.3f} dB, Q {gains['Q']:.3f} dB")
+    return {
+        "start": start, "stop": stop, "f_lo": f_lo, "f_if": f_if, "lo_phase": lo_phase,
+        "gain": min(gains.values()), "if_phase": if_phase,
+    }
+
+
+def check_search(search, code, path):
+    if code != round(code) or not 0 <= code < CODES:
+        raise MeasurementError(f"{path}: code {code:g} is not a bank code")
+    if search["code"] != code:
+        raise MeasurementError(f"{path}: search picked code {search['code']:g}, main run used {code:g}")
+    frequencies = np.array([search[f"f_code{index}"] for index in range(CODES)])
+    if np.any(frequencies <= 0):
+        raise MeasurementError(f"{path}: a code has no LO frequency")
+    nearest = int(np.argmin(np.abs(frequencies - SEARCH_TARGET)))
+    if nearest != code:
+        raise MeasurementError(
+            f"{path}: code {nearest} ({frequencies[nearest] / 1e6:.2f} MHz) is nearer "
+            f"{SEARCH_TARGET / 1e6:.0f} MHz than the chosen code {int(code)}")
+    progress(f"search: code {int(code)} at {frequencies[int(code)] / 1e6:.2f} MHz")
+
+
+def measure(folder):
+    wave_path = os.path.join(folder, "rx_main.dat")
+    scalar_path = os.path.join(folder, "rx_main.txt")
+    search_path = os.path.join(folder, "rx_search.txt")
+    scalars = read_scalars(scalar_path, ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "t_stop"))
+    search = read_scalars(search_path, ("code",) + tuple(f"f_code{index}" for index in range(CODES)))
+    check_search(search, scalars["code"], search_path)
+    progress(f"rx: reading {wave_path}")
+    wave = read_wave(wave_path, WAVE)
+    check_span(wave, wave_path, scalars["t_stop"])
+    check_operating_point(wave, wave_path)
+
+    result = conversion(wave, scalars["f_rf"], scalars["v_avail"], "rx")
+    time = wave["time"]
+    start, stop = result["start"], result["stop"]
+
+    # Take supply figures over the analysed window
+    vdd = scalars["vdd"]
+    drop = max(vdd - spectra.mean(time, wave[node], start, stop) for node in IF_NODES)
+    headroom = min(spectra.minimum(time, wave[tail] - wave["src"], start, stop)
+                   for tail in ("taili", "tailq"))
+    supply = spectra.mean(time, wave["idd"], start, stop)
+    if supply <= 0:
+        raise MeasurementError(
+            f"{wave_path}: mean idd is {supply * 1e3:.3f} mA, not a current drawn from the supply")
+
+    return {
+        "conv_gain_db": result["gain"],
+        "iq_phase_err_deg": abs(result["if_phase"] - 90),
+        "drop_mv": drop * 1e3,
+        "vds_gm_mv": headroom * 1e3,
+        "power_mw": (supply * vdd + scalars["p_ref_w"]) * 1e3,
+        "lo_mhz": result["f_lo"] / 1e6,
+        "lo_phase_deg": result["lo_phase"],
+        "if_mhz": result["f_if"] / 1e6,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run("rx", measure))

@@ -1,0 +1,219 @@
+# Receiver main bench tests
+import math
+import os
+
+import pytest
+
+from kagami import rx
+from kagami.records import MeasurementError
+from synthetic import (F_LO, F_RF, V_AVAIL, parse_figures, receiver, run_module, rx_scalars,
+                       search_scalars, time_grid, write_rx, write_scalars)
+
+STOP = 160e-9
+TWO_OVER_PI_DB = 20 * math.log10(2 / math.pi)
+
+
+def rx_case(folder, stop=STOP, uniform=False, scalars=None, **options):
+    columns = receiver(time_grid(stop, uniform=uniform), **options)
+    write_rx(str(folder), columns, scalars)
+    return columns
+
+
+def swap(columns, pairs):
+    for first, second in pairs:
+        columns[first], columns[second] = columns[second], columns[first]
+
+
+def test_square_wave_commutation_gives_two_over_pi(tmp_path):
+    rx_case(tmp_path)
+    figures = rx.measure(str(tmp_path))
+    print(figures)
+    assert figures["conv_gain_db"] == pytest.approx(TWO_OVER_PI_DB, abs=0.02)
+    assert figures["iq_phase_err_deg"] < 0.05
+    assert figures["lo_phase_deg"] == pytest.approx(-90, abs=0.05)
+    assert figures["lo_mhz"] == pytest.approx(F_LO / 1e6, abs=1e-3)
+    assert figures["if_mhz"] == pytest.approx((F_RF - F_LO) / 1e6, abs=1e-3)
+
+
+def test_supply_figures(tmp_path):
+    # Synthetic levels: ifqp and ifqn sit 172 mV under vdd, taili - src dips to 360 mV, idd averages 4 mA
+    rx_case(tmp_path)
+    figures = rx.measure(str(tmp_path))
+    assert figures["drop_mv"] == pytest.approx(172.0, abs=0.05)
+    assert figures["vds_gm_mv"] == pytest.approx(360.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(4e-3 * 1.2 * 1e3 + 0.2, abs=0.01)
+
+
+def test_non_uniform_grid_gives_same_answers(tmp_path):
+    rx_case(tmp_path, uniform=True)
+    uniform = rx.measure(str(tmp_path))
+    rx_case(tmp_path, uniform=False)
+    stepped = rx.measure(str(tmp_path))
+    tolerance = {"conv_gain_db": 0.01, "iq_phase_err_deg": 0.05, "drop_mv": 0.05, "vds_gm_mv": 0.5,
+                 "power_mw": 0.01, "lo_mhz": 1e-3, "lo_phase_deg": 0.05, "if_mhz": 1e-3}
+    for name, limit in tolerance.items():
+        assert abs(uniform[name] - stepped[name]) < limit, name
+
+
+def test_gain_reference_is_available_voltage(tmp_path):
+    # The receiver sees EMF/2 from a matched 50 ohm source, so an EMF reference reads 6 dB low
+    emf = 2 * V_AVAIL
+    rx_case(tmp_path, v_avail=emf / 2, scalars=rx_scalars(v_avail=emf / 2))
+    available = rx.measure(str(tmp_path))["conv_gain_db"]
+    write_scalars(os.path.join(tmp_path, "rx_main.txt"), rx_scalars(v_avail=emf))
+    against_emf = rx.measure(str(tmp_path))["conv_gain_db"]
+    assert available == pytest.approx(TWO_OVER_PI_DB, abs=0.02)
+    assert available - against_emf == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(0.8, 1.0), (1.0, 0.8)])
+def test_lesser_of_i_and_q(tmp_path, gain_i, gain_q):
+    rx_case(tmp_path, gain_i=gain_i, gain_q=gain_q)
+    figures = rx.measure(str(tmp_path))
+    assert figures["conv_gain_db"] == pytest.approx(TWO_OVER_PI_DB + 20 * math.log10(0.8), abs=0.02)
+
+
+@pytest.mark.parametrize("lo_phase, if_phase", [(-98.0, 98.0), (-82.0, 82.0)])
+def test_phase_error_of_both_signs(tmp_path, lo_phase, if_phase):
+    rx_case(tmp_path, lo_phase=lo_phase)
+    figures = rx.measure(str(tmp_path))
+    assert figures["iq_phase_err_deg"] == pytest.approx(abs(if_phase - 90), abs=0.05)
+    assert figures["lo_phase_deg"] == pytest.approx(lo_phase, abs=0.05)
+
+
+def test_wrong_if_sense_fails(tmp_path):
+    columns = receiver(time_grid(STOP))
+    swap(columns, (("ifip", "ifqp"), ("ifin", "ifqn")))
+    write_rx(str(tmp_path), columns)
+    with pytest.raises(MeasurementError, match="IF phase .* wrong sense"):
+        rx.measure(str(tmp_path))
+
+
+def test_swapped_i_and_q_fails(tmp_path):
+    columns = receiver(time_grid(STOP))
+    swap(columns, (("tip", "tqp"), ("tin", "tqn"), ("ifip", "ifqp"), ("ifin", "ifqn")))
+    write_rx(str(tmp_path), columns)
+    with pytest.raises(MeasurementError, match="LO phase .* wrong sense"):
+        rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("offsets", [{"offset_i": 6e-3}, {"offset_q": -6e-3}])
+def test_operating_point_offset_fails(tmp_path, offsets):
+    rx_case(tmp_path, **offsets)
+    with pytest.raises(MeasurementError, match="operating point"):
+        rx.measure(str(tmp_path))
+
+
+def test_operating_point_offset_under_limit_passes(tmp_path):
+    rx_case(tmp_path, offset_i=4e-3, offset_q=-4e-3)
+    rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("swing", [40e-3, 0.0])
+def test_no_oscillation_fails(tmp_path, swing):
+    rx_case(tmp_path, swing=swing)
+    with pytest.raises(MeasurementError, match="nothing oscillates"):
+        rx.measure(str(tmp_path))
+
+
+def test_truncated_record_fails(tmp_path):
+    rx_case(tmp_path, scalars=rx_scalars(t_stop=200e-9))
+    with pytest.raises(MeasurementError, match="truncated"):
+        rx.measure(str(tmp_path))
+
+
+def test_record_cut_mid_line_fails(tmp_path):
+    rx_case(tmp_path)
+    path = os.path.join(tmp_path, "rx_main.dat")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text[:-40])
+    with pytest.raises(MeasurementError, match="fields"):
+        rx.measure(str(tmp_path))
+
+
+def test_record_shorter_than_two_if_periods_fails(tmp_path):
+    rx_case(tmp_path, stop=140e-9, scalars=rx_scalars(t_stop=140e-9))
+    with pytest.raises(MeasurementError, match="shorter than two IF periods"):
+        rx.measure(str(tmp_path))
+
+
+def test_non_coherent_record_fails(tmp_path):
+    # The bench claims an RF 1 MHz above the tone that was applied, so the window misses the IF period
+    rx_case(tmp_path, scalars=rx_scalars(f_rf=F_RF + 1e6))
+    with pytest.raises(MeasurementError, match="between the two IF periods"):
+        rx.measure(str(tmp_path))
+
+
+def test_incoherent_lo_on_if_moves_little(tmp_path):
+    rx_case(tmp_path)
+    clean = rx.measure(str(tmp_path))
+    rx_case(tmp_path, feedthrough=0.2)
+    loaded = rx.measure(str(tmp_path))
+    assert abs(loaded["iq_phase_err_deg"] - clean["iq_phase_err_deg"]) < 0.1
+    assert abs(loaded["conv_gain_db"] - clean["conv_gain_db"]) < 0.02
+
+
+def test_rf_below_lo_fails(tmp_path):
+    rx_case(tmp_path, f_rf=F_LO - 20e6, scalars=rx_scalars(f_rf=F_LO - 20e6))
+    with pytest.raises(MeasurementError, match="not above the LO"):
+        rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["rx_main.dat", "rx_main.txt", "rx_search.txt"])
+def test_missing_file_fails(tmp_path, name):
+    rx_case(tmp_path)
+    os.remove(os.path.join(tmp_path, name))
+    with pytest.raises(MeasurementError, match="missing"):
+        rx.measure(str(tmp_path))
+
+
+def test_garbled_scalars_fail(tmp_path):
+    rx_case(tmp_path)
+    with open(os.path.join(tmp_path, "rx_main.txt"), "a") as handle:
+        handle.write("v_avail 1e-3\n")
+    with pytest.raises(MeasurementError, match="not a 'name = number' line"):
+        rx.measure(str(tmp_path))
+
+
+def test_search_and_main_codes_must_agree(tmp_path):
+    rx_case(tmp_path)
+    write_scalars(os.path.join(tmp_path, "rx_search.txt"), {**search_scalars(), "code": 4})
+    with pytest.raises(MeasurementError, match="search picked code 4"):
+        rx.measure(str(tmp_path))
+
+
+def test_search_must_pick_nearest_code(tmp_path):
+    rx_case(tmp_path, scalars=rx_scalars(code=4))
+    write_scalars(os.path.join(tmp_path, "rx_search.txt"), {**search_scalars(code=3), "code": 4})
+    with pytest.raises(MeasurementError, match="code 3 .* is nearer"):
+        rx.measure(str(tmp_path))
+
+
+def test_supply_current_sign(tmp_path):
+    columns = receiver(time_grid(STOP))
+    columns["idd"] = -columns["idd"]
+    write_rx(str(tmp_path), columns)
+    with pytest.raises(MeasurementError, match="not a current drawn"):
+        rx.measure(str(tmp_path))
+
+
+def test_module_run(tmp_path):
+    rx_case(tmp_path)
+    result = run_module("kagami.rx", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    direct = rx.measure(str(tmp_path))
+    assert list(figures) == list(direct)
+    for name, value in direct.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9)
+
+
+def test_module_run_fails_on_missing_file(tmp_path):
+    rx_case(tmp_path)
+    os.remove(os.path.join(tmp_path, "rx_main.dat"))
+    result = run_module("kagami.rx", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "missing file" in result.stderr.strip().splitlines()[-1]

@@ -1,0 +1,143 @@
+# Input match bench tests
+import math
+import os
+
+import numpy as np
+import pytest
+
+from kagami import s11
+from kagami.records import MeasurementError
+from synthetic import IF_COMMON, parse_figures, run_module, tank_columns, time_grid, write_scalars, write_wave
+
+F_LO = 2.4253e9
+TONES = (2.40e9, 2.45e9, 2.46e9, 2.48e9)
+START = 100e-9
+STOP = 300e-9
+Z0 = 50.0
+
+
+def port(time, tones, loads, emf=2e-3, lo_leak=0.5e-3):
+    # A 50 ohm source with one tone a load, plus LO leaving the port as a pure reflected wave
+    voltage = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, (tone, load) in enumerate(zip(tones, loads)):
+        carrier = np.exp(1j * (2 * np.pi * tone * time + 0.4 * index))
+        voltage += np.real(emf * load / (load + Z0) * carrier)
+        current += np.real(emf / (load + Z0) * carrier)
+    leak = lo_leak * np.cos(2 * np.pi * F_LO * time + 0.2)
+    return voltage + leak, current - leak / Z0
+
+
+def write_case(folder, loads, tones=TONES, start=START, stop=STOP, f_lo=F_LO, swing=0.6, lo_phase=-90.0):
+    time = time_grid(STOP, step=5e-12)
+    vport, iport = port(time, tones, loads)
+    tanks, _, _ = tank_columns(time, 2 * np.pi * f_lo * time, swing, swing, lo_phase)
+    columns = {"time": time, "vport": vport, "iport": iport, **tanks}
+    for node in ("ifip", "ifin", "ifqp", "ifqn"):
+        columns[node] = np.full_like(time, IF_COMMON)
+    write_wave(os.path.join(folder, "s11.dat"), columns)
+    scalars = {f"f_tone{index}": tone for index, tone in enumerate(tones, 1)}
+    scalars.update({"t_start": start, "t_stop": stop})
+    write_scalars(os.path.join(folder, "s11.txt"), scalars)
+
+
+def expected_db(load):
+    return 20 * math.log10(abs((load - Z0) / (load + Z0)))
+
+
+def test_hundred_ohm_load(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4)
+    figures = s11.measure(str(tmp_path))
+    assert figures["s11_db"] == pytest.approx(-9.542, abs=0.01)
+    for index in range(1, 5):
+        assert figures[f"s11_db_{index}"] == pytest.approx(-9.542, abs=0.01)
+    assert figures["lo_mhz"] == pytest.approx(F_LO / 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("loads", [
+    [100.0, 60.0, 50 + 10j, 40 - 5j],
+    [40 - 5j, 50 + 10j, 60.0, 100.0],
+])
+def test_worst_tone_in_both_orders(tmp_path, loads):
+    write_case(str(tmp_path), loads)
+    figures = s11.measure(str(tmp_path))
+    # The 0.5 mV LO on the port leaks about 0.03 dB into the -21 dB tone five Hann bins away
+    for index, load in enumerate(loads, 1):
+        assert figures[f"s11_db_{index}"] == pytest.approx(expected_db(load), abs=0.05)
+    assert figures["s11_db"] == pytest.approx(expected_db(100.0), abs=0.01)
+
+
+def test_reactive_load(tmp_path):
+    write_case(str(tmp_path), [50 + 50j] * 4)
+    assert s11.measure(str(tmp_path))["s11_db"] == pytest.approx(expected_db(50 + 50j), abs=0.01)
+
+
+def test_tone_near_lo_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, f_lo=2.4401e9)
+    with pytest.raises(MeasurementError, match="within 20 MHz of the LO"):
+        s11.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("tones", [
+    (2.40e9, 2.45e9, 2.46e9, 2.47e9),
+    (2.41e9, 2.45e9, 2.46e9, 2.48e9),
+])
+def test_missing_band_edge_fails(tmp_path, tones):
+    write_case(str(tmp_path), [100.0] * 4, tones=tones)
+    with pytest.raises(MeasurementError, match="band edge"):
+        s11.measure(str(tmp_path))
+
+
+def test_tones_sharing_a_main_lobe_fail(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, start=200e-9)
+    with pytest.raises(MeasurementError, match="share a Hann main lobe"):
+        s11.measure(str(tmp_path))
+
+
+def test_non_coherent_window_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, start=95.5e-9)
+    with pytest.raises(MeasurementError, match="not coherent"):
+        s11.measure(str(tmp_path))
+
+
+def test_no_oscillation_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, swing=20e-3)
+    with pytest.raises(MeasurementError, match="nothing oscillates"):
+        s11.measure(str(tmp_path))
+
+
+def test_wrong_lo_sense_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, lo_phase=90.0)
+    with pytest.raises(MeasurementError, match="wrong sense"):
+        s11.measure(str(tmp_path))
+
+
+def test_truncated_record_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4, stop=320e-9)
+    with pytest.raises(MeasurementError, match="truncated"):
+        s11.measure(str(tmp_path))
+
+
+def test_missing_tone_fails(tmp_path):
+    write_case(str(tmp_path), [100.0] * 3, tones=TONES[:3])
+    with pytest.raises(MeasurementError, match="no f_tone4"):
+        s11.measure(str(tmp_path))
+
+
+def test_module_run(tmp_path):
+    write_case(str(tmp_path), [100.0, 60.0, 50 + 10j, 40 - 5j])
+    result = run_module("kagami.s11", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["s11_db"] == pytest.approx(-9.542, abs=0.01)
+    assert set(figures) == {"s11_db", "s11_db_1", "s11_db_2", "s11_db_3", "s11_db_4", "lo_mhz"}
+
+
+def test_module_run_fails_on_garbled_file(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4)
+    with open(os.path.join(tmp_path, "s11.txt"), "a") as handle:
+        handle.write("t_stop = soon\n")
+    result = run_module("kagami.s11", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not a number" in result.stderr.strip().splitlines()[-1]

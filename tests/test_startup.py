@@ -1,0 +1,174 @@
+# Start-up and latch bench tests
+import math
+import os
+
+import numpy as np
+import pytest
+
+from kagami import startup
+from kagami.records import MeasurementError
+from synthetic import IF_COMMON, parse_figures, run_module, time_grid, write_scalars, write_wave
+
+F_LO = 2.43e9
+STOP = 200e-9
+RELEASE = 60e-9
+FINAL_I = 0.5
+FINAL_Q = 0.45
+KICK = 1e-3
+CYCLE = 1 / F_LO
+
+
+def growth(time, final, tau):
+    # Amplitude of a van der Pol start from the kick, saturating at final
+    return final / np.sqrt(1 + ((final / KICK) ** 2 - 1) * np.exp(-2 * time / tau))
+
+
+def growth_lock(final, tau):
+    return tau / 2 * math.log(((final / KICK) ** 2 - 1) / (1 / 0.8 ** 2 - 1))
+
+
+def write_run(path, time, amp_i, amp_q, phase, offset=0.0):
+    theta = 2 * np.pi * F_LO * time
+    tank_i = amp_i * np.cos(theta)
+    tank_q = amp_q * np.cos(theta + np.radians(phase))
+    columns = {"time": time, "tip": 1.0 + tank_i / 2, "tin": 1.0 - tank_i / 2,
+               "tqp": 1.0 + tank_q / 2, "tqn": 1.0 - tank_q / 2,
+               "ifip": np.full_like(time, IF_COMMON + offset / 2), "ifin": np.full_like(time, IF_COMMON - offset / 2),
+               "ifqp": np.full_like(time, IF_COMMON), "ifqn": np.full_like(time, IF_COMMON)}
+    write_wave(path, columns)
+
+
+def write_case(folder, tau_a=8e-9, phase_tau_a=15e-9, phase_tau_b=10e-9, final_phase=-90.0,
+               final_i=FINAL_I, offset=0.0, final_phase_b=None, final_q_b=FINAL_Q):
+    time = time_grid(STOP, step=6e-12)
+    # Run a: amplitude grows from the kick while the phase settles from 60 degrees off
+    phase_a = final_phase + 60 * np.exp(-time / phase_tau_a)
+    write_run(os.path.join(folder, "startup_a.dat"), time, growth(time, final_i, tau_a),
+              growth(time, FINAL_Q, tau_a), phase_a, offset)
+    # Run b: held at +90 degrees until the release, then swings round to the final phase
+    after = np.clip(time - RELEASE, 0, None)
+    end_b = final_phase if final_phase_b is None else final_phase_b
+    phase_b = end_b + (90 - end_b) * np.exp(-after / phase_tau_b)
+    write_run(os.path.join(folder, "startup_b.dat"), time, np.full_like(time, final_i),
+              np.full_like(time, final_q_b), phase_b)
+    write_scalars(os.path.join(folder, "startup.txt"), {"t_release_b": RELEASE, "t_stop": STOP})
+    lock_a = max(growth_lock(final_i, tau_a), growth_lock(FINAL_Q, tau_a), phase_tau_a * math.log(60 / 5))
+    lock_b = phase_tau_b * math.log(180 / 5)
+    return lock_a, lock_b
+
+
+def test_known_lock_times(tmp_path):
+    lock_a, lock_b = write_case(str(tmp_path))
+    figures = startup.measure(str(tmp_path), "startup")
+    print(figures, lock_a, lock_b)
+    assert abs(figures["lock_a_ns"] * 1e-9 - lock_a) <= CYCLE
+    assert abs(figures["lock_b_ns"] * 1e-9 - lock_b) <= CYCLE
+    assert figures["lock_ns"] == max(figures["lock_a_ns"], figures["lock_b_ns"])
+    assert figures["phase_err_deg"] < 0.1
+    assert figures["amp_mv"] == pytest.approx(FINAL_Q * 1e3, rel=0.01)
+
+
+def test_phase_limited_lock(tmp_path):
+    lock_a, _ = write_case(str(tmp_path), phase_tau_a=25e-9)
+    assert lock_a == pytest.approx(25e-9 * math.log(12))
+    figures = startup.measure(str(tmp_path), "startup")
+    assert abs(figures["lock_a_ns"] * 1e-9 - lock_a) <= CYCLE
+
+
+@pytest.mark.parametrize("phase_tau_b, slower", [(5e-9, "a"), (30e-9, "b")])
+def test_worse_lock_in_both_orders(tmp_path, phase_tau_b, slower):
+    locks = dict(zip("ab", write_case(str(tmp_path), phase_tau_b=phase_tau_b)))
+    figures = startup.measure(str(tmp_path), "startup")
+    assert abs(figures["lock_ns"] * 1e-9 - locks[slower]) <= CYCLE
+
+
+@pytest.mark.parametrize("final_phase", [-84.0, -96.0])
+def test_never_locks_is_a_result(tmp_path, final_phase):
+    # Six degrees off at the end: the runs never lock, which is printed rather than failed
+    write_case(str(tmp_path), final_phase=final_phase)
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_a_ns"] == pytest.approx(STOP * 1e9, abs=1e-6)
+    assert figures["lock_b_ns"] == pytest.approx((STOP - RELEASE) * 1e9, abs=1e-6)
+    assert figures["phase_err_deg"] == pytest.approx(6.0, abs=0.1)
+
+
+@pytest.mark.parametrize("final_phase, final_phase_b", [(-88.0, -93.0), (-93.0, -88.0)])
+def test_worse_phase_error_in_both_orders(tmp_path, final_phase, final_phase_b):
+    write_case(str(tmp_path), final_phase=final_phase, final_phase_b=final_phase_b)
+    assert startup.measure(str(tmp_path), "startup")["phase_err_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("final_q_b, least", [(0.3, 0.3), (0.48, FINAL_Q)])
+def test_least_amplitude_in_both_orders(tmp_path, final_q_b, least):
+    write_case(str(tmp_path), final_q_b=final_q_b)
+    assert startup.measure(str(tmp_path), "startup")["amp_mv"] == pytest.approx(least * 1e3, rel=0.01)
+
+
+def test_wrong_final_sense_fails(tmp_path):
+    write_case(str(tmp_path), final_phase=90.0)
+    with pytest.raises(MeasurementError, match="wrong sense"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_no_oscillation_fails(tmp_path):
+    write_case(str(tmp_path), final_i=0.02)
+    with pytest.raises(MeasurementError, match="nothing oscillates"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_operating_point_offset_fails(tmp_path):
+    write_case(str(tmp_path), offset=6e-3)
+    with pytest.raises(MeasurementError, match="operating point"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_release_after_record_fails(tmp_path):
+    write_case(str(tmp_path))
+    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_release_b": STOP, "t_stop": STOP})
+    with pytest.raises(MeasurementError, match="t_release_b"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_latch_starts_offset(tmp_path):
+    # A latched start holds the IF nodes apart at t = 0, which the latch bench must accept
+    time = time_grid(STOP, step=6e-12)
+    write_run(os.path.join(tmp_path, "latch.dat"), time, growth(time, FINAL_I, 8e-9),
+              growth(time, FINAL_Q, 8e-9), np.full_like(time, -90.0), offset=0.2)
+    write_scalars(os.path.join(tmp_path, "latch.txt"), {"t_stop": STOP})
+    figures = startup.measure(str(tmp_path), "latch")
+    assert abs(figures["latch_lock_ns"] * 1e-9 - growth_lock(FINAL_I, 8e-9)) <= CYCLE
+    assert figures["latch_amp_mv"] == pytest.approx(FINAL_Q * 1e3, rel=0.01)
+
+
+def test_missing_run_fails(tmp_path):
+    write_case(str(tmp_path))
+    os.remove(os.path.join(tmp_path, "startup_b.dat"))
+    with pytest.raises(MeasurementError, match="missing"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_module_runs(tmp_path):
+    write_case(str(tmp_path))
+    result = run_module("kagami.startup", tmp_path, "startup")
+    assert result.returncode == 0, result.stderr
+    assert set(parse_figures(result.stdout)) == {"lock_ns", "lock_a_ns", "lock_b_ns", "phase_err_deg", "amp_mv"}
+    time = time_grid(STOP, step=6e-12)
+    write_run(os.path.join(tmp_path, "latch.dat"), time, growth(time, FINAL_I, 8e-9),
+              growth(time, FINAL_Q, 8e-9), np.full_like(time, -90.0))
+    write_scalars(os.path.join(tmp_path, "latch.txt"), {"t_stop": STOP})
+    result = run_module("kagami.startup", tmp_path, "latch")
+    assert result.returncode == 0, result.stderr
+    assert set(parse_figures(result.stdout)) == {"latch_lock_ns", "latch_amp_mv"}
+
+
+def test_module_run_never_locked_exits_zero(tmp_path):
+    write_case(str(tmp_path), final_phase=-84.0)
+    result = run_module("kagami.startup", tmp_path, "startup")
+    assert result.returncode == 0, result.stderr
+    assert "never locks" in result.stderr
+
+
+def test_module_run_needs_mode(tmp_path):
+    write_case(str(tmp_path))
+    assert run_module("kagami.startup", tmp_path).returncode != 0
+    assert run_module("kagami.startup", tmp_path, "warmup").returncode != 0
