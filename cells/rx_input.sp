@@ -9,7 +9,7 @@ xesdn vdd rfin vss diodevss_2kv          ; smallest kit clamp, about 30 fF
 cpad rfin vss 40f                        ; estimated pad plate and route
 
 * gate inductor
-xlg rfin rfgate ind_q10 l=9.8n           ; resonates both gates, Miller Cgd included, 17 ohm loss
+xlg rfin rfgate ind_q10 l=15.8n          ; resonates both gates with the bond wire, 26 ohm loss
 
 * DC blocks
 xcbi gi rfgate cap_cmim w=28u l=28u      ; 1.2 pF, 55 ohm in band, bias pole with RB near 6 MHz

@@ -1,0 +1,109 @@
+* kagami-quad conversion gain, I/Q phase, drop, headroom and power
+.include ../cells/kagami_quad.sp
+
+.param cif=2p rif=50k lbond=1.5n
+* -50 dBm available from 50 ohm
+.param vemf=2m
+.param srch=1 b0m=0 b1m=0 b2m=0 frf=2.462e9
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.17}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+vtn vts 0 0.6
+rtn vts vtune 1k
+
+* bank code: every code in turn while searching, 25 ns each, the chosen one after
+.param lo0={(1-srch)*b0m*vdd} hi0={(srch+(1-srch)*b0m)*vdd}
+.param lo1={(1-srch)*b1m*vdd} hi1={(srch+(1-srch)*b1m)*vdd}
+.param lo2={(1-srch)*b2m*vdd} hi2={(srch+(1-srch)*b2m)*vdd}
+vb0 bs0 0 pulse({lo0} {hi0} 25n 0.1n 0.1n 24.9n 50n)
+vb1 bs1 0 pulse({lo1} {hi1} 50n 0.1n 0.1n 49.9n 100n)
+vb2 bs2 0 pulse({lo2} {hi2} 100n 0.1n 0.1n 99.9n 200n)
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* RF source, 50 ohm and bond wire
+vs s0 0 dc 0 sin(0 {(1-srch)*vemf} {frf})
+rs s0 sp 50
+lb sp rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref kagami_quad
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* start-up kick into both tanks, gone after 0.2 ns
+ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* search every code at vtune 0.6 V
+tran 10p 200n
+let vlo = v(xdut.tip) - v(xdut.tin)
+let fbest = 0
+let best = 0
+let k = 0
+while k < 8
+  let tstart = k * 25n + 12n
+  meas tran ta when vlo=0 rise=1 td=$&tstart
+  meas tran tb when vlo=0 rise=21 td=$&tstart
+  let fk = 20 / (tb - ta)
+  echo "f_code$&k = $&fk" >> rx_search.txt
+  if abs(fk - 2.442e9) < abs(fbest - 2.442e9)
+    let fbest = fk
+    let best = k
+  end
+  let k = k + 1
+end
+echo "code = $&best" >> rx_search.txt
+let bit0 = best - 2 * floor(best / 2)
+let bit1 = floor(best / 2) - 2 * floor(best / 4)
+let bit2 = floor(best / 4)
+let frf = fbest + 20e6
+set code_chosen = "$&best"
+set f_rf_chosen = "$&frf"
+alterparam srch=0
+alterparam b0m=$&bit0
+alterparam b1m=$&bit1
+alterparam b2m=$&bit2
+alterparam frf=$&frf
+reset
+
+* main run with the RF tone 20 MHz above the chosen LO
+tran 10p 260n
+let idd = -i(vvdd)
+let pref = -v(vcmr) * i(vcm)
+meas tran prefw avg pref from=100n to=260n
+meas tran emf max v(s0) from=100n to=260n
+meas tran vddm avg v(vdd) from=100n to=260n
+let vavail = emf / 2
+let tstop = 260n
+echo "f_rf = $f_rf_chosen" > rx_main.txt
+echo "v_avail = $&vavail" >> rx_main.txt
+echo "vdd = $&vddm" >> rx_main.txt
+echo "p_ref_w = $&prefw" >> rx_main.txt
+echo "code = $code_chosen" >> rx_main.txt
+echo "t_stop = $&tstop" >> rx_main.txt
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+let taili = v(xdut.taili)
+let tailq = v(xdut.tailq)
+let src = v(xdut.src)
+wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
+.endc
+.end

@@ -1,0 +1,56 @@
+* kagami-quad receiver top
+.include ind_q10.sp
+.include rx_input.sp
+.include lmv_gm.sp
+.include lmv_core.sp
+.include lmv_tank.sp
+.include lmv_load.sp
+.include cmfb_ota.sp
+.include rx_bias.sp
+
+.subckt kagami_quad vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref
+
+* input network and shared degeneration
+xin rfin gi gq bi bq vdd vss rx_input
+xls src vss ind_q10 l=0.05n
+
+* transconductors
+xgmi taili gi src vss lmv_gm
+xgmq tailq gq src vss lmv_gm
+
+* oscillator-mixer core
+xcore tip tin tqp tqn taili tailq ctaili ctailq vgp vss lmv_core
+
+* tank inductor halves, tank node to IF node
+xlip tip ifip ind_q10 l=4n
+xlin tin ifin ind_q10 l=4n
+xlqp tqp ifqp ind_q10 l=4n
+xlqn tqn ifqn ind_q10 l=4n
+
+* tank capacitance and bank
+xtanki tip tin vtune b0 b1 b2 vdd vss lmv_tank
+xtankq tqp tqn vtune b0 b1 b2 vdd vss lmv_tank
+
+* IF loads
+xloadi ifip ifin vdd vss lmv_load
+xloadq ifqp ifqn vdd vss lmv_load
+
+* common-mode loops
+xcmi ifip ifin vcmref bi vbp vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref bq vbp vdd vss cmfb_ota
+
+* bias
+xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
+
+* estimated wire loads, not extracted
+cwti tip vss 5f
+cwtn tin vss 5f
+cwtqp tqp vss 5f
+cwtqn tqn vss 5f
+cwai taili vss 5f
+cwaq tailq vss 5f
+cwfip ifip vss 3f
+cwfin ifin vss 3f
+cwfqp ifqp vss 3f
+cwfqn ifqn vss 3f
+.ends kagami_quad
