@@ -38,14 +38,16 @@ def lock(wave, begin, label):
     if min(final_i, final_q) < SWING_LIMIT:
         raise MeasurementError(
             f"{label}: final tank amplitudes {final_i * 1e3:.1f} and {final_q * 1e3:.1f} mV, nothing oscillates")
-    if not -180 < final_phase < 0:
-        raise MeasurementError(f"{label}: final LO phase of Q against I is {final_phase:+.2f} deg, wrong sense")
+    # A wrong final sense is a measured failure: the run never locks, and its phase error is printed
+    wrong_sense = not -180 < final_phase < 0
+    if wrong_sense:
+        progress(f"{label}: final LO phase of Q against I is {final_phase:+.2f} deg, wrong sense")
 
     # A cycle without one Q crossing has no phase and counts as unlocked
     good = ((np.abs(amp_i - final_i) <= AMPLITUDE_BAND * final_i)
             & (np.abs(amp_q - final_q) <= AMPLITUDE_BAND * final_q)
             & (np.abs(spectra.wrap_degrees(phase - TARGET_PHASE)) <= PHASE_BAND))
-    if not good[-1]:
+    if wrong_sense or not good[-1]:
         settled = end
         progress(f"{label}: never locks, lock time set to the whole {(end - begin) * 1e9:.1f} ns")
     elif np.all(good):

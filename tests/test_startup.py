@@ -104,10 +104,14 @@ def test_least_amplitude_in_both_orders(tmp_path, final_q_b, least):
     assert startup.measure(str(tmp_path), "startup")["amp_mv"] == pytest.approx(least * 1e3, rel=0.01)
 
 
-def test_wrong_final_sense_fails(tmp_path):
-    write_case(str(tmp_path), final_phase=90.0)
-    with pytest.raises(MeasurementError, match="wrong sense"):
-        startup.measure(str(tmp_path), "startup")
+@pytest.mark.parametrize("final_phase", [90.0, 0.0, 180.0])
+def test_wrong_final_sense_never_locks(tmp_path, final_phase):
+    # A wrong sense or an in-phase lock gives figures that fail both rows
+    write_case(str(tmp_path), final_phase=final_phase)
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_a_ns"] == pytest.approx(figures["lock_ns"])
+    assert figures["lock_ns"] == pytest.approx(STOP * 1e9)
+    assert figures["phase_err_deg"] == pytest.approx(abs(final_phase + 90) if final_phase < 180 else 90.0, abs=0.1)
 
 
 def test_no_oscillation_fails(tmp_path):

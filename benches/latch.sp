@@ -1,0 +1,70 @@
+* kagami-quad start from a latched state
+.include ../cells/kagami_quad.sp
+
+.param cif=2p rif=50k lbond=1.5n
+.param sig=1u tsn=20p
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.17}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+vtn vts 0 0.6
+rtn vts vtune 1k
+
+* bank code 3
+vb0 bs0 0 {vdd}
+vb1 bs1 0 {vdd}
+vb2 bs2 0 0
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* quiet RF port
+rs 0 sp 50
+lb sp rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref kagami_quad
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* tank noise seeds, fixed-seed random currents sized from .noise
+ini xdut.tip xdut.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
+inq xdut.tqp xdut.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
+
+* latched state: 225 mV between the IF nodes of each cell, tank nodes with them
+.ic v(ifip)={vdd-0.17+0.1125} v(ifin)={vdd-0.17-0.1125} v(xdut.tip)={vdd-0.17+0.1125} v(xdut.tin)={vdd-0.17-0.1125}
+.ic v(ifqp)={vdd-0.17+0.1125} v(ifqn)={vdd-0.17-0.1125} v(xdut.tqp)={vdd-0.17+0.1125} v(xdut.tqn)={vdd-0.17-0.1125}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* size the seed from the tank's input-referred noise current at the LO
+noise v(xdut.tip,xdut.tin) ini lin 1 2.44e9 2.44e9
+setplot noise1
+let density = mean(inoise_spectrum)
+let sigma = density * sqrt(1 / (2 * 20e-12))
+set sigma_seed = "$&sigma"
+alterparam sig=$sigma_seed
+reset
+
+* release the latched state
+tran 10p 250n
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata latch.dat tip tin tqp tqn ifip ifin ifqp ifqn
+let tstop = 250n
+echo "t_stop = $&tstop" > latch.txt
+.endc
+.end

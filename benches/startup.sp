@@ -1,0 +1,90 @@
+* kagami-quad oscillator start-up and quadrature lock
+.include ../cells/kagami_quad.sp
+
+.param cif=2p rif=50k lbond=1.5n
+.param sig=1u tsn=20p idrv=0 fdrv=2.44e9 trel=20n
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.17}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+vtn vts 0 0.6
+rtn vts vtune 1k
+
+* bank code 3
+vb0 bs0 0 {vdd}
+vb1 bs1 0 {vdd}
+vb2 bs2 0 0
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* quiet RF port
+rs 0 sp 50
+lb sp rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref kagami_quad
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* tank noise seeds, fixed-seed random currents sized from .noise
+ini xdut.tip xdut.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
+inq xdut.tqp xdut.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
+
+* wrong-sense drive for run b, Q leading I, cut at trel
+* The envelope starts at zero so that the operating point is the undriven one.
+bdi xdut.tip xdut.tin i = {idrv}*(1-exp(-time/1n))*sin(2*pi*{fdrv}*time)*u({trel}-time)
+bdq xdut.tqp xdut.tqn i = {idrv}*(1-exp(-time/1n))*cos(2*pi*{fdrv}*time)*u({trel}-time)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* size the seed from the tank's input-referred noise current at the LO
+noise v(xdut.tip,xdut.tin) ini lin 1 2.44e9 2.44e9
+setplot noise1
+let density = mean(inoise_spectrum)
+let sigma = density * sqrt(1 / (2 * 20e-12))
+echo "seed density $&density A/rtHz, sigma $&sigma A"
+set sigma_seed = "$&sigma"
+alterparam sig=$sigma_seed
+reset
+
+* run a: from the operating point, noise seed only
+tran 10p 250n
+let vlo = v(xdut.tip) - v(xdut.tin)
+meas tran ta when vlo=0 rise=1 td=200n
+meas tran tb when vlo=0 rise=41 td=200n
+let flo = 40 / (tb - ta)
+set f_drive = "$&flo"
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
+
+* run b: driven into the wrong sense at the LO of run a, then released
+alterparam idrv=2m
+alterparam fdrv=$f_drive
+reset
+tran 10p 250n
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
+let trel = 20n
+let tstop = 250n
+echo "t_release_b = $&trel" > startup.txt
+echo "t_stop = $&tstop" >> startup.txt
+.endc
+.end
