@@ -11,16 +11,16 @@ xnr2 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 xnr3 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnr4 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* sink the coupling tails, 32 units each
-* Each kit instance carries m=8 to keep the netlist short. The four instances still draw mismatch four times.
-xsi1 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.4 mA, saturated above about 0.2 V
-xsi2 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi3 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi4 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq1 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq2 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq4 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sink the coupling tails, 24 units each
+* Each kit instance carries m=6 to keep the netlist short. The four instances still draw mismatch four times.
+xsi1 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.3 mA, coupling factor near 0.18, saturated above about 0.2 V
+xsi2 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi3 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi4 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq1 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq2 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq4 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * feed the PMOS diode
 xnf1 vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2 units, 25 uA
