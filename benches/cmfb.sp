@@ -1,0 +1,133 @@
+* kagami-quad IF common-mode loop gain
+.include ../cells/kagami_quad.sp
+
+* This copy of the receiver top exists only to open the common-mode loops. It matches
+* kagami_quad line for line, except that each amplifier output (outi, outq) is brought
+* out apart from the RB input (bi, bq) that it drives.
+.subckt kagami_quad_open vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref bi outi bq outq
+
+* input network and shared degeneration
+xin rfin gi gq bi bq vdd vss rx_input
+xls src vss ind_q10 l=0.05n
+
+* transconductors
+xgmi taili gi src vss lmv_gm
+xgmq tailq gq src vss lmv_gm
+
+* oscillator-mixer core
+xcore tip tin tqp tqn taili tailq ctaili ctailq vgp vss lmv_core
+
+* tank inductor halves, tank node to IF node
+xlip tip ifip ind_q10 l=4n
+xlin tin ifin ind_q10 l=4n
+xlqp tqp ifqp ind_q10 l=4n
+xlqn tqn ifqn ind_q10 l=4n
+
+* tank capacitance and bank
+xtanki tip tin vtune b0 b1 b2 vdd vss lmv_tank
+xtankq tqp tqn vtune b0 b1 b2 vdd vss lmv_tank
+
+* IF loads
+xloadi ifip ifin vdd vss lmv_load
+xloadq ifqp ifqn vdd vss lmv_load
+
+* common-mode loops, opened at the amplifier outputs
+xcmi ifip ifin vcmref outi vbp vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp vdd vss cmfb_ota
+
+* bias
+xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
+
+* estimated wire loads, not extracted
+cwti tip vss 5f
+cwtn tin vss 5f
+cwtqp tqp vss 5f
+cwtqn tqn vss 5f
+cwai taili vss 5f
+cwaq tailq vss 5f
+cwfip ifip vss 3f
+cwfin ifin vss 3f
+cwfqp ifqp vss 3f
+cwfqn ifqn vss 3f
+.ends kagami_quad_open
+
+.param lbond=1.5n
+* injection: 1 voltage into loop I, 2 current into loop I, 3 and 4 the same into loop Q
+.param inject=1
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.18}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+
+* tuning at mid range, bank code 3
+vtn vts 0 0.6
+rtn vts vtune 1k
+vb0 bs0 0 {vdd}
+vb1 bs1 0 {vdd}
+vb2 bs2 0 0
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* RF port terminated by the 50 ohm source and bond wire
+vs s0 0 0
+rs s0 sp 50
+lb sp rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref bi outi bq outq kagami_quad_open
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* Break each loop with a 0 V probe from amplifier output to RB input and a current
+* injected at the RB side, for Middlebrook's double injection.
+vpi bi outi dc 0 ac {inject == 1 ? 1 : 0}
+iji 0 bi dc 0 ac {inject == 2 ? 1 : 0}
+vpq bq outq dc 0 ac {inject == 3 ? 1 : 0}
+ijq 0 bq dc 0 ac {inject == 4 ? 1 : 0}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* keep the sparse solver
+option sparse
+
+* check the operating point
+op
+let offi = v(ifip) - v(ifin)
+let offq = v(ifqp) - v(ifqn)
+echo "operating point: ifip - ifin $&offi V, ifqp - ifqn $&offq V"
+if abs(offi) > 5e-3 or abs(offq) > 5e-3
+  echo "cmfb: the operating point has more than 5 mV across an IF pair, no loop gain written"
+  quit 1
+end
+
+* run the four injections
+foreach n 1 2 3 4
+  alterparam inject=$n
+  reset
+  ac dec 40 1k 10g
+end
+
+* Combine the ratios as Middlebrook does, T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(out) / v(rb)
+* under voltage injection and Ti = -i(out) / i(rb) under current injection. With 1 A injected,
+* the amplifier sends -i(vp) into the break and RB takes 1 - i(vp).
+let tvi = -ac1.v(outi) / ac1.v(bi)
+let tii = ac2.i(vpi) / (1 - ac2.i(vpi))
+let tvq = -ac3.v(outq) / ac3.v(bq)
+let tiq = ac4.i(vpq) / (1 - ac4.i(vpq))
+let ti = (tvi * tii - 1) / (tvi + tii + 2)
+let tq = (tvq * tiq - 1) / (tvq + tiq + 2)
+wrdata cmfb.dat ti tq
+.endc
+.end
