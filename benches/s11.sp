@@ -1,0 +1,133 @@
+* kagami-quad input match with the oscillator running
+.include ../cells/kagami_quad.sp
+
+.param cif=2p rif=50k lbond=1.5n
+.param vtrim=0.5
+
+* tones on a 10 MHz grid, clear of an LO trimmed to 2442.5 MHz
+.param ftone1=2.40e9 ftone2=2.41e9 ftone3=2.47e9 ftone4=2.48e9
+.csparam ftone1={ftone1}
+.csparam ftone2={ftone2}
+.csparam ftone3={ftone3}
+.csparam ftone4={ftone4}
+* tone EMF, -40 dBm available each
+.param vtone=6.325m
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.18}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+vtn vts 0 {vtrim}
+rtn vts vtune 1k
+
+* bank code 3
+vb0 bs0 0 {vdd}
+vb1 bs1 0 {vdd}
+vb2 bs2 0 0
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* four-tone source, 50 ohm and bond wire
+* Stagger the tone phases so that the four peaks never add up at one instant.
+vs1 s1 0 dc 0 sin(0 {vtone} {ftone1} 0 0 0)
+vs2 s2 s1 dc 0 sin(0 {vtone} {ftone2} 0 0 70)
+vs3 s3 s2 dc 0 sin(0 {vtone} {ftone3} 0 0 160)
+vs4 s4 s3 dc 0 sin(0 {vtone} {ftone4} 0 0 250)
+rs s4 port 50
+lb port rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref kagami_quad
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* start-up kick into both tanks, gone after 0.2 ns
+ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* measure the LO at vtune 0.5 V and 0.7 V, 50 cycles after 25 ns
+* Keep the tones on while trimming, because they pull the LO down by a few MHz.
+save xdut.tip xdut.tin
+tran 10p 50n
+let vlo = v(xdut.tip) - v(xdut.tin)
+meas tran ta when vlo=0 rise=1 td=25n
+meas tran tb when vlo=0 rise=51 td=25n
+let flo = 50 / (tb - ta)
+set f_first = "$&flo"
+echo "trim: LO $f_first Hz at vtune 0.5 V"
+
+alterparam vtrim=0.7
+reset
+tran 10p 50n
+let vlo = v(xdut.tip) - v(xdut.tin)
+meas tran ta when vlo=0 rise=1 td=25n
+meas tran tb when vlo=0 rise=51 td=25n
+let flo = 50 / (tb - ta)
+set f_second = "$&flo"
+echo "trim: LO $f_second Hz at vtune 0.7 V"
+
+* step vtune linearly to the target and measure again
+let vset = 0.5 + 0.2 * (2442.5e6 - $f_first) / ($f_second - $f_first)
+if vset < 0.1
+  let vset = 0.1
+end
+if vset > 1.1
+  let vset = 1.1
+end
+set v_step = "$&vset"
+alterparam vtrim=$v_step
+reset
+tran 10p 50n
+let vlo = v(xdut.tip) - v(xdut.tin)
+meas tran ta when vlo=0 rise=1 td=25n
+meas tran tb when vlo=0 rise=51 td=25n
+let flo = 50 / (tb - ta)
+set f_third = "$&flo"
+echo "trim: LO $f_third Hz at vtune $v_step V"
+
+* Step once more along the same slope, because the varactor curve bends
+* by several MHz over 0.2 V.
+let vset = $v_step + 0.2 * (2442.5e6 - $f_third) / ($f_second - $f_first)
+if vset < 0.1
+  let vset = 0.1
+end
+if vset > 1.1
+  let vset = 1.1
+end
+echo "trim: vtune set to $&vset V"
+alterparam vtrim=$&vset
+reset
+
+* run the main record, 60 ns to settle and 200 ns to analyse
+* A 200 ns window puts tones 10 MHz apart exactly two Hann bins apart.
+save port xdut.tip xdut.tin xdut.tqp xdut.tqn ifip ifin ifqp ifqn lb#branch
+tran 10p 260n
+let vport = v(port)
+let iport = i(lb)
+let tip = v(xdut.tip)
+let tin = v(xdut.tin)
+let tqp = v(xdut.tqp)
+let tqn = v(xdut.tqn)
+wrdata s11.dat vport iport tip tin tqp tqn ifip ifin ifqp ifqn
+let tstart = 60n
+let tstop = 260n
+echo "f_tone1 = $&ftone1" > s11.txt
+echo "f_tone2 = $&ftone2" >> s11.txt
+echo "f_tone3 = $&ftone3" >> s11.txt
+echo "f_tone4 = $&ftone4" >> s11.txt
+echo "t_start = $&tstart" >> s11.txt
+echo "t_stop = $&tstop" >> s11.txt
+.endc
+.end
