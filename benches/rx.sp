@@ -50,6 +50,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* Integrate by the trapezoidal rule, because gear at 10 ps reads the LO about 0.6 percent low.
+option method=trap
+
 * search every code at vtune 0.6 V
 tran 10p 200n
 let vlo = v(xdut.tip) - v(xdut.tin)
