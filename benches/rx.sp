@@ -4,7 +4,7 @@
 .param cif=2p rif=50k lbond=1.5n
 * -50 dBm available from 50 ohm
 .param vemf=2m
-.param srch=1 b0m=0 b1m=0 b2m=0 frf=2.462e9
+.param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -28,7 +28,7 @@ rb1 bs1 b1 1k
 rb2 bs2 b2 1k
 
 * RF source, 50 ohm and bond wire
-vs s0 0 dc 0 sin(0 {(1-srch)*vemf} {frf})
+vs s0 0 dc 0 sin(0 {rfon*vemf} {frf})
 rs s0 sp 50
 lb sp rfin {lbond}
 
@@ -75,13 +75,23 @@ echo "code = $&best" >> rx_search.txt
 let bit0 = best - 2 * floor(best / 2)
 let bit1 = floor(best / 2) - 2 * floor(best / 4)
 let bit2 = floor(best / 4)
-let frf = fbest + 20e6
 set code_chosen = "$&best"
-set f_rf_chosen = "$&frf"
 alterparam srch=0
 alterparam b0m=$&bit0
 alterparam b1m=$&bit1
 alterparam b2m=$&bit2
+reset
+
+* settle at the chosen code with no RF and measure the LO where the main run is analysed
+* The LO drifts by tens of MHz over the first 200 ns while the bias settles, so the
+* search's own figure would leave the IF far from 20 MHz.
+tran 10p 260n
+let vlo = v(xdut.tip) - v(xdut.tin)
+meas tran ta when vlo=0 rise=1 td=200n
+meas tran tb when vlo=0 rise=101 td=200n
+let frf = 100 / (tb - ta) + 20e6
+set f_rf_chosen = "$&frf"
+alterparam rfon=1
 alterparam frf=$&frf
 reset
 

@@ -53,10 +53,11 @@ xkqb2 tqn kqb ctailq vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=
 xkqb3 tqn kqb ctailq vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
 xkqb4 tqn kqb ctailq vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
 
-* coupling phase shift: rppd into the coupling gate capacitance lags the injection,
-* which leaves only the mode with Q lagging I
-xrkia tqp kia vss rppd w=0.5u l=5.57u b=0
-xrkib tqn kib vss rppd w=0.5u l=5.57u b=0
-xrkqa tin kqa vss rppd w=0.5u l=5.57u b=0
-xrkqb tip kqb vss rppd w=0.5u l=5.57u b=0
+* coupling phase shift: 5.9 kohm into the coupling gate capacitance lags the injection
+* by about 55 degrees, which leaves only the mode with Q lagging I. At 3 kohm (about 35
+* degrees) the wrong sense was still stable with the 0.3 mA coupling tail.
+xrkia tqp kia vss rppd w=0.5u l=11.2u b=0
+xrkib tqn kib vss rppd w=0.5u l=11.2u b=0
+xrkqa tin kqa vss rppd w=0.5u l=11.2u b=0
+xrkqb tip kqb vss rppd w=0.5u l=11.2u b=0
 .ends lmv_core

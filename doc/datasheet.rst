@@ -1,0 +1,131 @@
+kagami-quad datasheet
+=====================
+
+kagami-quad is the quadrature receiver front end of a low-power 2.4 GHz ISM
+radio, hard IP on IHP SG13G2 at 1.2 V. Two LNA-mixer-VCO cells share the RF
+input. In each cell one bias current amplifies the RF signal, sustains the LO
+and commutates the RF current to the IF, so one cell gives the I output and
+the other the Q output. Coupling transistors lock the two oscillators in
+quadrature.
+
+Operation
+---------
+
+The transconductor M1 of each cell is a common-source sg13_lv NMOS, 64 um
+wide. Both gates are fed from one gate inductor Lg through their own DC-block
+MIM, and both sources return to vss through one degeneration inductor Ls, so
+each cell receives half of the matched input current. M1's drain is the tail
+of an NMOS cross-coupled pair, which is the negative resistance of the LC
+oscillator and, because it switches at the LO, the current-commutating mixer.
+
+The tank inductor is split into two 4 nH halves. Each half returns from its
+tank node to an IF node, which returns to vdd through 180 ohm in parallel
+with 0.5 pF. The IF network is part of the LO loop, so the LO frequency moves
+with the capacitance that you load the IF pins with. The pair's gates are
+AC-coupled to the opposite tank nodes through 0.4 pF MIMs and biased through
+5 kohm rppd resistors, because a DC-coupled pair would latch at DC.
+
+Each cell also has a coupling pair on its own 0.3 mA tail, driven from the
+other cell's tank nodes, direct in cell I and crossed in cell Q. An rppd in
+series with each coupling gate lags the injection by about 35 degrees, which
+leaves one stable mode, with LO Q lagging LO I by 90 degrees.
+
+The LO is tuned by sg13_lv NMOS varactors (gate on the tank, source and drain
+on vtune) and a 3-bit MIM bank. Each bank bit is a pair of MIMs with one NMOS
+switch between them, pulled to vdd by PMOS devices when off.
+
+Each cell's IF common mode is held at vcmref by its own five-transistor OTA,
+which sets M1's gate bias through a 20 kohm rppd.
+
+Changes from the published 90 nm design
+---------------------------------------
+
+The design follows the LMV quadrature receiver described in "Design of a
+low-power LNA-mixer-VCO cell for 2.4 GHz wireless communications" (section
+3.2). The following changes were made for a 1.2 V supply and sg13_lv devices.
+
+* The oscillator is an NMOS-only pair. sg13_lv has one regular threshold, and
+  a complementary pair under the IF load needs about two gate-source voltages
+  plus the IF drop, which 1.14 V does not leave. Its LO amplitude is (2/pi)
+  I R_p, half that of a complementary pair.
+* The pair's gates are AC-coupled, because gm R_L of the DC-coupled pair
+  exceeds 1 and the pair would latch.
+* The coupling path carries a phase lag, because the coupling sign alone
+  admits both quadrature senses.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.32 V
+     - supply and ground
+   * - rfin
+     - input
+     - pad
+     - RF input from a 50 ohm source through a 0.5 to 2.5 nH bond wire
+   * - ifip, ifin
+     - output
+     - vcmref
+     - I output, differential, for 2 pF in parallel with 50 kohm across the pair
+   * - ifqp, ifqn
+     - output
+     - vcmref
+     - Q output, same load. For RF above the LO, Q leads I by 90 degrees
+   * - vtune
+     - input
+     - 0.1 to 1.1 V
+     - fine tuning, higher is a higher LO
+   * - b0, b1, b2
+     - input
+     - 0 or vdd
+     - bank code, b2 most significant, a set bit adds capacitance
+   * - en
+     - input
+     - 0 or vdd
+     - enable, high is on
+   * - iref
+     - input
+     - 50 uA into the pin
+     - bias reference current
+   * - vcmref
+     - input
+     - vdd - 0.18 V
+     - IF common-mode reference, loaded by about 37 kohm to vss
+
+Note the IF sense. The LO of cell Q lags that of cell I, so for an RF tone
+above the LO the IF of Q leads the IF of I, and for a tone below the LO it
+lags. Your image-reject combiner must use this sense.
+
+With en low every bias current is off and both M1 gates are held at vss. The
+common-mode dividers still draw about 16 uA each from the IF nodes and from
+vcmref, and the reference current keeps flowing into iref.
+
+Performance
+-----------
+
+See the results table in the README, which names the run behind each
+figure. Every figure there is from the schematic, with estimated wire loads
+on the tank, tail and IF nets. The core's layout and the LTV model are not
+built yet.
+
+Plots
+-----
+
+.. image:: lo_tuning.png
+
+LO range of every bank code from vtune 0.1 to 1.1 V at each corner, from
+bench lo.
+
+.. image:: startup.png
+
+LO phase of Q against I while the oscillator starts at tt, from bench
+startup: run a starts from the operating point with a noise seed, run b is
+driven into the wrong sense for 20 ns and released.
