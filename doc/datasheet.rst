@@ -27,7 +27,7 @@ AC-coupled to the opposite tank nodes through 0.4 pF MIMs and biased through
 
 Each cell also has a coupling pair on its own 0.3 mA tail, driven from the
 other cell's tank nodes, direct in cell I and crossed in cell Q. An rppd in
-series with each coupling gate lags the injection by about 35 degrees, which
+series with each coupling gate lags the injection by about 55 degrees, which
 leaves one stable mode, with LO Q lagging LO I by 90 degrees.
 
 The LO is tuned by sg13_lv NMOS varactors (gate on the tank, source and drain

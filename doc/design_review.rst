@@ -89,10 +89,14 @@ The runs named here are the benches of ``signoff/kagami_quad.toml``.
        stays stable to first order while sin(phi) is under m, and a start
        seeded from one fixed noise pattern never shows it.
      - blocks iq_phase on silicon
-     - The coupling lag is about 35 degrees with m near 0.18, so sin(phi) is
-       above m. Every start-up run also drives the tanks into the wrong
-       sense and releases them, and lock_ns is the worse of the two starts.
-     - Bench startup, lock_b_ns inside lock_ns (rows osc_start, mc_lock).
+     - The case held. With a 35 degree lag and m near 0.18 the wrong sense
+       stayed stable at tt and ff_hot once the tanks were driven into it,
+       although the first-order rule predicts otherwise. The lag is now about
+       55 degrees (5.9 kohm into the coupling gates). Every start-up run also
+       drives the tanks into the wrong sense and releases them, and lock_ns
+       is the worse of the two starts.
+     - Bench startup, lock_b_ns inside lock_ns (rows osc_start, mc_lock) and
+       the project row wrong_sense_start.
    * - Q2
      - With LO Q lagging LO I and equal output polarity, the IF of Q leads the
        IF of I for RF above the LO, the opposite of the first port table.
