@@ -28,13 +28,12 @@ Gain margin at typical
 
 The IF gain is set by R_L times the M1 transconductance, and R_L times the
 cell current is fixed by the IF common-mode level. Three changes took the
-gain from 15.1 dB to about 15.9 dB in hand runs, and the larger coupling lag
-described below took 0.2 dB of it back (15.62 dB in bench rx at tt): R_L 180 ohm, the coupling
+gain from 15.1 dB to about 15.9 dB in hand runs: R_L 180 ohm, the coupling
 tail cut from 0.5 to 0.3 mA so that M1 takes more of the cell current, and
-vcmref at vdd - 0.18 V. The coupling factor is then near 0.18, still above
-sin of the coupling lag needed to reject the wrong sense (see the design
-review, Q1), but it leaves less margin against tank mismatch. The gain at
-slow and fast corners is in the README's table.
+vcmref at vdd - 0.18 V. The larger coupling lag described below took 0.2 dB
+of it back (15.62 dB in bench rx at tt). The coupling factor is then near
+0.18, which leaves less margin against tank mismatch. The gain at slow and
+fast corners is in the README's table.
 
 Operating point of the wrong-sense drive
 ----------------------------------------
