@@ -12,9 +12,9 @@ xmib3 tin gib taili vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5
 xmib4 tin gib taili vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
 
 * cell I gate coupling, 0.4 pF against 5 kohm puts the corner near 70 MHz
-xccia tin gia cap_cmim w=16.3u l=16.3u
+xccia tin gia cap_cmim w=16.3u l=16.3u   ; 0.4 pF, eight times the pair Cgs
 xccib tip gib cap_cmim w=16.3u l=16.3u
-xrgia vgp gia vss rppd w=0.5u l=9.46u b=0
+xrgia vgp gia vss rppd w=0.5u l=9.46u b=0   ; 5 kohm, about 6 kohm of tank loading
 xrgib vgp gib vss rppd w=0.5u l=9.46u b=0
 
 * cell Q pair
@@ -34,7 +34,7 @@ xrgqa vgp gqa vss rppd w=0.5u l=9.46u b=0
 xrgqb vgp gqb vss rppd w=0.5u l=9.46u b=0
 
 * cell I coupling pair, driven direct from cell Q
-xkia1 tip kia ctaili vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
+xkia1 tip kia ctaili vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u   ; 4 units of 3.2 um at 0.15 mA a side, same density as the pair
 xkia2 tip kia ctaili vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
 xkia3 tip kia ctaili vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
 xkia4 tip kia ctaili vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.09p pd=3.96u ps=7.76u
