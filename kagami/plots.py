@@ -27,6 +27,16 @@ def figures(path):
     return values
 
 
+def finish(out, xlabel, ylabel):
+    # Label, lay out and write the current figure
+    plt.xlabel(xlabel)
+    plt.ylabel(ylabel)
+    plt.legend()
+    plt.tight_layout()
+    plt.savefig(out, dpi=80)
+    plt.close()
+
+
 def lo_tuning(run, out):
     plt.figure(figsize=(6, 4))
     for corner in CORNERS:
@@ -36,12 +46,7 @@ def lo_tuning(run, out):
         high = [values[f"f_high_mhz_{code}"] for code in codes]
         plt.fill_between(codes, low, high, alpha=0.3, label=corner)
     plt.axhspan(2400, 2483.5, color="k", alpha=0.1, label="band")
-    plt.xlabel("bank code")
-    plt.ylabel("LO from vtune 0.1 to 1.1 V (MHz)")
-    plt.legend()
-    plt.tight_layout()
-    plt.savefig(out, dpi=80)
-    plt.close()
+    finish(out, "bank code", "LO from vtune 0.1 to 1.1 V (MHz)")
 
 
 def startup(run, out):
@@ -52,12 +57,7 @@ def startup(run, out):
         starts, _, phase = spectra.cycle_phases(time, wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"], 0, time[-1])
         plt.plot(starts * 1e9, phase, label=label)
     plt.axhline(-90, color="k", linewidth=0.5)
-    plt.xlabel("time (ns)")
-    plt.ylabel("LO phase of Q against I (deg)")
-    plt.legend()
-    plt.tight_layout()
-    plt.savefig(out, dpi=80)
-    plt.close()
+    finish(out, "time (ns)", "LO phase of Q against I (deg)")
 
 
 def main(run, folder):
