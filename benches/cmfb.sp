@@ -1,56 +1,6 @@
 * kagami-quad IF common-mode loop gain
 .include ../cells/kagami_quad.sp
 
-* This copy of the receiver top exists only to open the common-mode loops. It matches
-* kagami_quad line for line, except that each amplifier output (outi, outq) is brought
-* out apart from the RB input (bi, bq) that it drives.
-.subckt kagami_quad_open vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref bi outi bq outq
-
-* input network and shared degeneration
-xin rfin gi gq bi bq vdd vss rx_input
-xls src vss ind_q10 l=0.05n
-
-* transconductors
-xgmi taili gi src vss lmv_gm
-xgmq tailq gq src vss lmv_gm
-
-* oscillator-mixer core
-xcore tip tin tqp tqn taili tailq ctaili ctailq vgp vss lmv_core
-
-* tank inductor halves, tank node to IF node
-xlip tip ifip ind_q10 l=4n
-xlin tin ifin ind_q10 l=4n
-xlqp tqp ifqp ind_q10 l=4n
-xlqn tqn ifqn ind_q10 l=4n
-
-* tank capacitance and bank
-xtanki tip tin vtune b0 b1 b2 vdd vss lmv_tank
-xtankq tqp tqn vtune b0 b1 b2 vdd vss lmv_tank
-
-* IF loads
-xloadi ifip ifin vdd vss lmv_load
-xloadq ifqp ifqn vdd vss lmv_load
-
-* common-mode loops, opened at the amplifier outputs
-xcmi ifip ifin vcmref outi vbp vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref outq vbp vdd vss cmfb_ota
-
-* bias
-xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
-
-* estimated wire loads, not extracted
-cwti tip vss 5f
-cwtn tin vss 5f
-cwtqp tqp vss 5f
-cwtqn tqn vss 5f
-cwai taili vss 5f
-cwaq tailq vss 5f
-cwfip ifip vss 3f
-cwfin ifin vss 3f
-cwfqp ifqp vss 3f
-cwfqn ifqn vss 3f
-.ends kagami_quad_open
-
 .param lbond=1.5n
 * injection: 1 voltage into loop I, 2 current into loop I, 3 and 4 the same into loop Q
 .param inject=1

@@ -35,12 +35,12 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * tank noise seeds, fixed-seed random currents sized from .noise
-ini xdut.tip xdut.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
-inq xdut.tqp xdut.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
+ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
+inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
 * latched state: 225 mV between the IF nodes of each cell, tank nodes with them
-.ic v(ifip)={vdd-0.18+0.1125} v(ifin)={vdd-0.18-0.1125} v(xdut.tip)={vdd-0.18+0.1125} v(xdut.tin)={vdd-0.18-0.1125}
-.ic v(ifqp)={vdd-0.18+0.1125} v(ifqn)={vdd-0.18-0.1125} v(xdut.tqp)={vdd-0.18+0.1125} v(xdut.tqn)={vdd-0.18-0.1125}
+.ic v(ifip)={vdd-0.18+0.1125} v(ifin)={vdd-0.18-0.1125} v(xdut.xrx.tip)={vdd-0.18+0.1125} v(xdut.xrx.tin)={vdd-0.18-0.1125}
+.ic v(ifqp)={vdd-0.18+0.1125} v(ifqn)={vdd-0.18-0.1125} v(xdut.xrx.tqp)={vdd-0.18+0.1125} v(xdut.xrx.tqn)={vdd-0.18-0.1125}
 
 .control
 set num_threads=1
@@ -49,7 +49,7 @@ set wr_vecnames
 option numdgt=10
 
 * size the seed from the tank's input-referred noise current at the LO
-noise v(xdut.tip,xdut.tin) ini lin 1 2.44e9 2.44e9
+noise v(xdut.xrx.tip,xdut.xrx.tin) ini lin 1 2.44e9 2.44e9
 setplot noise1
 let density = mean(inoise_spectrum)
 let sigma = density * sqrt(1 / (2 * 20e-12))
@@ -59,10 +59,10 @@ reset
 
 * release the latched state
 tran 10p 250n
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
 wrdata latch.dat tip tin tqp tqn ifip ifin ifqp ifqn
 let tstop = 250n
 echo "t_stop = $&tstop" > latch.txt

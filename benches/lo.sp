@@ -39,8 +39,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * start-up kick into both tanks, gone after 0.2 ns
-ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
-ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+ikick xdut.xrx.tip xdut.xrx.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
 
 .control
 set num_threads=1
@@ -53,7 +53,7 @@ option numdgt=10
 option method=trap
 
 * run all 16 states
-save xdut.tip xdut.tin xdut.tqp xdut.tqn ifip ifin ifqp ifqn vtune b0 b1 b2
+save xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn vtune b0 b1 b2
 let states = 16
 let tstop = states * tstate
 tran 10p $&tstop
@@ -79,10 +79,10 @@ end
 
 * write the tank and IF nodes
 setplot tran1
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
 wrdata lo.dat tip tin tqp tqn ifip ifin ifqp ifqn
 .endc
 .end

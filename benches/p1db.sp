@@ -37,8 +37,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * start-up kick into both tanks, gone after 0.2 ns
-ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
-ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+ikick xdut.xrx.tip xdut.xrx.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
 
 .control
 set num_threads=1
@@ -46,9 +46,9 @@ set wr_singlescale
 set wr_vecnames
 
 * measure the LO with no RF, 50 cycles after 25 ns
-save xdut.tip xdut.tin
+save xdut.xrx.tip xdut.xrx.tin
 tran 10p 50n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
 let frf = 50 / (tb - ta) + 20e6
@@ -57,7 +57,7 @@ echo "lo: RF set to $f_rf Hz"
 alterparam frf=$f_rf
 
 * step the available power in dBm, 200 ns a run
-save s0 xdut.tip xdut.tin xdut.tqp xdut.tqn ifip ifin ifqp ifqn xdut.taili xdut.tailq xdut.src vvdd#branch
+save s0 xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn xdut.xrx.taili xdut.xrx.tailq xdut.xrx.src vvdd#branch
 let tstop = 200n
 echo "t_stop = $&tstop" > p1db.txt
 set index = 0
@@ -72,13 +72,13 @@ foreach level -50 -34 -28 -24 -20
   echo "f_rf_$index = $f_rf" >> p1db.txt
   echo "v_avail_$index = $&vavail" >> p1db.txt
   let idd = -i(vvdd)
-  let tip = v(xdut.tip)
-  let tin = v(xdut.tin)
-  let tqp = v(xdut.tqp)
-  let tqn = v(xdut.tqn)
-  let taili = v(xdut.taili)
-  let tailq = v(xdut.tailq)
-  let src = v(xdut.src)
+  let tip = v(xdut.xrx.tip)
+  let tin = v(xdut.xrx.tin)
+  let tqp = v(xdut.xrx.tqp)
+  let tqn = v(xdut.xrx.tqn)
+  let taili = v(xdut.xrx.taili)
+  let tailq = v(xdut.xrx.tailq)
+  let src = v(xdut.xrx.src)
   wrdata p1db_{$index}.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
   let next = $index + 1
   set index = "$&next"

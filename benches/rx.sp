@@ -41,8 +41,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * start-up kick into both tanks, gone after 0.2 ns
-ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
-ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+ikick xdut.xrx.tip xdut.xrx.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
 
 .control
 set num_threads=1
@@ -55,7 +55,7 @@ option method=trap
 
 * search every code at vtune 0.6 V
 tran 10p 200n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0
 let best = 0
 let k = 0
@@ -86,7 +86,7 @@ reset
 * The LO drifts by tens of MHz over the first 200 ns while the bias settles, so the
 * search's own figure would leave the IF far from 20 MHz.
 tran 10p 260n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=101 td=200n
 let frf = 100 / (tb - ta) + 20e6
@@ -110,13 +110,13 @@ echo "vdd = $&vddm" >> rx_main.txt
 echo "p_ref_w = $&prefw" >> rx_main.txt
 echo "code = $code_chosen" >> rx_main.txt
 echo "t_stop = $&tstop" >> rx_main.txt
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
-let taili = v(xdut.taili)
-let tailq = v(xdut.tailq)
-let src = v(xdut.src)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
+let taili = v(xdut.xrx.taili)
+let tailq = v(xdut.xrx.tailq)
+let src = v(xdut.xrx.src)
 wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
 .endc
 .end

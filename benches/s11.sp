@@ -49,8 +49,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * start-up kick into both tanks, gone after 0.2 ns
-ikick xdut.tip xdut.tin pwl(0 0 0.1n 100u 0.2n 0)
-ikickq xdut.tqp xdut.tqn pwl(0 0 0.1n 100u 0.2n 0)
+ikick xdut.xrx.tip xdut.xrx.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
 
 .control
 set num_threads=1
@@ -59,9 +59,9 @@ set wr_vecnames
 
 * measure the LO at vtune 0.5 V and 0.7 V, 50 cycles after 25 ns
 * Keep the tones on while trimming, because they pull the LO down by a few MHz.
-save xdut.tip xdut.tin
+save xdut.xrx.tip xdut.xrx.tin
 tran 10p 50n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
 let flo = 50 / (tb - ta)
@@ -71,7 +71,7 @@ echo "trim: LO $f_first Hz at vtune 0.5 V"
 alterparam vtrim=0.7
 reset
 tran 10p 50n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
 let flo = 50 / (tb - ta)
@@ -90,7 +90,7 @@ set v_step = "$&vset"
 alterparam vtrim=$v_step
 reset
 tran 10p 50n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
 let flo = 50 / (tb - ta)
@@ -112,14 +112,14 @@ reset
 
 * run the main record, 60 ns to settle and 200 ns to analyse
 * A 200 ns window puts tones 10 MHz apart exactly two Hann bins apart.
-save port xdut.tip xdut.tin xdut.tqp xdut.tqn ifip ifin ifqp ifqn lb#branch
+save port xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn lb#branch
 tran 10p 260n
 let vport = v(port)
 let iport = i(lb)
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
 wrdata s11.dat vport iport tip tin tqp tqn ifip ifin ifqp ifqn
 let tstart = 60n
 let tstop = 260n

@@ -35,13 +35,13 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * tank noise seeds, fixed-seed random currents sized from .noise
-ini xdut.tip xdut.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
-inq xdut.tqp xdut.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
+ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
+inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
 * wrong-sense drive for run b, Q leading I, cut at trel
 * The envelope starts at zero so that the operating point is the undriven one.
-bdi xdut.tip xdut.tin i = {idrv}*(1-exp(-time/1n))*sin(2*pi*{fdrv}*time)*u({trel}-time)
-bdq xdut.tqp xdut.tqn i = {idrv}*(1-exp(-time/1n))*cos(2*pi*{fdrv}*time)*u({trel}-time)
+bdi xdut.xrx.tip xdut.xrx.tin i = {idrv}*(1-exp(-time/1n))*sin(2*pi*{fdrv}*time)*u({trel}-time)
+bdq xdut.xrx.tqp xdut.xrx.tqn i = {idrv}*(1-exp(-time/1n))*cos(2*pi*{fdrv}*time)*u({trel}-time)
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ set wr_vecnames
 option numdgt=10
 
 * size the seed from the tank's input-referred noise current at the LO
-noise v(xdut.tip,xdut.tin) ini lin 1 2.44e9 2.44e9
+noise v(xdut.xrx.tip,xdut.xrx.tin) ini lin 1 2.44e9 2.44e9
 setplot noise1
 let density = mean(inoise_spectrum)
 let sigma = density * sqrt(1 / (2 * 20e-12))
@@ -61,15 +61,15 @@ reset
 
 * run a: from the operating point, noise seed only
 tran 10p 250n
-let vlo = v(xdut.tip) - v(xdut.tin)
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=41 td=200n
 let flo = 40 / (tb - ta)
 set f_drive = "$&flo"
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
 wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
 
 * run b: driven into the wrong sense at the LO of run a, then released
@@ -77,10 +77,10 @@ alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
 tran 10p 250n
-let tip = v(xdut.tip)
-let tin = v(xdut.tin)
-let tqp = v(xdut.tqp)
-let tqn = v(xdut.tqn)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
 wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
 let trel = 20n
 let tstop = 250n

@@ -8,10 +8,14 @@
 .include cmfb_ota.sp
 .include rx_bias.sp
 
-.subckt kagami_quad vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref
+* The receiver with each common-mode loop open between the amplifier output (outi, outq)
+* and the gate-bias input (bi, bq), so that the loop bench drives the same netlist.
+.subckt kagami_quad_open vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref bi outi bq outq
 
 * input network and shared degeneration
-xin rfin gi gq bi bq vdd vss rx_input
+* The gate inductor is placed here, not in rx_input, so that ind_q10 is defined once.
+xin rfin rfgate gi gq bi bq vdd vss rx_input
+xlg rfin rfgate ind_q10 l=15.8n   ; resonates both gates with the bond wire, 26 ohm loss
 xls src vss ind_q10 l=0.05n
 
 * transconductors
@@ -36,8 +40,8 @@ xloadi ifip ifin vdd vss lmv_load
 xloadq ifqp ifqn vdd vss lmv_load
 
 * common-mode loops
-xcmi ifip ifin vcmref bi vbp vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref bq vbp vdd vss cmfb_ota
+xcmi ifip ifin vcmref outi vbp vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp vdd vss cmfb_ota
 
 * bias
 xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
@@ -53,4 +57,9 @@ cwfip ifip vss 3f
 cwfin ifin vss 3f
 cwfqp ifqp vss 3f
 cwfqn ifqn vss 3f
+.ends kagami_quad_open
+
+* close both loops
+.subckt kagami_quad vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref
+xrx vdd vss rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref bi bi bq bq kagami_quad_open
 .ends kagami_quad

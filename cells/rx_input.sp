@@ -1,5 +1,5 @@
 * RF input network
-.subckt rx_input rfin gi gq bi bq vdd vss
+.subckt rx_input rfin rfgate gi gq bi bq vdd vss
 
 * pad and ESD
 xpad rfin bondpad                        ; kit pad, 80 um
@@ -7,9 +7,6 @@ xesdp vdd rfin vss diodevdd_2kv          ; smallest kit clamp, about 30 fF
 xesdn vdd rfin vss diodevss_2kv          ; smallest kit clamp, about 30 fF
 * Load the pad by hand because the kit's bondpad model is an empty placeholder.
 cpad rfin vss 40f                        ; estimated pad plate and route
-
-* gate inductor
-xlg rfin rfgate ind_q10 l=15.8n          ; resonates both gates with the bond wire, 26 ohm loss
 
 * DC blocks
 xcbi gi rfgate cap_cmim w=28u l=28u      ; 1.2 pF, 55 ohm in band, bias pole with RB near 6 MHz
