@@ -15,7 +15,7 @@
 * input network and shared degeneration
 * The gate inductor is placed here, not in rx_input, so that ind_q10 is defined once.
 xin rfin rfgate gi gq bi bq vdd vss rx_input
-xlg rfin rfgate ind_q10 l=19n     ; resonates both gates with the bond wire, 30 ohm loss
+xlg rfin rfgate ind_q10 l=20.5n   ; resonates both gates with a 1.5 nH bond wire, 31 ohm loss
 xls src vss ind_q10 l=0.05n
 
 * transconductors
