@@ -4,12 +4,23 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb p1db
+PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending $(BENCHES)
+.PHONY: test pytest signoff pending layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# draw the core from the kit's PCells
+layout: build/gds/lmv_core.gds
+
+build/gds/lmv_core.gds: layout/lmv_core.py
+	$(PYTHON_EXE) layout/lmv_core.py $@
+
+# picture of the drawn core for the documents
+layout-png: layout
+	klayout -zz -r layout/lmv_core_png.py
 
 # measurement tests, then the whole sign-off of every configuration
 test: pytest signoff
@@ -17,7 +28,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \

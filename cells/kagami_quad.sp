@@ -46,13 +46,7 @@ xcmq ifqp ifqn vcmref outq vbp vdd vss cmfb_ota
 * bias
 xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
 
-* estimated wire loads, not extracted
-cwti tip vss 5f
-cwtn tin vss 5f
-cwtqp tqp vss 5f
-cwtqn tqn vss 5f
-cwai taili vss 5f
-cwaq tailq vss 5f
+* estimated IF routes outside the drawn core; the core's own tank and tail wiring is extracted
 cwfip ifip vss 3f
 cwfin ifin vss 3f
 cwfqp ifqp vss 3f
