@@ -21,6 +21,9 @@ COUPLER_ORDER = "DABABBABAD"
 PAIR_PITCH = 3.0
 COUPLER_PITCH = 2.0
 
+# tank-side ends of the phase resistors, clear of the four crossing tracks at the centre
+TANK_HEAD = 2.4
+
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lmv_core.gds"
 
 ly = pya.Layout()
@@ -50,7 +53,7 @@ def box(name, u1, y1, u2, y2, side=1):
 def place(cell, u0, y0, side=1, flip=False, rotate=False):
     # local (x, y) goes to (side * (u0 + x), y0 + (-y if flip else y))
     if rotate:
-        trans = pya.DCplxTrans(1, 90, False, u0, y0)
+        trans = pya.DCplxTrans(1, 90, False, u0 if side > 0 else -u0 + PHASE_RES, y0)
     else:
         mirror_x, mirror_y = side < 0, flip
         angle, mirror = {(False, False): (0, False), (True, False): (180, True),
@@ -164,8 +167,9 @@ def draw_cell(side, nets):
     tie_y = pair_half + 1.05
     row_nets = {"bus_y": bus_y, "tie_y": tie_y}
 
-    head = PHASE_RES / 2 + 0.28
-    coupler_start = head + 3.7
+    inner = TANK_HEAD + 0.28
+    gate_head = inner + PHASE_RES + 0.28
+    coupler_start = gate_head + 1.4
     coupler_end = coupler_start + COUPLER_PITCH * (len(COUPLER_ORDER) - 1) + unit_shape(coupler)["length"]
     pair_start = coupler_end + 1.7
     pair_end = pair_start + PAIR_PITCH * (len(PAIR_ORDER) - 1) + unit_shape(pair)["length"]
@@ -177,9 +181,19 @@ def draw_cell(side, nets):
     pair_gate_y = draw_row(side, pair, PAIR_ORDER, pair_start, PAIR_PITCH, dict(row_nets, tail=nets["tail"]))
 
     # tank buses
-    for sign, net in ((1, nets["tp"]), (-1, nets["tn"])):
-        box("m4", nets["bus_from"], sign * (bus_y - 0.3), mim_u - 1.0, sign * (bus_y + 0.3), side)
+    for sign, net, start in ((1, nets["tp"], nets["bus_from"][0]), (-1, nets["tn"], nets["bus_from"][1])):
+        box("m4", start, sign * (bus_y - 0.3), mim_u - 1.0, sign * (bus_y + 0.3), side)
         label("m4", net, mim_u - 3.0, sign * bus_y, side)
+
+    # phase resistors in line with the coupling gate buses, tank end towards the centre
+    phase_res = pcell("rppd", {"w": "%gu" % RES_WIDTH, "l": "%gu" % PHASE_RES, "b": 0})
+    for sign, gate in ((1, nets["kb"]), (-1, nets["ka"])):
+        y = sign * coupler_gate_y
+        place(phase_res, inner + PHASE_RES, y - RES_WIDTH / 2, side, rotate=True)
+        via("via1", gate_head, y, side)
+        box("m2", gate_head - 0.2, y - 0.15, coupler_start, y + 0.15, side)
+        label("m2", gate, coupler_start - 0.7, y, side)
+        via("via1", TANK_HEAD, y, side)
 
     # substrate strips over both rows, joined at the ends and between the rows
     tap = pcell("ptap1", {"w": "%.2fu" % (pair_end - coupler_start + 1.4), "l": "0.4u"})
@@ -215,15 +229,15 @@ def draw_cell(side, nets):
         via("via2", res_u + 0.25, far, side)
     far = pair_gate_y + 0.28 + GATE_RES + 0.28
     box("m3", res_u + 0.05, -far - 0.2, res_u + 0.45, far + 0.2, side)
-    return {"coupler_start": coupler_start, "coupler_gate_y": coupler_gate_y, "head": head,
+    return {"coupler_start": coupler_start, "coupler_gate_y": coupler_gate_y,
             "res_u": res_u, "vgp_y": far, "bus_y": bus_y, "tie_y": tie_y}
 
 
 # cell I on the left, cell Q its mirror image on the right
-left = draw_cell(-1, {"tp": "tip", "tn": "tin", "ga": "gia", "gb": "gib", "tail": "taili",
-                      "ctail": "ctaili", "bus_from": PHASE_RES / 2 + 0.62})
-right = draw_cell(1, {"tp": "tqp", "tn": "tqn", "ga": "gqa", "gb": "gqb", "tail": "tailq",
-                      "ctail": "ctailq", "bus_from": PHASE_RES / 2 + 0.08})
+left = draw_cell(-1, {"tp": "tip", "tn": "tin", "ga": "gia", "gb": "gib", "ka": "kia", "kb": "kib",
+                      "tail": "taili", "ctail": "ctaili", "bus_from": (0.4, 0.4)})
+right = draw_cell(1, {"tp": "tqp", "tn": "tqn", "ga": "gqa", "gb": "gqb", "ka": "kqa", "kb": "kqb",
+                      "tail": "tailq", "ctail": "ctailq", "bus_from": (0.0, 1.4)})
 
 label("m1", "vss", -left["coupler_start"], left["tie_y"])
 
@@ -232,44 +246,25 @@ vgp_y = left["vgp_y"]
 box("m3", -left["res_u"] - 0.45, vgp_y - 0.2, left["res_u"] + 0.45, vgp_y + 0.2)
 label("m3", "vgp", 0, vgp_y)
 
-# phase resistors across the middle, cell I side on the left
-phase_res = pcell("rppd", {"w": "%gu" % RES_WIDTH, "l": "%gu" % PHASE_RES, "b": 0})
-head = left["head"]
+# tank crossings at the centre: cell I feeds the cell Q resistors on its own side of the
+# axis, cell Q feeds the cell I resistors across it
 gate_y = left["coupler_gate_y"]
-upper_y = gate_y + 1.4
 bus_y = left["bus_y"]
-start = left["coupler_start"]
 for sign in (1, -1):
-    # rkia above, rkib below: cell I gate on the left, cell Q tank on the right
-    y = sign * upper_y
-    place(phase_res, PHASE_RES / 2, y - RES_WIDTH / 2, rotate=True)
-    stack("via1", "via3", head, y)
-    box("m4", head - 0.2, y, head + 0.2, sign * (bus_y + 0.3))
-
-    # rkqb above, rkqa below: cell I tank on the left, cell Q gate on the right
+    # tip above and tin below drop to Metal4 stubs that reach the cell Q resistors
     y = sign * gate_y
-    place(phase_res, PHASE_RES / 2, y - RES_WIDTH / 2, rotate=True)
-    via("via1", head, y)
-    box("m2", head - 0.2, y - 0.15, start, y + 0.15)
-    via("via1", -head, y)
-    box("m2", -head - 0.2, y - 0.15, -head - 1.0, y + 0.15)
-    via("via2", -head - 0.8, y)
-    box("m3", -head - 1.0, y, -head - 0.6, sign * (bus_y + 0.25))
-    via("via3", -head - 0.8, sign * bus_y)
+    via("via3", -0.6, sign * bus_y)
+    box("m3", -0.8, y, -0.4, sign * (bus_y + 0.2))
+    via("via3", -0.6, y)
+    box("m4", -0.8, y - 0.2, TANK_HEAD + 0.2, y + 0.2)
+    stack("via2", "via3", TANK_HEAD, y)
 
-# cell I coupling gates climb to the resistors on the far side, so the two cross once
-for sign, u in ((-1, head + 1.6), (1, head + 2.4)):
-    via("via1", -head, -sign * upper_y)
-    box("m2", -head + 0.2, -sign * upper_y - 0.15, -u - 0.2, -sign * upper_y + 0.15)
-    via("via2", -u, -sign * upper_y)
-    box("m3", -u - 0.2, -sign * upper_y, -u + 0.2, sign * gate_y)
-    via("via2", -u, sign * gate_y)
-    box("m2", -u - 0.2, sign * gate_y - 0.15, -start, sign * gate_y + 0.15)
-
-# inner nets, for probes after extraction
-for name, u, y in (("kia", -head - 1.6, -gate_y), ("kib", -head - 2.4, gate_y),
-                   ("kqa", head + 1.0, -gate_y), ("kqb", head + 1.0, gate_y)):
-    label("m2", name, u, y)
+# tqp runs down to the rkia end below, tqn up to the rkib end above
+for track, sign in ((0.2, 1), (1.6, -1)):
+    via("via3", track, sign * bus_y)
+    box("m3", track - 0.2, sign * (bus_y + 0.2), track + 0.2, -sign * gate_y)
+    via("via2", track, -sign * gate_y)
+    box("m2", -TANK_HEAD - 0.2, -sign * gate_y - 0.15, track + 0.2, -sign * gate_y + 0.15)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
