@@ -7,7 +7,7 @@ sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# device sizes, as in cells/lmv_core.sp
+# take the device sizes from cells/lmv_core.sp
 PAIR = {"w": "10u", "l": "0.13u", "ng": 4}
 COUPLER = {"w": "3.2u", "l": "0.13u", "ng": 2}
 GATE_CAP = 16.3
@@ -15,13 +15,13 @@ GATE_RES = 9.46
 PHASE_RES = 11.2
 RES_WIDTH = 0.5
 
-# unit rows, common-centroid pair (A B B A A B B A) and interdigitated coupling pair
+# order the unit rows: pair common-centroid, coupling pair interdigitated, dummies at both ends
 PAIR_ORDER = "DABBAABBAD"
 COUPLER_ORDER = "DABABBABAD"
 PAIR_PITCH = 3.0
 COUPLER_PITCH = 2.0
 
-# tank-side ends of the phase resistors, clear of the four crossing tracks at the centre
+# keep the tank ends of the phase resistors clear of the four crossing tracks at the centre
 TANK_HEAD = 2.4
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lmv_core.gds"
@@ -53,7 +53,7 @@ def box(name, u1, y1, u2, y2, side=1):
 def place(cell, u0, y0, side=1, flip=False, rotate=False):
     # local (x, y) goes to (side * (u0 + x), y0 + (-y if flip else y))
     if rotate:
-        trans = pya.DCplxTrans(1, 90, False, u0 if side > 0 else -u0 + PHASE_RES, y0)
+        trans = pya.DCplxTrans(1, 90, side < 0, side * u0, y0)
     else:
         mirror_x, mirror_y = side < 0, flip
         angle, mirror = {(False, False): (0, False), (True, False): (180, True),
@@ -70,7 +70,7 @@ VIA = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4":
 
 
 def via(name, u, y, side=1, pad=0.4):
-    # one 0.19 um cut with square pads, wide enough for the minimum metal area
+    # draw one 0.19 um cut with square pads, wide enough for the minimum metal area
     lower, upper = VIA[name]
     box(name, u - 0.095, y - 0.095, u + 0.095, y + 0.095, side)
     for metal in (lower, upper):
@@ -111,7 +111,7 @@ def draw_row(side, cell, order, start, pitch, nets):
         u0 = start + pitch * k
         place(cell, u0, -half, side)
 
-        # gate bars at both ends of every unit, so that A and B units stay alike
+        # draw gate bars at both ends of every unit, so that A and B units stay alike
         for sign in (1, -1):
             box("poly", u0 + fingers[0].left, sign * (half + 0.13),
                 u0 + fingers[-1].right, sign * (half + 0.53), side)
@@ -140,19 +140,19 @@ def draw_row(side, cell, order, start, pitch, nets):
         box("m2", u0 + drains[0].center().x - 0.25, -0.15, u0 + drains[-1].center().x + 0.25, 0.15, side)
         box("via2", u0 + centre - 0.095, -0.095, u0 + centre + 0.095, 0.095, side)
 
-        # drain riser to the tank bus, up for A (tip side) and down for B
+        # take the drains up to the upper tank bus for A and down to the lower one for B
         riser = 1 if kind == "A" else -1
         box("m3", u0 + centre - 0.2, -riser * 0.2, u0 + centre + 0.2, riser * (nets["bus_y"] + 0.25), side)
         via("via3", u0 + centre, riser * nets["bus_y"], side)
 
-    # tail straps, joined at both ends of the active units
+    # join the sources with two tail straps, tied at both ends of the active units
     for sign in (1, -1):
         box("m2", first - 0.5, sign * (tail_y - 0.15), last + 0.5, sign * (tail_y + 0.15), side)
     for u in (first - 0.5, last + 0.2):
         box("m2", u, -tail_y - 0.15, u + 0.3, tail_y + 0.15, side)
     label("m2", nets["tail"], first - 0.35, 0, side)
 
-    # gate buses, B above and A below
+    # run the gate buses, B above and A below
     for sign in (1, -1):
         box("m2", start, sign * (gate_y - 0.15), start + pitch * (len(order) - 1) + shape["length"],
             sign * (gate_y + 0.15), side)
@@ -180,12 +180,12 @@ def draw_cell(side, nets):
                               dict(row_nets, tail=nets["ctail"]))
     pair_gate_y = draw_row(side, pair, PAIR_ORDER, pair_start, PAIR_PITCH, dict(row_nets, tail=nets["tail"]))
 
-    # tank buses
+    # run the tank buses over both rows to the capacitors
     for sign, net, start in ((1, nets["tp"], nets["bus_from"][0]), (-1, nets["tn"], nets["bus_from"][1])):
         box("m4", start, sign * (bus_y - 0.3), mim_u - 1.0, sign * (bus_y + 0.3), side)
         label("m4", net, mim_u - 3.0, sign * bus_y, side)
 
-    # phase resistors in line with the coupling gate buses, tank end towards the centre
+    # place the phase resistors in line with the coupling gate buses, tank end at the centre
     phase_res = pcell("rppd", {"w": "%gu" % RES_WIDTH, "l": "%gu" % PHASE_RES, "b": 0})
     for sign, gate in ((1, nets["kb"]), (-1, nets["ka"])):
         y = sign * coupler_gate_y
@@ -195,14 +195,14 @@ def draw_cell(side, nets):
         label("m2", gate, coupler_start - 0.7, y, side)
         via("via1", TANK_HEAD, y, side)
 
-    # substrate strips over both rows, joined at the ends and between the rows
+    # tie the substrate above and below both rows
     tap = pcell("ptap1", {"w": "%.2fu" % (pair_end - coupler_start + 1.4), "l": "0.4u"})
     for sign in (1, -1):
         place(tap, coupler_start - 0.9, sign * tie_y - 0.2, side)
     for u in (coupler_start - 0.8, coupler_end + 0.6, pair_end + 0.25):
         box("m1", u, -tie_y - 0.15, u + 0.4, tie_y + 0.15, side)
 
-    # gate coupling capacitors, tank top plate over the gate bottom plate
+    # place the gate coupling capacitors, tank on the top plate and gate on the bottom plate
     cap = pcell("cmim", {"w": "%gu" % GATE_CAP, "l": "%gu" % GATE_CAP})
     gate_res = pcell("rppd", {"w": "%gu" % RES_WIDTH, "l": "%gu" % GATE_RES, "b": 0})
     for sign, gate in ((1, nets["gb"]), (-1, nets["ga"])):
@@ -213,7 +213,7 @@ def draw_cell(side, nets):
         stack("via2", "via4", mim_u - 1.1, y, side)
         label("m2", gate, pair_end - 1.0, y, side)
 
-        # top plate down to the tank bus
+        # bring the top plate down to the tank bus
         box("tm1", mim_u - 2.8, sign * (bus_y - 0.1), mim_u + 1.0, sign * (bus_y + 1.9), side)
         box("m5", mim_u - 2.8, sign * (bus_y - 0.3), mim_u - 1.0, sign * (bus_y + 1.9), side)
         box("m4", mim_u - 2.8, sign * (bus_y - 0.3), mim_u - 1.0, sign * (bus_y + 0.3), side)
@@ -221,7 +221,7 @@ def draw_cell(side, nets):
         for u in (mim_u - 2.4, mim_u - 1.9, mim_u - 1.4):
             box("via4", u - 0.095, sign * bus_y - 0.095, u + 0.095, sign * bus_y + 0.095, side)
 
-        # gate bias resistor from the gate bus to vgp
+        # bias the gate bus from vgp
         place(gate_res, res_u, sign * (pair_gate_y + 0.28), side, flip=sign < 0)
         via("via1", res_u + 0.25, y, side)
         far = sign * (pair_gate_y + 0.28 + GATE_RES + 0.28)
@@ -233,25 +233,27 @@ def draw_cell(side, nets):
             "res_u": res_u, "vgp_y": far, "bus_y": bus_y, "tie_y": tie_y}
 
 
-# cell I on the left, cell Q its mirror image on the right
+# draw cell I on the left and cell Q as its mirror image
+print("drawing cell I")
 left = draw_cell(-1, {"tp": "tip", "tn": "tin", "ga": "gia", "gb": "gib", "ka": "kia", "kb": "kib",
                       "tail": "taili", "ctail": "ctaili", "bus_from": (0.4, 0.4)})
+print("drawing cell Q")
 right = draw_cell(1, {"tp": "tqp", "tn": "tqn", "ga": "gqa", "gb": "gqb", "ka": "kqa", "kb": "kqb",
                       "tail": "tailq", "ctail": "ctailq", "bus_from": (0.0, 1.4)})
 
 label("m1", "vss", -left["coupler_start"], left["tie_y"])
 
-# vgp across the top
+# join vgp across the top
 vgp_y = left["vgp_y"]
 box("m3", -left["res_u"] - 0.45, vgp_y - 0.2, left["res_u"] + 0.45, vgp_y + 0.2)
 label("m3", "vgp", 0, vgp_y)
 
-# tank crossings at the centre: cell I feeds the cell Q resistors on its own side of the
-# axis, cell Q feeds the cell I resistors across it
+# cross the tank feeds at the centre. Cell I feeds the cell Q resistors on its own side of
+# the axis, and cell Q feeds the cell I resistors across it.
 gate_y = left["coupler_gate_y"]
 bus_y = left["bus_y"]
 for sign in (1, -1):
-    # tip above and tin below drop to Metal4 stubs that reach the cell Q resistors
+    # drop tip and tin to Metal4 stubs that reach the cell Q resistors
     y = sign * gate_y
     via("via3", -0.6, sign * bus_y)
     box("m3", -0.8, y, -0.4, sign * (bus_y + 0.2))
@@ -259,13 +261,14 @@ for sign in (1, -1):
     box("m4", -0.8, y - 0.2, TANK_HEAD + 0.2, y + 0.2)
     stack("via2", "via3", TANK_HEAD, y)
 
-# tqp runs down to the rkia end below, tqn up to the rkib end above
+# run tqp down to the rkia end below and tqn up to the rkib end above
 for track, sign in ((0.2, 1), (1.6, -1)):
     via("via3", track, sign * bus_y)
     box("m3", track - 0.2, sign * (bus_y + 0.2), track + 0.2, -sign * gate_y)
     via("via2", track, -sign * gate_y)
     box("m2", -TANK_HEAD - 0.2, -sign * gate_y - 0.15, track + 0.2, -sign * gate_y + 0.15)
 
+# write the core
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 print("wrote %s, %.1f x %.1f um" % (OUT, top.dbbox().width(), top.dbbox().height()))
