@@ -91,16 +91,120 @@ The longer pairs triple the pair's gate capacitance, which lowers its
 switching speed and moves the tank, and they were not carried into the
 design in this cut. The rows mc_lock and mc_phase stay pending.
 
-Gain at ff_hot
---------------
-
-At ff_hot the gain is 14.66 dB, 0.34 dB under the limit, because the
-transconductor's fT falls at 85 C while the IF drop, and so R_L times the
-cell current, is fixed by vcmref. The row conv_gain stays pending.
-
 Input compression not measurable
 --------------------------------
 
 Bench p1db steps the RF from -50 to -20 dBm and the gain does not fall by
 1 dB. Above about -17 dBm the two oscillators lose quadrature lock before the
 gain compresses, so the stretch row p1db is not measured.
+
+Gain margin at fast and hot
+---------------------------
+
+The first cut gave 14.66 dB at ff_hot. A probe of the tt run found the gate
+at 4.6 times the available source voltage, where a matched input with the
+transconductor's own Cgs would give 7.9, because the Miller share of Cgd
+(the tail swings 1.2 times the gate at the RF) adds about 50 fF to each
+83 fF gate. About 83 percent of M1's RF current reached the IF. Because the
+common-mode loop fixes the drop, R_L times the cell current is constant, so
+the gain follows gm/I of M1, the share of the cell current that carries
+signal, and the RF input's gate capacitance. The attempts, each a settled
+run at ff_hot with the RF tone 20 MHz above the LO (trapezoidal rule, 10 ps):
+
+* vcmref at vdd - 0.19 V instead of vdd - 0.18 V, nothing else: +0.23 dB.
+  The loop only raised the current.
+* R_L 198 ohm with the same drop: +0.46 dB (15.23 dB).
+* Then M1 cut from 64 to 48 um with the gate inductor raised to 20 nH:
+  15.46 dB. At 22 nH the input passed its resonance and gave 14.98 dB.
+* Then the tank inductor raised from 8 to 10 nH for a larger LO
+  (0.87 V against 0.65 V peak): about +0.1 dB, not kept, because the
+  commutation was already near its limit and the tank swing adds device
+  stress.
+* Then the coupling tail cut from 0.3 to 0.2 mA: 15.94 dB. Less of the
+  cell current in R_L carries no signal, so R_L rises at the same drop.
+* Then R_L drawn in rsil (200 ohm at tt) in place of rppd: 16.22 dB. rppd
+  falls by 9 percent at the fast corner and 85 C while rsil rises by
+  2 percent, and the loop holds the drop, so M1 runs at a lower current
+  density where its gm/I is higher.
+
+The kept design is the last one with the gate inductor at 20.5 nH for the
+input match (16.17 dB at ff_hot and 16.86 dB at tt in the same kind of run).
+With the 48 um transconductor the match narrowed, and a 19 nH gate inductor
+gave -7.6 dB at 2.40 GHz with the 0.5 nH bond wire at ss_cold. At 20.5 nH
+the input is centred on the 1.5 nH bond wire and bench s11 gives at worst
+-11.1 dB (ss_cold, 2.5 nH) and -11.2 dB (ff_hot, 0.5 nH).
+
+The weaker coupling (m near 0.12) still leaves a wrong-sense start: bench
+startup run b locked in 35 ns at tt and 31 ns at ff_hot.
+
+IF regeneration of the pair
+---------------------------
+
+The pair's gate coupling corner (5 kohm, 0.46 pF, about 69 MHz) is about
+three times the bench IF. A hand estimate gave the pair a loop gain near 0.1
+at the bench IF, which would raise the gain there by about 0.4 dB over the
+1 MHz figure. Runs at a 5 MHz IF against a 20 MHz IF, on the same circuit,
+gave 16.23 against 16.13 dB at ff_hot and 17.57 against 17.52 dB at ss_cold
+(15.73 against 15.68 dB at tt on the first cut): the lower IF reads
+higher, by the IF pole's roll-off, so no regeneration lifts the bench
+figure. The corner was kept, since raising it tenfold would have loaded the
+tank with the gate resistors or divided the LO at the pair gates.
+
+Coupling gates routed through the tank crossing
+-----------------------------------------------
+
+The first drawing of the core placed all four phase resistors across the
+centre, so cell I's coupling-gate wires climbed through the tank crossing
+while cell Q's ran straight. Extraction gave kia and kib about 7.2 fF against
+6.4 fF on kqa and kqb, and 0.65 fF from tip straight onto kia, and the start-up
+bench read an I/Q phase error of 1.38 degrees at tt against 0.015 degrees on
+the schematic. Each cell's phase resistors now lie in line with its own
+coupling-gate buses and the crossing is made on the tank feeds, where the node
+impedance is low. The coupling-gate nets agree within 0.01 fF between the
+cells, and the error is 0.26 degrees (bench startup of the core's own
+configuration at tt).
+
+Rule misses in the first drawing
+--------------------------------
+
+Two phase resistors stacked above each other had their salicide blocks
+0.37 um apart (Sal.b asks for 0.42 um), and the single drain landing of the
+two-finger coupling unit had 0.09 um2 of Metal2 (M2.d asks for 0.144 um2).
+The resistor rows were moved apart and the landing widened to 0.5 um.
+
+What the core row can see
+-------------------------
+
+core_lock reacts to anything that detunes one tank against the other and to
+tank signal that reaches a coupling gate of the same cell. It does not react
+to loads that both cells get alike. End dummies tied to tip and tqp alike,
+about 25 fF on each, left the phase error at 0.12 degrees, while the same
+dummies on cell Q alone gave 14 degrees and no lock, and 20 fF on tqp in the
+schematic gave 7.1 degrees. Both cells therefore get identical wiring on their
+tank and coupling-gate nets, not only the two sides of each tank. The slip
+that moves both cells alike stays as a planted fault that is not caught, and
+is listed in ``signoff/pending``.
+
+What LVS compares here
+----------------------
+
+A phase resistor drawn at half its length is refused by LVS (L 5.6 um against
+11.2 um), so that slip needs no planted fault. A shorted dummy is dropped, and
+a dummy whose gate is on another net is refused.
+
+The circuit fault once the core is drawn
+----------------------------------------
+
+The receiver simulates the extracted core, so a patch to the core's schematic
+alone makes LVS refuse the layout, and the fault run fails to run instead of
+being caught. The planted coupling fault therefore also moves each cell Q
+coupling unit's gate to the opposite bus in the layout script, and its build
+remakes the layout.
+
+Mismatch on the extracted core
+------------------------------
+
+The extracted netlist has one device for each finger (16 for each pair side
+instead of 4 units), and the PDK draws its length mismatch once for each
+instance. The rows under mismatch therefore see about half of the
+schematic's pair mismatch spread when they simulate the extracted core.
