@@ -118,5 +118,18 @@ let taili = v(xdut.xrx.taili)
 let tailq = v(xdut.xrx.tailq)
 let src = v(xdut.xrx.src)
 wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
+
+* write every device terminal for the device voltages
+wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref) v(vdd) v(vtune) v(xdut.bi) v(xdut.bq)
++ v(xdut.xrx.ctaili) v(xdut.xrx.ctailq) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
++ v(xdut.xrx.taili) v(xdut.xrx.tailq) v(xdut.xrx.tin) v(xdut.xrx.tip) v(xdut.xrx.tqn)
++ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.rs)
++ v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.ref) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.tail)
++ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.sen) v(xdut.xrx.xcmq.tail)
++ v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib) v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb)
++ v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa) v(xdut.xrx.xcore.kqb)
++ v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
++ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1)
++ v(xdut.xrx.xtankq.a2) v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
 .endc
 .end

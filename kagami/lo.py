@@ -12,6 +12,9 @@ TUNE_TOLERANCE = 1e-3
 SETTLED = 10e-9
 BAND_LOW = 2400.0
 BAND_HIGH = 2483.5
+MARGIN_TIE_MHZ = 0.5
+SETTLED_AGREEMENT_MHZ = 2.0
+HELD_RUNS = 2
 
 
 def schedule(scalars, path):
@@ -30,51 +33,102 @@ def schedule(scalars, path):
     return states
 
 
+def tuning_end(vtune):
+    for end, level in (("low", TUNE_LOW), ("high", TUNE_HIGH)):
+        if abs(vtune - level) <= TUNE_TOLERANCE:
+            return end
+    return None
+
+
+def held_runs(folder, scalars, path):
+    # Measure the settled runs of the held code over their last 10 ns
+    t_settle = scalars["t_settle"]
+    if t_settle <= SETTLED:
+        raise MeasurementError(f"{path}: t_settle {t_settle:g} s leaves no settled 10 ns")
+    held = {}
+    for index in range(1, HELD_RUNS + 1):
+        key = f"vtune_held_{index}"
+        if key not in scalars:
+            raise MeasurementError(f"{path}: no {key}")
+        end = tuning_end(scalars[key])
+        if end is None or end in held:
+            raise MeasurementError(f"{path}: {key} is {scalars[key]:g} V, not a free tuning end")
+        wave_path = os.path.join(folder, f"lo_held_{index}.dat")
+        progress(f"lo: reading {wave_path}")
+        wave = read_wave(wave_path, WAVE)
+        check_span(wave, wave_path, t_settle)
+        check_operating_point(wave, wave_path)
+        frequency, _ = check_lo(wave, t_settle - SETTLED, t_settle, f"lo held at vtune {scalars[key]:.3f} V")
+        held[end] = frequency / 1e6
+    return held
+
+
 def measure(folder):
     wave_path = os.path.join(folder, "lo.dat")
     scalar_path = os.path.join(folder, "lo.txt")
-    scalars = read_scalars(scalar_path, ("states", "t_state"))
+    scalars = read_scalars(scalar_path, ("states", "t_lead", "t_state", "held_code", "t_settle"))
     states = schedule(scalars, scalar_path)
-    t_state = scalars["t_state"]
-    if t_state <= SETTLED:
-        raise MeasurementError(f"{scalar_path}: t_state {t_state:g} s leaves no settled 10 ns")
+    t_lead, t_state = scalars["t_lead"], scalars["t_state"]
+    if t_state <= SETTLED or t_lead < 0:
+        raise MeasurementError(
+            f"{scalar_path}: t_state {t_state:g} s and t_lead {t_lead:g} s leave no settled 10 ns")
     progress(f"lo: reading {wave_path}")
     wave = read_wave(wave_path, WAVE)
-    check_span(wave, wave_path, len(states) * t_state)
+    check_span(wave, wave_path, t_lead + len(states) * t_state)
     check_operating_point(wave, wave_path)
 
     # Measure each state over the last 10 ns of its slot
     ends = {}
     for index, (code, vtune) in enumerate(states):
-        stop = (index + 1) * t_state
+        stop = t_lead + (index + 1) * t_state
         frequency, _ = check_lo(wave, stop - SETTLED, stop, f"lo state {index}")
         progress(f"lo: state {index} code {code} vtune {vtune:.3f} V at {frequency / 1e6:.2f} MHz")
-        for end, level in (("low", TUNE_LOW), ("high", TUNE_HIGH)):
-            if abs(vtune - level) <= TUNE_TOLERANCE:
-                if (code, end) in ends:
-                    raise MeasurementError(f"{scalar_path}: code {code} at vtune {level} V twice")
-                ends[(code, end)] = frequency / 1e6
+        end = tuning_end(vtune)
+        if end is not None:
+            if (code, end) in ends:
+                raise MeasurementError(f"{scalar_path}: code {code} at vtune {vtune:.3f} V twice")
+            ends[(code, end)] = frequency / 1e6
 
     # Pick the code with the most margin at both band edges
     codes = sorted({code for code, _ in states})
     figures = {}
-    best = None
+    margins = {}
     for code in codes:
         for end in ("low", "high"):
             if (code, end) not in ends:
                 raise MeasurementError(f"{scalar_path}: code {code} has no {end} tuning state")
         low, high = ends[(code, "low")], ends[(code, "high")]
-        margin = min(BAND_LOW - low, high - BAND_HIGH)
-        if best is None or margin > best[1]:
-            best = (code, margin)
+        margins[code] = min(BAND_LOW - low, high - BAND_HIGH)
         figures[f"f_low_mhz_{code}"] = low
         figures[f"f_high_mhz_{code}"] = high
-    code = best[0]
-    progress(f"lo: best code {code} with {best[1]:.2f} MHz margin")
+    best = max(codes, key=lambda code: margins[code])
+    progress(f"lo: best code {best} with {margins[best]:.2f} MHz margin")
+
+    # Check the stepped reading of the code that the bench held against its settled runs
+    held_code = scalars["held_code"]
+    if held_code != round(held_code) or int(held_code) not in margins:
+        raise MeasurementError(f"{scalar_path}: held code {held_code:g} is not a stepped code")
+    held_code = int(held_code)
+    if margins[held_code] < margins[best] - MARGIN_TIE_MHZ:
+        raise MeasurementError(
+            f"{scalar_path}: the bench held code {held_code} ({margins[held_code]:.2f} MHz margin), "
+            f"but code {best} has {margins[best]:.2f} MHz")
+    held = held_runs(folder, scalars, scalar_path)
+    errors = {}
+    for end in ("low", "high"):
+        errors[end] = held[end] - ends[(held_code, end)]
+        progress(f"lo: code {held_code} {end} end settled at {held[end]:.2f} MHz, "
+                 f"stepped {ends[(held_code, end)]:.2f} MHz")
+        if abs(errors[end]) > SETTLED_AGREEMENT_MHZ:
+            raise MeasurementError(
+                f"code {held_code} at the {end} tuning end reads {ends[(held_code, end)]:.2f} MHz "
+                f"stepped and {held[end]:.2f} MHz settled, more than 2 MHz apart; lengthen the states")
     return {
-        "f_low_mhz": ends[(code, "low")],
-        "f_high_mhz": ends[(code, "high")],
-        "best_code": code,
+        "f_low_mhz": held["low"],
+        "f_high_mhz": held["high"],
+        "best_code": held_code,
+        "settle_error_low_mhz": errors["low"],
+        "settle_error_high_mhz": errors["high"],
         **figures,
     }
 

@@ -19,6 +19,73 @@ SETTLE = 50e-9
 LOCK_SPREAD = 1e-3
 PERIOD_SPREAD = 0.1
 IF_ESTIMATES = 4
+STRESS_FILE = "rx_stress.dat"
+
+
+def device_terminals():
+    # Drain, gate, source and bulk of every device by class, as the bench writes the nodes
+    core, tanks, otas, bias = "xdut.xrx.xcore.", ("xdut.xrx.xtanki.", "xdut.xrx.xtankq."), \
+        (("xdut.xrx.xcmi.", "xdut.bi"), ("xdut.xrx.xcmq.", "xdut.bq")), "xdut.xrx.xbias."
+    tank = ("xdut.xrx.tip", "xdut.xrx.tin", "xdut.xrx.tqp", "xdut.xrx.tqn")
+    tails = ("xdut.xrx.taili", "xdut.xrx.taili", "xdut.xrx.tailq", "xdut.xrx.tailq")
+    coupling_tails = ("xdut.xrx.ctaili", "xdut.xrx.ctaili", "xdut.xrx.ctailq", "xdut.xrx.ctailq")
+    classes = {
+        "pair": [(drain, core + gate, tail, "0")
+                 for drain, gate, tail in zip(tank, ("gia", "gib", "gqa", "gqb"), tails)],
+        "coupling": [(drain, core + gate, tail, "0")
+                     for drain, gate, tail in zip(tank, ("kia", "kib", "kqa", "kqb"), coupling_tails)],
+        "gm": [("xdut.xrx.taili", "xdut.xrx.gi", "xdut.xrx.src", "0"),
+               ("xdut.xrx.tailq", "xdut.xrx.gq", "xdut.xrx.src", "0")],
+        "varactor": [("vtune", node, "vtune", "0") for node in tank],
+        "bank": [],
+        "pullup": [],
+        "ota": [],
+        "bias": [],
+    }
+    for prefix in tanks:
+        for bit in range(3):
+            plate_p, plate_n, control = f"{prefix}a{bit}", f"{prefix}n{bit}", f"b{bit}"
+            classes["bank"] += [(plate_p, control, plate_n, "0"), (plate_p, control, "0", "0"),
+                                (plate_n, control, "0", "0")]
+            classes["pullup"] += [(plate, control, "vdd", "vdd") for plate in (plate_p, plate_n)]
+    vbp, vgp, enb = "xdut.xrx.vbp", "xdut.xrx.vgp", bias + "enb"
+    for prefix, out in otas:
+        tail, diode = prefix + "tail", prefix + "da"
+        classes["ota"] += [(tail, vbp, "vdd", "vdd"), (diode, prefix + "sen", tail, tail),
+                           (out, prefix + "ref", tail, tail), (diode, diode, "0", "0"), (out, diode, "0", "0")]
+    classes["bias"] = [
+        (enb, "en", "vdd", "vdd"), (enb, "en", "0", "0"), ("iref", "iref", "0", "0"),
+        ("xdut.xrx.ctaili", "iref", "0", "0"), ("xdut.xrx.ctailq", "iref", "0", "0"),
+        (vbp, "iref", "0", "0"), (vbp, vbp, "vdd", "vdd"), (vgp, vbp, "vdd", "vdd"),
+        (vgp, vgp, bias + "rs", "0"), (vbp, "en", "vdd", "vdd"), ("iref", enb, "0", "0"),
+        (vgp, enb, "0", "0"), ("xdut.bi", enb, "0", "0"), ("xdut.bq", enb, "0", "0"),
+    ]
+    return classes
+
+
+def stress_nodes():
+    nodes = set()
+    for devices in device_terminals().values():
+        for device in devices:
+            nodes.update(node for node in device if node != "0")
+    return sorted(nodes)
+
+
+def device_voltages(wave):
+    # Largest gate-oxide voltage (gate to source, drain or bulk) and drain-source voltage of each class
+    def node(name):
+        return 0.0 if name == "0" else wave[name]
+
+    figures = {}
+    for name, devices in device_terminals().items():
+        gate_oxide, drain_source = 0.0, 0.0
+        for drain, gate, source, bulk in devices:
+            for other in (drain, source, bulk):
+                gate_oxide = max(gate_oxide, float(np.max(np.abs(node(gate) - node(other)))))
+            drain_source = max(drain_source, float(np.max(np.abs(node(drain) - node(source)))))
+        figures[f"vmax_gate_{name}_v"] = gate_oxide
+        figures[f"vmax_ds_{name}_v"] = drain_source
+    return figures
 
 
 def check_operating_point(wave, path):
@@ -152,6 +219,13 @@ def measure(folder):
         raise MeasurementError(
             f"{wave_path}: mean idd is {supply * 1e3:.3f} mA, not a current drawn from the supply")
 
+    # Take the device voltages over the whole main run
+    stress_path = os.path.join(folder, STRESS_FILE)
+    progress(f"rx: reading {stress_path}")
+    stress = read_wave(stress_path, ("time",) + tuple(stress_nodes()))
+    check_span(stress, stress_path, scalars["t_stop"])
+    voltages = device_voltages(stress)
+
     return {
         "conv_gain_db": result["gain"],
         "iq_phase_err_deg": abs(result["if_phase"] - 90),
@@ -161,6 +235,7 @@ def measure(folder):
         "lo_mhz": result["f_lo"] / 1e6,
         "lo_phase_deg": result["lo_phase"],
         "if_mhz": result["f_if"] / 1e6,
+        **voltages,
     }
 
 

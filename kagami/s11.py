@@ -13,6 +13,7 @@ BAND_EDGES = (2.40e9, 2.48e9)
 EDGE_TOLERANCE = 0.5e6
 LO_CLEARANCE = 20e6
 HANN_BINS = 2
+IMAGE_BINS = 3
 
 
 def tone_frequencies(scalars, path):
@@ -65,6 +66,16 @@ def measure(folder):
                 raise MeasurementError(
                     f"tones {tone / 1e6:.1f} and {other / 1e6:.1f} MHz share a Hann main lobe; "
                     "lengthen the window")
+
+    # Keep the images about the LO (2 f_LO - f) out of every tone's Hann main lobe and first sidelobe
+    for tone in tones:
+        image = 2 * f_lo - tone
+        for other in tones:
+            if abs(image - other) < IMAGE_BINS * bin_width:
+                raise MeasurementError(
+                    f"image of tone {tone / 1e6:.1f} MHz about the LO at {f_lo / 1e6:.2f} MHz falls at "
+                    f"{image / 1e6:.2f} MHz, {abs(image - other) / bin_width:.2f} Hann bins from tone "
+                    f"{other / 1e6:.1f} MHz; move the tones or the trim")
 
     figures = {}
     time = wave["time"]

@@ -2,20 +2,39 @@
 import math
 import os
 
+import numpy as np
 import pytest
 
+import synthetic
 from kagami import rx
 from kagami.records import MeasurementError
 from synthetic import (F_LO, F_RF, V_AVAIL, parse_figures, receiver, run_module, rx_scalars,
-                       search_scalars, time_grid, write_rx, write_scalars)
+                       search_scalars, time_grid, write_scalars, write_wave)
 
 STOP = 160e-9
 TWO_OVER_PI_DB = 20 * math.log10(2 / math.pi)
+STRESS_LEVEL = 0.6
 
 
-def rx_case(folder, stop=STOP, uniform=False, scalars=None, **options):
+def stress_columns(stop, peaks=None):
+    # Every node at 0.6 V, vdd at 1.2 V, and the named nodes with a sine of the given peak about 0.6 V
+    time = np.linspace(0.0, stop, 2001)
+    columns = {"time": time}
+    for node in rx.stress_nodes():
+        columns[node] = np.full_like(time, 1.2 if node == "vdd" else STRESS_LEVEL)
+    for node, peak in (peaks or {}).items():
+        columns[node] = STRESS_LEVEL + peak * np.sin(2 * np.pi * 2.44e9 * time + 0.3)
+    return columns
+
+
+def write_rx(folder, columns, scalars=None, search=None, peaks=None):
+    synthetic.write_rx(folder, columns, scalars, search)
+    write_wave(os.path.join(folder, rx.STRESS_FILE), stress_columns(columns["time"][-1], peaks))
+
+
+def rx_case(folder, stop=STOP, uniform=False, scalars=None, peaks=None, **options):
     columns = receiver(time_grid(stop, uniform=uniform), **options)
-    write_rx(str(folder), columns, scalars)
+    write_rx(str(folder), columns, scalars, peaks=peaks)
     return columns
 
 
@@ -161,7 +180,76 @@ def test_rf_below_lo_fails(tmp_path):
         rx.measure(str(tmp_path))
 
 
-@pytest.mark.parametrize("name", ["rx_main.dat", "rx_main.txt", "rx_search.txt"])
+def peak_on_grid(peak, either_sign=False):
+    # The largest sample of a sine on the 2001-point record, a little under its peak
+    time = np.linspace(0.0, STOP, 2001)
+    wave = peak * np.sin(2 * np.pi * 2.44e9 * time + 0.3)
+    return float(np.max(np.abs(wave) if either_sign else wave))
+
+
+def test_device_voltages_at_rest(tmp_path):
+    # Gates at 0.6 V see 0.6 V to the grounded bulk or to vdd; drains to ground or vdd see 0.6 V
+    rx_case(tmp_path)
+    figures = rx.measure(str(tmp_path))
+    for name in ("pair", "coupling", "gm", "varactor", "bank", "pullup", "ota", "bias"):
+        assert figures[f"vmax_gate_{name}_v"] == pytest.approx(0.6, abs=1e-9), name
+    assert figures["vmax_ds_pair_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vmax_ds_varactor_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vmax_ds_bank_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_device_voltage_of_a_swinging_gate(tmp_path):
+    # A 0.9 V sine on one pair gate gives 0.6 + 0.9 V to bulk and 0.9 V to its drain and source
+    rx_case(tmp_path, peaks={"xdut.xrx.xcore.gqb": 0.9})
+    figures = rx.measure(str(tmp_path))
+    assert figures["vmax_gate_pair_v"] == pytest.approx(0.6 + peak_on_grid(0.9), abs=1e-6)
+    assert figures["vmax_gate_pair_v"] > 1.49
+    assert figures["vmax_gate_coupling_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["vmax_ds_pair_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("peaks", [
+    {"xdut.xrx.tip": 1.0, "xdut.xrx.tqn": 0.7},
+    {"xdut.xrx.tip": 0.7, "xdut.xrx.tqn": 1.0},
+])
+def test_worst_tank_node_in_both_orders(tmp_path, peaks):
+    # The tank nodes are the varactor gates (0.6 V to vtune at rest) and the pair drains
+    rx_case(tmp_path, peaks=peaks)
+    figures = rx.measure(str(tmp_path))
+    assert figures["vmax_gate_varactor_v"] == pytest.approx(0.6 + peak_on_grid(1.0), abs=1e-6)
+    assert figures["vmax_ds_pair_v"] == pytest.approx(peak_on_grid(1.0, either_sign=True), abs=1e-6)
+    assert figures["vmax_ds_coupling_v"] == pytest.approx(peak_on_grid(1.0, either_sign=True), abs=1e-6)
+
+
+def test_gate_below_source_counts(tmp_path):
+    # A pull-up gate driven to 0 V sits 1.2 V under its source and bulk at vdd
+    rx_case(tmp_path)
+    path = os.path.join(tmp_path, rx.STRESS_FILE)
+    columns = stress_columns(STOP)
+    columns["b2"] = np.zeros_like(columns["time"])
+    write_wave(path, columns)
+    figures = rx.measure(str(tmp_path))
+    assert figures["vmax_gate_pullup_v"] == pytest.approx(1.2, abs=1e-9)
+    assert figures["vmax_gate_bank_v"] == pytest.approx(0.6, abs=1e-9)
+
+
+def test_missing_device_node_fails(tmp_path):
+    rx_case(tmp_path)
+    columns = stress_columns(STOP)
+    del columns["xdut.xrx.xcore.kqb"]
+    write_wave(os.path.join(tmp_path, rx.STRESS_FILE), columns)
+    with pytest.raises(MeasurementError, match="no column xdut.xrx.xcore.kqb"):
+        rx.measure(str(tmp_path))
+
+
+def test_truncated_device_record_fails(tmp_path):
+    rx_case(tmp_path)
+    write_wave(os.path.join(tmp_path, rx.STRESS_FILE), stress_columns(STOP / 2))
+    with pytest.raises(MeasurementError, match="truncated"):
+        rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["rx_main.dat", "rx_main.txt", "rx_search.txt", rx.STRESS_FILE])
 def test_missing_file_fails(tmp_path, name):
     rx_case(tmp_path)
     os.remove(os.path.join(tmp_path, name))

@@ -9,28 +9,33 @@ from kagami import s11
 from kagami.records import MeasurementError
 from synthetic import IF_COMMON, parse_figures, run_module, tank_columns, time_grid, write_scalars, write_wave
 
-F_LO = 2.4253e9
-TONES = (2.40e9, 2.45e9, 2.46e9, 2.48e9)
+F_LO = 2.4573e9
+TONES = (2.40e9, 2.408e9, 2.416e9, 2.48e9)
 START = 100e-9
-STOP = 300e-9
+STOP = 350e-9
 Z0 = 50.0
 
 
-def port(time, tones, loads, emf=2e-3, lo_leak=0.5e-3):
-    # A 50 ohm source with one tone a load, plus LO leaving the port as a pure reflected wave
+def port(time, tones, loads, f_lo, emf=2e-3, lo_leak=0.5e-3, image=0.0):
+    # A 50 ohm source with one tone a load, plus LO and each tone's image about it leaving the port
+    # as pure reflected waves, the image at the given share of the tone's EMF
     voltage = np.zeros_like(time)
     current = np.zeros_like(time)
     for index, (tone, load) in enumerate(zip(tones, loads)):
         carrier = np.exp(1j * (2 * np.pi * tone * time + 0.4 * index))
         voltage += np.real(emf * load / (load + Z0) * carrier)
         current += np.real(emf / (load + Z0) * carrier)
-    leak = lo_leak * np.cos(2 * np.pi * F_LO * time + 0.2)
+        mirror = image * emf * np.cos(2 * np.pi * (2 * f_lo - tone) * time + 0.7 * index)
+        voltage += mirror
+        current -= mirror / Z0
+    leak = lo_leak * np.cos(2 * np.pi * f_lo * time + 0.2)
     return voltage + leak, current - leak / Z0
 
 
-def write_case(folder, loads, tones=TONES, start=START, stop=STOP, f_lo=F_LO, swing=0.6, lo_phase=-90.0):
+def write_case(folder, loads, tones=TONES, start=START, stop=STOP, f_lo=F_LO, swing=0.6, lo_phase=-90.0,
+               image=0.0):
     time = time_grid(STOP, step=5e-12)
-    vport, iport = port(time, tones, loads)
+    vport, iport = port(time, tones, loads, f_lo, image=image)
     tanks, _, _ = tank_columns(time, 2 * np.pi * f_lo * time, swing, swing, lo_phase)
     columns = {"time": time, "vport": vport, "iport": iport, **tanks}
     for node in ("ifip", "ifin", "ifqp", "ifqn"):
@@ -61,7 +66,7 @@ def test_hundred_ohm_load(tmp_path):
 def test_worst_tone_in_both_orders(tmp_path, loads):
     write_case(str(tmp_path), loads)
     figures = s11.measure(str(tmp_path))
-    # The 0.5 mV LO on the port leaks about 0.03 dB into the -21 dB tone five Hann bins away
+    # The 0.5 mV LO on the port leaks a few hundredths of a dB into the -21 dB tone near six Hann bins away
     for index, load in enumerate(loads, 1):
         assert figures[f"s11_db_{index}"] == pytest.approx(expected_db(load), abs=0.05)
     assert figures["s11_db"] == pytest.approx(expected_db(100.0), abs=0.01)
@@ -73,14 +78,14 @@ def test_reactive_load(tmp_path):
 
 
 def test_tone_near_lo_fails(tmp_path):
-    write_case(str(tmp_path), [100.0] * 4, f_lo=2.4401e9)
+    write_case(str(tmp_path), [100.0] * 4, f_lo=2.465e9)
     with pytest.raises(MeasurementError, match="within 20 MHz of the LO"):
         s11.measure(str(tmp_path))
 
 
 @pytest.mark.parametrize("tones", [
-    (2.40e9, 2.45e9, 2.46e9, 2.47e9),
-    (2.41e9, 2.45e9, 2.46e9, 2.48e9),
+    (2.40e9, 2.408e9, 2.416e9, 2.472e9),
+    (2.408e9, 2.416e9, 2.424e9, 2.48e9),
 ])
 def test_missing_band_edge_fails(tmp_path, tones):
     write_case(str(tmp_path), [100.0] * 4, tones=tones)
@@ -91,6 +96,23 @@ def test_missing_band_edge_fails(tmp_path, tones):
 def test_tones_sharing_a_main_lobe_fail(tmp_path):
     write_case(str(tmp_path), [100.0] * 4, start=200e-9)
     with pytest.raises(MeasurementError, match="share a Hann main lobe"):
+        s11.measure(str(tmp_path))
+
+
+def test_images_three_bins_away_leave_the_tones(tmp_path):
+    # Images at 2 percent of the tone EMF, 4.65 Hann bins or more from every tone
+    loads = [100.0, 60.0, 50 + 10j, 40 - 5j]
+    write_case(str(tmp_path), loads, image=0.02)
+    figures = s11.measure(str(tmp_path))
+    for index, load in enumerate(loads, 1):
+        assert figures[f"s11_db_{index}"] == pytest.approx(expected_db(load), abs=0.05)
+
+
+@pytest.mark.parametrize("f_lo", [2.445e9, 2.4425e9])
+def test_image_near_a_tone_fails(tmp_path, f_lo):
+    # At 2445 MHz the image of 2400 MHz falls 2.5 bins above 2480 MHz; at 2442.5 MHz, 1.25 bins above
+    write_case(str(tmp_path), [100.0] * 4, f_lo=f_lo, image=0.02)
+    with pytest.raises(MeasurementError, match="image of tone 2400.0 MHz"):
         s11.measure(str(tmp_path))
 
 
@@ -113,7 +135,7 @@ def test_wrong_lo_sense_fails(tmp_path):
 
 
 def test_truncated_record_fails(tmp_path):
-    write_case(str(tmp_path), [100.0] * 4, stop=320e-9)
+    write_case(str(tmp_path), [100.0] * 4, stop=370e-9)
     with pytest.raises(MeasurementError, match="truncated"):
         s11.measure(str(tmp_path))
 
