@@ -47,7 +47,7 @@ set wr_vecnames
 
 * measure the LO with no RF, 50 cycles after 25 ns
 save xdut.xrx.tip xdut.xrx.tin
-tran 10p 50n
+tran 5p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
@@ -65,7 +65,7 @@ foreach level -50 -34 -28 -24 -20
   let vemf = 2 * sqrt(2 * 50 * 1e-3 * exp($level * ln(10) / 10))
   alterparam vemf=$&vemf
   reset
-  tran 10p 200n
+  tran 5p 200n
   meas tran emf max v(s0) from=100n to=200n
   let vavail = emf / 2
   echo "p_dbm_$index = $level" >> p1db.txt

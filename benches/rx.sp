@@ -50,11 +50,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Integrate by the trapezoidal rule, because gear at 10 ps reads the LO about 0.6 percent low.
-option method=trap
-
 * search every code at vtune 0.6 V
-tran 10p 200n
+tran 5p 200n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0
 let best = 0
@@ -83,9 +80,9 @@ alterparam b2m=$&bit2
 reset
 
 * settle at the chosen code with no RF and measure the LO where the main run is analysed
-* The LO drifts by tens of MHz over the first 200 ns while the bias settles, so the
-* search's own figure would leave the IF far from 20 MHz.
-tran 10p 260n
+* The search reads each code 12 to 22 ns after its step and the LO still falls by about
+* 2 MHz over the first 200 ns, so the tone is placed from this run instead.
+tran 5p 260n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=101 td=200n
@@ -96,7 +93,7 @@ alterparam frf=$&frf
 reset
 
 * main run with the RF tone 20 MHz above the chosen LO
-tran 10p 260n
+tran 5p 260n
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
 meas tran prefw avg pref from=100n to=260n

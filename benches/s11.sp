@@ -4,8 +4,10 @@
 .param cif=2p rif=50k lbond=1.5n
 .param vtrim=0.5
 
-* tones on a 10 MHz grid, clear of an LO trimmed to 2442.5 MHz
-.param ftone1=2.40e9 ftone2=2.41e9 ftone3=2.47e9 ftone4=2.48e9
+* Tones on the 4 MHz bin grid of the 250 ns window. With the LO trimmed to 2457 MHz
+* every tone lies 23 MHz or more from the LO, and every image about the LO (2 f_LO - f)
+* lies 3 bins or more from every tone while the LO stays within 3 MHz of 2457 MHz.
+.param ftone1=2.400e9 ftone2=2.408e9 ftone3=2.416e9 ftone4=2.480e9
 .csparam ftone1={ftone1}
 .csparam ftone2={ftone2}
 .csparam ftone3={ftone3}
@@ -60,7 +62,7 @@ set wr_vecnames
 * measure the LO at vtune 0.5 V and 0.7 V, 50 cycles after 25 ns
 * Keep the tones on while trimming, because they pull the LO down by a few MHz.
 save xdut.xrx.tip xdut.xrx.tin
-tran 10p 50n
+tran 5p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
@@ -70,7 +72,7 @@ echo "trim: LO $f_first Hz at vtune 0.5 V"
 
 alterparam vtrim=0.7
 reset
-tran 10p 50n
+tran 5p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
@@ -79,7 +81,7 @@ set f_second = "$&flo"
 echo "trim: LO $f_second Hz at vtune 0.7 V"
 
 * step vtune linearly to the target and measure again
-let vset = 0.5 + 0.2 * (2442.5e6 - $f_first) / ($f_second - $f_first)
+let vset = 0.5 + 0.2 * (2457e6 - $f_first) / ($f_second - $f_first)
 if vset < 0.1
   let vset = 0.1
 end
@@ -89,7 +91,7 @@ end
 set v_step = "$&vset"
 alterparam vtrim=$v_step
 reset
-tran 10p 50n
+tran 5p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
@@ -99,7 +101,7 @@ echo "trim: LO $f_third Hz at vtune $v_step V"
 
 * Step once more along the same slope, because the varactor curve bends
 * by several MHz over 0.2 V.
-let vset = $v_step + 0.2 * (2442.5e6 - $f_third) / ($f_second - $f_first)
+let vset = $v_step + 0.2 * (2457e6 - $f_third) / ($f_second - $f_first)
 if vset < 0.1
   let vset = 0.1
 end
@@ -110,10 +112,9 @@ echo "trim: vtune set to $&vset V"
 alterparam vtrim=$&vset
 reset
 
-* run the main record, 60 ns to settle and 200 ns to analyse
-* A 200 ns window puts tones 10 MHz apart exactly two Hann bins apart.
+* run the main record, 60 ns to settle and 250 ns to analyse
 save port xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn lb#branch
-tran 10p 260n
+tran 5p 310n
 let vport = v(port)
 let iport = i(lb)
 let tip = v(xdut.xrx.tip)
@@ -122,7 +123,7 @@ let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata s11.dat vport iport tip tin tqp tqn ifip ifin ifqp ifqn
 let tstart = 60n
-let tstop = 260n
+let tstop = 310n
 echo "f_tone1 = $&ftone1" > s11.txt
 echo "f_tone2 = $&ftone2" >> s11.txt
 echo "f_tone3 = $&ftone3" >> s11.txt

@@ -60,7 +60,7 @@ echo "method = $&trap" > study.txt
 * Set the method after every reset, because a reset restores the configuration's own.
 * Keep it in a variable not named method, because the options are variables too.
 set index = 0
-foreach step 20e-12 10e-12 5e-12 2.5e-12 1.25e-12
+foreach step 20e-12 10e-12 5e-12 2.5e-12
   alterparam rfon=0
   reset
   option method=$integration
