@@ -2,7 +2,7 @@
 .include ../cells/kagami_quad.sp
 
 .param lbond=1.5n
-.param tlead=40n tstate=30n tedge=0.1n tsettle=100n
+.param tlead=28n tstate=22n tedge=0.1n tsettle=100n
 .csparam tlead={tlead}
 .csparam tstate={tstate}
 .csparam tsettle={tsettle}
@@ -89,13 +89,13 @@ end
 set code_list = ( $&codes )
 set level_list = ( $&levels )
 
-* write the tank and IF nodes
+* write the tank, IF and tuning nodes
 setplot tran1
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
-wrdata lo.dat tip tin tqp tqn ifip ifin ifqp ifqn
+wrdata lo.dat tip tin tqp tqn ifip ifin ifqp ifqn vtune
 
 * measure each state over its last 10 ns and keep the code with the most band margin
 let vlo = tip - tin

@@ -2,10 +2,13 @@
 import os
 import sys
 
+import numpy as np
+
 from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
 from kagami.rx import IF_NODES, TANKS, check_lo, check_operating_point
 
 WAVE = ("time",) + TANKS + IF_NODES
+STEPPED_WAVE = WAVE + ("vtune",)
 TUNE_LOW = 0.1
 TUNE_HIGH = 1.1
 TUNE_TOLERANCE = 1e-3
@@ -73,7 +76,7 @@ def measure(folder):
         raise MeasurementError(
             f"{scalar_path}: t_state {t_state:g} s and t_lead {t_lead:g} s leave no settled 10 ns")
     progress(f"lo: reading {wave_path}")
-    wave = read_wave(wave_path, WAVE)
+    wave = read_wave(wave_path, STEPPED_WAVE)
     check_span(wave, wave_path, t_lead + len(states) * t_state)
     check_operating_point(wave, wave_path)
 
@@ -123,12 +126,16 @@ def measure(folder):
             raise MeasurementError(
                 f"code {held_code} at the {end} tuning end reads {ends[(held_code, end)]:.2f} MHz "
                 f"stepped and {held[end]:.2f} MHz settled, more than 2 MHz apart; lengthen the states")
+    # Take the varactor gate (tank node) against vtune and the grounded bulk over every state
+    varactor = max(float(np.max(np.abs(wave[tank] - other)))
+                   for tank in TANKS for other in (wave["vtune"], 0.0))
     return {
         "f_low_mhz": held["low"],
         "f_high_mhz": held["high"],
         "best_code": held_code,
         "settle_error_low_mhz": errors["low"],
         "settle_error_high_mhz": errors["high"],
+        "vmax_gate_varactor_v": varactor,
         **figures,
     }
 

@@ -55,7 +55,9 @@ def write_case(folder, low, high, swings=None, lo_phase=None, vtunes=(0.1, 1.1),
     phase = 2 * np.pi * (starts[slot] + frequencies[slot] * (time - begins))
     swing = np.full(len(states), 0.6) if swings is None else np.asarray(swings)
     shift = np.full(len(states), -90.0) if lo_phase is None else np.asarray(lo_phase)
-    write_wave(os.path.join(folder, "lo.dat"), tank_record(time, phase, swing[slot], shift[slot]))
+    columns = tank_record(time, phase, swing[slot], shift[slot])
+    columns["vtune"] = np.array([states[index][1] for index in slot])
+    write_wave(os.path.join(folder, "lo.dat"), columns)
     margins = [min(2400.0 - low[code], high[code] - 2483.5) for code in range(CODES)]
     held_code = int(np.argmax(margins)) if held_code is None else held_code
     settled = settled or (low[held_code], high[held_code])
@@ -163,6 +165,30 @@ def test_settled_figures_are_the_rows(tmp_path):
     assert figures["f_low_mhz_5"] == pytest.approx(2388.0, abs=0.01)
 
 
+@pytest.mark.parametrize("swings", [[0.6] * 15 + [1.4], [1.4] + [0.6] * 15])
+def test_varactor_voltage_of_the_widest_state(tmp_path, swings):
+    # Tanks at 1.0 V with 1.4 V differential in one state peak at 1.7 V, 1.6 V above vtune 0.1 V
+    low, high = bank(5)
+    write_case(str(tmp_path), low, high, swings=swings, vtunes=(0.1, 1.1))
+    figures = lo.measure(str(tmp_path))
+    assert figures["vmax_gate_varactor_v"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_varactor_gate_under_vtune_counts(tmp_path):
+    # Tank nodes moved down to swing about 0.2 V: the trough at -0.1 V sits 1.2 V under vtune 1.1 V
+    low, high = bank(5)
+    write_case(str(tmp_path), low, high)
+    path = os.path.join(tmp_path, "lo.dat")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    for tank in ("tip", "tin", "tqp", "tqn"):
+        data[:, names.index(tank)] -= 0.8
+    write_wave(path, {name: data[:, index] for index, name in enumerate(names)})
+    figures = lo.measure(str(tmp_path))
+    assert figures["vmax_gate_varactor_v"] == pytest.approx(1.2, abs=2e-3)
+
+
 def test_held_code_with_less_margin_fails(tmp_path):
     low, high = bank(5)
     write_case(str(tmp_path), low, high, held_code=2)
@@ -208,7 +234,7 @@ def test_module_run(tmp_path):
     figures = parse_figures(result.stdout)
     assert figures["best_code"] == 3
     assert "best_code = 3" in result.stdout.splitlines()
-    assert len(figures) == 5 + 2 * CODES
+    assert len(figures) == 6 + 2 * CODES
 
 
 def test_module_run_fails_on_missing_file(tmp_path):
