@@ -4,9 +4,9 @@
 .param cif=2p rif=50k lbond=1.5n
 .param vtrim=0.5
 
-* Tones on the 4 MHz bin grid of the 250 ns window. With the LO trimmed to 2457 MHz
-* every tone lies 23 MHz or more from the LO, and every image about the LO (2 f_LO - f)
-* lies 3 bins or more from every tone while the LO stays within 3 MHz of 2457 MHz.
+* Tones on the 4 MHz bin grid of the 250 ns window. While the LO stays between 2454
+* and 2460 MHz every tone lies 20 MHz or more from it, and every image about the LO
+* (2 f_LO - f) lies 3 bins or more from every tone.
 .param ftone1=2.400e9 ftone2=2.408e9 ftone3=2.416e9 ftone4=2.480e9
 .csparam ftone1={ftone1}
 .csparam ftone2={ftone2}
@@ -81,7 +81,9 @@ set f_second = "$&flo"
 echo "trim: LO $f_second Hz at vtune 0.7 V"
 
 * step vtune linearly to the target and measure again
-let vset = 0.5 + 0.2 * (2457e6 - $f_first) / ($f_second - $f_first)
+* Aim 1.5 MHz above the middle of the range, because the LO falls by about that much
+* between the trim window and the analysed window.
+let vset = 0.5 + 0.2 * (2458.5e6 - $f_first) / ($f_second - $f_first)
 if vset < 0.1
   let vset = 0.1
 end
@@ -101,7 +103,7 @@ echo "trim: LO $f_third Hz at vtune $v_step V"
 
 * Step once more along the same slope, because the varactor curve bends
 * by several MHz over 0.2 V.
-let vset = $v_step + 0.2 * (2457e6 - $f_third) / ($f_second - $f_first)
+let vset = $v_step + 0.2 * (2458.5e6 - $f_third) / ($f_second - $f_first)
 if vset < 0.1
   let vset = 0.1
 end
