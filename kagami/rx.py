@@ -72,19 +72,24 @@ def stress_nodes():
 
 
 def device_voltages(wave):
-    # Largest gate-oxide voltage (gate to source, drain or bulk) and drain-source voltage of each class
+    # Largest gate-oxide voltage (gate to source, drain or bulk), drain-source voltage and
+    # junction voltage (drain or source to bulk) of each class
     def node(name):
         return 0.0 if name == "0" else wave[name]
 
+    def largest(first, second):
+        return float(np.max(np.abs(node(first) - node(second))))
+
     figures = {}
     for name, devices in device_terminals().items():
-        gate_oxide, drain_source = 0.0, 0.0
-        for drain, gate, source, bulk in devices:
-            for other in (drain, source, bulk):
-                gate_oxide = max(gate_oxide, float(np.max(np.abs(node(gate) - node(other)))))
-            drain_source = max(drain_source, float(np.max(np.abs(node(drain) - node(source)))))
+        gate_oxide = max(largest(gate, other) for drain, gate, source, bulk in devices
+                         for other in (drain, source, bulk))
+        drain_source = max(largest(drain, source) for drain, _, source, _ in devices)
+        junction = max(largest(terminal, bulk) for drain, _, source, bulk in devices
+                       for terminal in (drain, source))
         figures[f"vmax_gate_{name}_v"] = gate_oxide
         figures[f"vmax_ds_{name}_v"] = drain_source
+        figures[f"vmax_junction_{name}_v"] = junction
     return figures
 
 

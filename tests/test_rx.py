@@ -196,6 +196,8 @@ def test_device_voltages_at_rest(tmp_path):
     assert figures["vmax_ds_pair_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["vmax_ds_varactor_v"] == pytest.approx(0.0, abs=1e-9)
     assert figures["vmax_ds_bank_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["vmax_junction_pair_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["vmax_junction_pullup_v"] == pytest.approx(0.6, abs=1e-9)
 
 
 def test_device_voltage_of_a_swinging_gate(tmp_path):
@@ -219,6 +221,7 @@ def test_worst_tank_node_in_both_orders(tmp_path, peaks):
     assert figures["vmax_gate_varactor_v"] == pytest.approx(0.6 + peak_on_grid(1.0), abs=1e-6)
     assert figures["vmax_ds_pair_v"] == pytest.approx(peak_on_grid(1.0, either_sign=True), abs=1e-6)
     assert figures["vmax_ds_coupling_v"] == pytest.approx(peak_on_grid(1.0, either_sign=True), abs=1e-6)
+    assert figures["vmax_junction_pair_v"] == pytest.approx(0.6 + peak_on_grid(1.0), abs=1e-6)
 
 
 def test_gate_below_source_counts(tmp_path):
