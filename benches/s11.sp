@@ -81,9 +81,9 @@ set f_second = "$&flo"
 echo "trim: LO $f_second Hz at vtune 0.7 V"
 
 * step vtune linearly to the target and measure again
-* Aim 1.5 MHz above the middle of the range, because the LO falls by about that much
+* Aim 1 MHz above the middle of the range, because the LO falls by up to 1.5 MHz
 * between the trim window and the analysed window.
-let vset = 0.5 + 0.2 * (2458.5e6 - $f_first) / ($f_second - $f_first)
+let vset = 0.5 + 0.2 * (2458e6 - $f_first) / ($f_second - $f_first)
 if vset < 0.1
   let vset = 0.1
 end
@@ -101,9 +101,19 @@ let flo = 50 / (tb - ta)
 set f_third = "$&flo"
 echo "trim: LO $f_third Hz at vtune $v_step V"
 
-* Step once more along the same slope, because the varactor curve bends
-* by several MHz over 0.2 V.
-let vset = $v_step + 0.2 * (2458.5e6 - $f_third) / ($f_second - $f_first)
+* Step once more along the slope to the nearer of the first two points, because the
+* varactor curve bends by several MHz over 0.2 V.
+let vnear = 0.5
+let fnear = $f_first
+if $v_step > 0.6
+  let vnear = 0.7
+  let fnear = $f_second
+end
+let slope = ($f_third - fnear) / ($v_step - vnear)
+if abs($v_step - vnear) < 0.005
+  let slope = ($f_second - $f_first) / 0.2
+end
+let vset = $v_step + (2458e6 - $f_third) / slope
 if vset < 0.1
   let vset = 0.1
 end
