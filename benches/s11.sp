@@ -101,17 +101,13 @@ let flo = 50 / (tb - ta)
 set f_third = "$&flo"
 echo "trim: LO $f_third Hz at vtune $v_step V"
 
-* Step once more along the slope to the nearer of the first two points, because the
+* Step once more along the slope of the parabola through the three points, because the
 * varactor curve bends by several MHz over 0.2 V.
-let vnear = 0.5
-let fnear = $f_first
-if $v_step > 0.6
-  let vnear = 0.7
-  let fnear = $f_second
-end
-let slope = ($f_third - fnear) / ($v_step - vnear)
-if abs($v_step - vnear) < 0.005
-  let slope = ($f_second - $f_first) / 0.2
+let secant = ($f_second - $f_first) / 0.2
+let slope = secant
+if abs($v_step - 0.5) > 0.005 & abs($v_step - 0.7) > 0.005
+  let bend = (($f_third - $f_first) / ($v_step - 0.5) - secant) / ($v_step - 0.7)
+  let slope = secant + bend * (2 * $v_step - 1.2)
 end
 let vset = $v_step + (2458e6 - $f_third) / slope
 if vset < 0.1
