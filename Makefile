@@ -6,11 +6,15 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb p1db
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending convergence layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# integration study at tt: gear and the trapezoidal rule, halving the step from 20 ps
+convergence:
+	signoff sim signoff/dev_convergence.toml convergence --corner tt --samples 0 -j 2 --at trap=0,1
 
 # draw the core from the kit's PCells
 layout: build/gds/lmv_core.gds

@@ -58,7 +58,7 @@ alterparam sig=$sigma_seed
 reset
 
 * release the latched state
-tran 10p 250n
+tran 5p 250n
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)

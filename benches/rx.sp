@@ -50,11 +50,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Integrate by the trapezoidal rule, because gear at 10 ps reads the LO about 0.6 percent low.
-option method=trap
-
 * search every code at vtune 0.6 V
-tran 10p 200n
+tran 5p 200n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0
 let best = 0
@@ -83,9 +80,9 @@ alterparam b2m=$&bit2
 reset
 
 * settle at the chosen code with no RF and measure the LO where the main run is analysed
-* The LO drifts by tens of MHz over the first 200 ns while the bias settles, so the
-* search's own figure would leave the IF far from 20 MHz.
-tran 10p 260n
+* The search reads each code 12 to 22 ns after its step and the LO still falls by about
+* 2 MHz over the first 200 ns, so the tone is placed from this run instead.
+tran 5p 260n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=101 td=200n
@@ -96,7 +93,7 @@ alterparam frf=$&frf
 reset
 
 * main run with the RF tone 20 MHz above the chosen LO
-tran 10p 260n
+tran 5p 260n
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
 meas tran prefw avg pref from=100n to=260n
@@ -118,5 +115,18 @@ let taili = v(xdut.xrx.taili)
 let tailq = v(xdut.xrx.tailq)
 let src = v(xdut.xrx.src)
 wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
+
+* write every device terminal for the device voltages
+wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref) v(vdd) v(vtune) v(xdut.bi) v(xdut.bq)
++ v(xdut.xrx.ctaili) v(xdut.xrx.ctailq) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
++ v(xdut.xrx.taili) v(xdut.xrx.tailq) v(xdut.xrx.tin) v(xdut.xrx.tip) v(xdut.xrx.tqn)
++ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.rs)
++ v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.ref) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.tail)
++ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.sen) v(xdut.xrx.xcmq.tail)
++ v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib) v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb)
++ v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa) v(xdut.xrx.xcore.kqb)
++ v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
++ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1)
++ v(xdut.xrx.xtankq.a2) v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
 .endc
 .end

@@ -60,7 +60,7 @@ alterparam sig=$sigma_seed
 reset
 
 * run a: from the operating point, noise seed only
-tran 10p 250n
+tran 5p 250n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=41 td=200n
@@ -76,7 +76,7 @@ wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-tran 10p 250n
+tran 5p 250n
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
