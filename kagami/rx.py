@@ -13,7 +13,10 @@ IF_NODES = ("ifip", "ifin", "ifqp", "ifqn")
 WAVE = ("time",) + TANKS + IF_NODES + ("taili", "tailq", "src", "idd")
 CODES = 8
 SEARCH_TARGET = 2.442e9
-OFFSET_LIMIT = 5e-3
+# A latched pair puts its whole current, about 1.4 mA, on one side: 1.4 mA x 180 ohm = 252 mV
+# between the IF nodes. A quarter of that, 63 mV, still refuses a latch, while mismatch alone has
+# put up to 16 mV there in samples that oscillate and lock.
+OFFSET_LIMIT = 63e-3
 SWING_LIMIT = 50e-3
 SETTLE = 50e-9
 LOCK_SPREAD = 1e-3
@@ -22,11 +25,16 @@ IF_ESTIMATES = 4
 
 
 def check_operating_point(wave, path):
+    # Refuse a latched pair at the first sample and return the larger offset of the two cells
+    worst = 0.0
     for positive, negative in (("ifip", "ifin"), ("ifqp", "ifqn")):
         offset = wave[positive][0] - wave[negative][0]
         if abs(offset) > OFFSET_LIMIT:
             raise MeasurementError(
-                f"{path}: operating point has {offset * 1e3:.2f} mV between {positive} and {negative}")
+                f"{path}: operating point has {offset * 1e3:.2f} mV between {positive} and {negative}, "
+                "a latched pair")
+        worst = max(worst, abs(offset))
+    return worst
 
 
 def tanks(wave):

@@ -79,6 +79,35 @@ def test_phase_past_minus_180_gives_negative_margin(tmp_path):
     assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
 
 
+def test_wrong_feedback_sign_fails(tmp_path):
+    # T = -1000 / ((1 + s/w1)(1 + s/w2)) once read 252 degrees of margin
+    poles = (1e4, 30e6)
+    write_case(str(tmp_path), loop(1000, poles), -loop(1000, poles))
+    with pytest.raises(MeasurementError, match="loop Q.*not positive"):
+        cmfb.measure(str(tmp_path))
+
+
+def test_dc_gain_known(tmp_path):
+    poles = (1e4, 30e6)
+    write_case(str(tmp_path), loop(1000, poles), loop(1000, poles))
+    figures = cmfb.measure(str(tmp_path))
+    expected = 20 * math.log10(abs(loop(1000, poles, FREQUENCY[:1])[0]))
+    assert expected == pytest.approx(60.0, abs=0.01)
+    assert figures["loop_gain_db"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("weak_loop", ["i", "q"])
+def test_lesser_dc_gain_in_both_orders(tmp_path, weak_loop):
+    poles = (1e4, 30e6)
+    loops = {"i": loop(1000, poles), "q": loop(1000, poles), weak_loop: loop(20, (1e4 * 50, 30e6))}
+    write_case(str(tmp_path), loops["i"], loops["q"])
+    figures = cmfb.measure(str(tmp_path))
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert figures[f"loop_gain_{weak_loop}_db"] == pytest.approx(figures["loop_gain_db"])
+    other = "q" if weak_loop == "i" else "i"
+    assert figures[f"loop_gain_{other}_db"] == pytest.approx(60.0, abs=0.01)
+
+
 def test_no_unity_crossing_fails(tmp_path):
     write_case(str(tmp_path), loop(0.5, (1e4,)), loop(1000, (1e4, 30e6)))
     with pytest.raises(MeasurementError, match="never crosses 1"):
@@ -110,5 +139,6 @@ def test_module_run(tmp_path):
     result = run_module("kagami.cmfb", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["pm_deg", "pm_i_deg", "pm_q_deg", "ugf_i_mhz", "ugf_q_mhz"]
+    assert list(figures) == ["pm_deg", "pm_i_deg", "pm_q_deg", "ugf_i_mhz", "ugf_q_mhz",
+                             "loop_gain_db", "loop_gain_i_db", "loop_gain_q_db"]
     assert figures["pm_deg"] == pytest.approx(exact_margin(1000, poles)[0], abs=0.2)
