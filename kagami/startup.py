@@ -51,7 +51,7 @@ def lock(wave, begin, label):
         settled = end
         progress(f"{label}: never locks, lock time set to the whole {(end - begin) * 1e9:.1f} ns")
     elif np.all(good):
-        settled = begin
+        settled = starts[0]
     else:
         settled = stops[np.nonzero(~good)[0][-1]]
     progress(f"{label}: lock after {(settled - begin) * 1e9:.2f} ns, final I {final_i * 1e3:.1f} mV, "
@@ -65,24 +65,32 @@ def lock(wave, begin, label):
 
 def measure_startup(folder):
     scalar_path = os.path.join(folder, "startup.txt")
-    scalars = read_scalars(scalar_path, ("t_release_b", "t_stop"))
-    release = scalars["t_release_b"]
-    if not 0 <= release < scalars["t_stop"] - FINAL:
-        raise MeasurementError(f"{scalar_path}: t_release_b {release:g} s leaves no record to judge")
+    scalars = read_scalars(scalar_path, ("t_enable_a", "t_release_b", "t_stop"))
+    begins = {"a": scalars["t_enable_a"], "b": scalars["t_release_b"]}
+    for run_name, name in (("a", "t_enable_a"), ("b", "t_release_b")):
+        if not 0 <= begins[run_name] < scalars["t_stop"] - FINAL:
+            raise MeasurementError(f"{scalar_path}: {name} {begins[run_name]:g} s leaves no record to judge")
     runs = {}
-    for run_name, begin in (("a", 0.0), ("b", release)):
+    offsets = {}
+    for run_name in ("a", "b"):
         wave_path = os.path.join(folder, f"startup_{run_name}.dat")
         progress(f"startup: reading {wave_path}")
         wave = read_wave(wave_path, WAVE)
         check_span(wave, wave_path, scalars["t_stop"])
-        check_operating_point(wave, wave_path)
-        runs[run_name] = lock(wave, begin, f"startup run {run_name}")
+        # Run a starts with en low, where both IF nodes sit near vdd, so its first sample only shows
+        # that the receiver was off. Run b starts from the operating point with en high, which is
+        # where a latched pair would show.
+        offsets[run_name] = check_operating_point(wave, wave_path)
+        runs[run_name] = lock(wave, begins[run_name], f"startup run {run_name}")
+    progress(f"startup: operating point offset {offsets['b'] * 1e3:.2f} mV with en high, "
+             f"{offsets['a'] * 1e3:.2f} mV with en low")
     return {
         "lock_ns": max(result["lock"] for result in runs.values()) * 1e9,
         "lock_a_ns": runs["a"]["lock"] * 1e9,
         "lock_b_ns": runs["b"]["lock"] * 1e9,
         "phase_err_deg": max(result["phase_error"] for result in runs.values()),
         "amp_mv": min(result["amplitude"] for result in runs.values()) * 1e3,
+        "op_offset_mv": offsets["b"] * 1e3,
     }
 
 

@@ -97,7 +97,7 @@ def test_swapped_i_and_q_fails(tmp_path):
         rx.measure(str(tmp_path))
 
 
-@pytest.mark.parametrize("offsets", [{"offset_i": 6e-3}, {"offset_q": -6e-3}])
+@pytest.mark.parametrize("offsets", [{"offset_i": 0.252}, {"offset_q": -0.252}])
 def test_operating_point_offset_fails(tmp_path, offsets):
     rx_case(tmp_path, **offsets)
     with pytest.raises(MeasurementError, match="operating point"):
@@ -105,7 +105,7 @@ def test_operating_point_offset_fails(tmp_path, offsets):
 
 
 def test_operating_point_offset_under_limit_passes(tmp_path):
-    rx_case(tmp_path, offset_i=4e-3, offset_q=-4e-3)
+    rx_case(tmp_path, offset_i=9e-3, offset_q=-9e-3)
     rx.measure(str(tmp_path))
 
 

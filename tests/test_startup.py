@@ -12,6 +12,7 @@ from synthetic import IF_COMMON, parse_figures, run_module, time_grid, write_sca
 F_LO = 2.43e9
 STOP = 200e-9
 RELEASE = 60e-9
+ENABLE = 5e-9
 FINAL_I = 0.5
 FINAL_Q = 0.45
 KICK = 1e-3
@@ -27,31 +28,33 @@ def growth_lock(final, tau):
     return tau / 2 * math.log(((final / KICK) ** 2 - 1) / (1 / 0.8 ** 2 - 1))
 
 
-def write_run(path, time, amp_i, amp_q, phase, offset=0.0):
+def write_run(path, time, amp_i, amp_q, phase, offset=0.0, offset_q=0.0):
     theta = 2 * np.pi * F_LO * time
     tank_i = amp_i * np.cos(theta)
     tank_q = amp_q * np.cos(theta + np.radians(phase))
     columns = {"time": time, "tip": 1.0 + tank_i / 2, "tin": 1.0 - tank_i / 2,
                "tqp": 1.0 + tank_q / 2, "tqn": 1.0 - tank_q / 2,
                "ifip": np.full_like(time, IF_COMMON + offset / 2), "ifin": np.full_like(time, IF_COMMON - offset / 2),
-               "ifqp": np.full_like(time, IF_COMMON), "ifqn": np.full_like(time, IF_COMMON)}
+               "ifqp": np.full_like(time, IF_COMMON + offset_q / 2), "ifqn": np.full_like(time, IF_COMMON - offset_q / 2)}
     write_wave(path, columns)
 
 
 def write_case(folder, tau_a=8e-9, phase_tau_a=15e-9, phase_tau_b=10e-9, final_phase=-90.0,
-               final_i=FINAL_I, offset=0.0, final_phase_b=None, final_q_b=FINAL_Q):
+               final_i=FINAL_I, offset=0.0, offset_q=0.0, final_phase_b=None, final_q_b=FINAL_Q):
     time = time_grid(STOP, step=6e-12)
-    # Run a: amplitude grows from the kick while the phase settles from 60 degrees off
-    phase_a = final_phase + 60 * np.exp(-time / phase_tau_a)
-    write_run(os.path.join(folder, "startup_a.dat"), time, growth(time, final_i, tau_a),
-              growth(time, FINAL_Q, tau_a), phase_a, offset)
+    # Run a: held at the kick until en rises, then the amplitude grows while the phase settles from 60 degrees off
+    since = np.clip(time - ENABLE, 0, None)
+    phase_a = final_phase + 60 * np.exp(-since / phase_tau_a)
+    write_run(os.path.join(folder, "startup_a.dat"), time, growth(since, final_i, tau_a),
+              growth(since, FINAL_Q, tau_a), phase_a)
     # Run b: held at +90 degrees until the release, then swings round to the final phase
     after = np.clip(time - RELEASE, 0, None)
     end_b = final_phase if final_phase_b is None else final_phase_b
     phase_b = end_b + (90 - end_b) * np.exp(-after / phase_tau_b)
     write_run(os.path.join(folder, "startup_b.dat"), time, np.full_like(time, final_i),
-              np.full_like(time, final_q_b), phase_b)
-    write_scalars(os.path.join(folder, "startup.txt"), {"t_release_b": RELEASE, "t_stop": STOP})
+              np.full_like(time, final_q_b), phase_b, offset, offset_q)
+    write_scalars(os.path.join(folder, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop": STOP})
     lock_a = max(growth_lock(final_i, tau_a), growth_lock(FINAL_Q, tau_a), phase_tau_a * math.log(60 / 5))
     lock_b = phase_tau_b * math.log(180 / 5)
     return lock_a, lock_b
@@ -87,7 +90,7 @@ def test_never_locks_is_a_result(tmp_path, final_phase):
     # Six degrees off at the end: the runs never lock, which is printed rather than failed
     write_case(str(tmp_path), final_phase=final_phase)
     figures = startup.measure(str(tmp_path), "startup")
-    assert figures["lock_a_ns"] == pytest.approx(STOP * 1e9, abs=1e-6)
+    assert figures["lock_a_ns"] == pytest.approx((STOP - ENABLE) * 1e9, abs=1e-6)
     assert figures["lock_b_ns"] == pytest.approx((STOP - RELEASE) * 1e9, abs=1e-6)
     assert figures["phase_err_deg"] == pytest.approx(6.0, abs=0.1)
 
@@ -110,7 +113,7 @@ def test_wrong_final_sense_never_locks(tmp_path, final_phase):
     write_case(str(tmp_path), final_phase=final_phase)
     figures = startup.measure(str(tmp_path), "startup")
     assert figures["lock_a_ns"] == pytest.approx(figures["lock_ns"])
-    assert figures["lock_ns"] == pytest.approx(STOP * 1e9)
+    assert figures["lock_ns"] == pytest.approx((STOP - ENABLE) * 1e9)
     assert figures["phase_err_deg"] == pytest.approx(abs(final_phase + 90) if final_phase < 180 else 90.0, abs=0.1)
 
 
@@ -120,15 +123,57 @@ def test_no_oscillation_fails(tmp_path):
         startup.measure(str(tmp_path), "startup")
 
 
-def test_operating_point_offset_fails(tmp_path):
-    write_case(str(tmp_path), offset=6e-3)
+@pytest.mark.parametrize("offsets", [{"offset": 0.252}, {"offset_q": -0.252}])
+def test_latched_operating_point_fails(tmp_path, offsets):
+    # The whole pair current of 1.4 mA on one side of 180 ohm
+    write_case(str(tmp_path), **offsets)
+    with pytest.raises(MeasurementError, match="latched pair"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_offset_over_quarter_latch_fails(tmp_path):
+    write_case(str(tmp_path), offset_q=0.07)
     with pytest.raises(MeasurementError, match="operating point"):
         startup.measure(str(tmp_path), "startup")
 
 
+@pytest.mark.parametrize("offset, offset_q", [(9e-3, -2e-3), (3e-3, -9e-3)])
+def test_mismatch_offset_passes_and_is_printed(tmp_path, offset, offset_q):
+    write_case(str(tmp_path), offset=offset, offset_q=offset_q)
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["op_offset_mv"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_enable_after_record_fails(tmp_path):
+    write_case(str(tmp_path))
+    write_scalars(os.path.join(tmp_path, "startup.txt"),
+                  {"t_enable_a": STOP - 10e-9, "t_release_b": RELEASE, "t_stop": STOP})
+    with pytest.raises(MeasurementError, match="t_enable_a"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_missing_enable_time_fails(tmp_path):
+    write_case(str(tmp_path))
+    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_release_b": RELEASE, "t_stop": STOP})
+    with pytest.raises(MeasurementError, match="no t_enable_a"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def test_late_start_counts_from_enable(tmp_path):
+    # Nothing swings for 80 ns after en, then the tanks start: lock is counted from the en edge
+    lock_a, _ = write_case(str(tmp_path))
+    time = time_grid(STOP, step=6e-12)
+    delay = 80e-9
+    since = np.clip(time - ENABLE - delay, 0, None)
+    write_run(os.path.join(tmp_path, "startup_a.dat"), time, growth(since, FINAL_I, 8e-9),
+              growth(since, FINAL_Q, 8e-9), -90.0 + 60 * np.exp(-since / 15e-9))
+    figures = startup.measure(str(tmp_path), "startup")
+    assert abs(figures["lock_a_ns"] * 1e-9 - (lock_a + delay)) <= CYCLE
+
+
 def test_release_after_record_fails(tmp_path):
     write_case(str(tmp_path))
-    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_release_b": STOP, "t_stop": STOP})
+    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_enable_a": ENABLE, "t_release_b": STOP, "t_stop": STOP})
     with pytest.raises(MeasurementError, match="t_release_b"):
         startup.measure(str(tmp_path), "startup")
 
@@ -155,7 +200,8 @@ def test_module_runs(tmp_path):
     write_case(str(tmp_path))
     result = run_module("kagami.startup", tmp_path, "startup")
     assert result.returncode == 0, result.stderr
-    assert set(parse_figures(result.stdout)) == {"lock_ns", "lock_a_ns", "lock_b_ns", "phase_err_deg", "amp_mv"}
+    assert set(parse_figures(result.stdout)) == {"lock_ns", "lock_a_ns", "lock_b_ns", "phase_err_deg", "amp_mv",
+                                                  "op_offset_mv"}
     time = time_grid(STOP, step=6e-12)
     write_run(os.path.join(tmp_path, "latch.dat"), time, growth(time, FINAL_I, 8e-9),
               growth(time, FINAL_Q, 8e-9), np.full_like(time, -90.0))
