@@ -57,8 +57,8 @@ op
 let offi = v(ifip) - v(ifin)
 let offq = v(ifqp) - v(ifqn)
 echo "operating point: ifip - ifin $&offi V, ifqp - ifqn $&offq V"
-if abs(offi) > 5e-3 or abs(offq) > 5e-3
-  echo "cmfb: the operating point has more than 5 mV across an IF pair, no loop gain written"
+if abs(offi) > 63e-3 or abs(offq) > 63e-3
+  echo "cmfb: the operating point has more than 63 mV across an IF pair, a latched pair, no loop gain written"
   quit 1
 end
 

@@ -3,13 +3,15 @@
 
 .param cif=2p rif=50k lbond=1.5n
 .param sig=1u tsn=20p idrv=0 fdrv=2.44e9 trel=20n
+* en: held high with enoff=0, low until ten with enoff=1
+.param enoff=0 ten=5n
 
 * supply and references
 vvdd vdd 0 {vdd}
 iiref vdd iref 50u
 vcm vcmr 0 {vdd-0.18}
 rcm vcmr vcmref 50
-ven ens 0 {vdd}
+ven ens 0 pulse({vdd*(1-enoff)} {vdd} {ten} 0.1n 0.1n 1u 2u)
 ren ens en 1k
 vtn vts 0 0.6
 rtn vts vtune 1k
@@ -57,9 +59,10 @@ let sigma = density * sqrt(1 / (2 * 20e-12))
 echo "seed density $&density A/rtHz, sigma $&sigma A"
 set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
-reset
 
-* run a: from the operating point, noise seed only
+* run a: from the off state, en rising at ten, noise seed only
+alterparam enoff=1
+reset
 tran 10p 250n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
@@ -72,7 +75,8 @@ let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
 
-* run b: driven into the wrong sense at the LO of run a, then released
+* run b: from the operating point with en high, driven into the wrong sense at the LO of run a, then released
+alterparam enoff=0
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
@@ -82,9 +86,11 @@ let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
+let ten = 5n
 let trel = 20n
 let tstop = 250n
-echo "t_release_b = $&trel" > startup.txt
+echo "t_enable_a = $&ten" > startup.txt
+echo "t_release_b = $&trel" >> startup.txt
 echo "t_stop = $&tstop" >> startup.txt
 .endc
 .end

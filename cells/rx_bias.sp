@@ -1,5 +1,5 @@
 * receiver bias
-.subckt rx_bias iref en vgp ctaili ctailq vbp bi bq vdd vss
+.subckt rx_bias iref en vgp ctaili ctailq vbp bi bq gi gq vdd vss
 
 * invert the enable
 xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; minimum inverter, drives gates only
@@ -43,10 +43,33 @@ xrep vgp vgp rs vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u 
 xrr rs vss vss rppd w=1u l=30u b=0   ; 7.8 kohm, puts the pair tail near 0.44 V at tt
 xcv vgp vss cap_cmim w=50u l=50u     ; 3.8 pF, decouples vgp from the pair gate resistors
 
+* delay en for the vgp start pulse
+xrd enb dl vss rhigh w=0.5u l=147u b=0   ; 200 kohm
+xcd dl vss cap_cmim w=11.5u l=11.5u      ; 0.2 pF, the pulse lasts about 0.7 RC, near 28 ns
+xpl enl dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnl enl dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* pull vgp to vdd while en is high and enl still low
+* The replica feed alone charges vgp and the pair gate network at about 10 V/us, which
+* took 160 ns. The replica pulls vgp back down from vdd within about 20 ns.
+xpsa vsa enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 1 mA with the pair in series, 5 pF in a few ns
+xpsb vgp enl vsa vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* hold the M1 gates near their bias with en low
+* vgp at 0 V cuts the pair, so M1 carries no current while its gate is held. A minimum-width
+* diode at about 1 uA, lifted by its source resistor, tracks the M1 gate voltage over the
+* corners within about 30 mV, so the common-mode loop only trims it after en rises.
+xph vht en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; feeds the hold only with en low
+xrh vht vh vss rhigh w=0.5u l=184u b=0    ; 500 kohm, about 1 uA
+xnh vh vh vhs vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum width, strong inversion like M1 at 1 uA
+xrhs vhs vss vss rhigh w=0.5u l=37u b=0   ; 100 kohm, adds about 0.1 V
+xnbi bi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; amplifier side of RB
+xnbq bq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xngi gi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; gate side, so RB adds no delay
+xngq gq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * hold the bias off with en low
 xpo vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; pulls vbp to vdd, nothing fights it
 xno iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; takes the 50 uA reference at about 20 mV
 xnv vgp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnbi bi enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; minimum size, about 1 nA of leakage at ff hot
-xnbq bq enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends rx_bias
