@@ -8,18 +8,19 @@ xrsp1 ifp sp1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit, 200 kohm across the IF
 xrsp2 sp1 sen vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrsn1 ifn sn1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrsn2 sn1 sen vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
-xrsd1 sen foot vss rppd w=0.5u l=98u b=0  ; one unit against two arms of 100 kohm, ratio 1/2
+xrsd1 sen fs vss rppd w=0.5u l=98u b=0  ; one unit against two arms of 100 kohm, ratio 1/2
 
 * divide vcmref with the same units and the same topology
 xrrp1 vcmref rp1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrrp2 rp1 ref vss rppd w=0.5u l=98u b=0      ; 50 kohm unit
 xrrn1 vcmref rn1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrrn2 rn1 ref vss rppd w=0.5u l=98u b=0      ; 50 kohm unit
-xrrd1 ref foot vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
+xrrd1 ref fr vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
 
 * open both dividers with en low
-* One switch carries both feet, so its resistance shifts sense and reference alike.
-xnf foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 40 uA at about 5 mV
+* Each divider has its own switch: a shared foot would pass current from the IF nodes into vcmref while off.
+xnfs fs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 10 uA at about 1 mV
+xnfr fr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * bias the tail from vbp
 xpt tail vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V

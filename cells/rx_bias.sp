@@ -6,25 +6,25 @@ xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * take iref in 4 diode units of 12.5 uA
-xnr1 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; L 1 um for matching and output resistance
-xnr2 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; W/L 4 keeps Vgs - Vth near 0.1 V
-xnr3 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnr4 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnr1 iref iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; L 1 um for matching and output resistance
+xnr2 iref iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; W/L 4 keeps Vgs - Vth near 0.1 V
+xnr3 iref iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnr4 iref iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * sink the coupling tails, 24 units each
 * Each kit instance carries m=6 to keep the netlist short. The four instances still draw mismatch four times.
-xsi1 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.3 mA, coupling factor near 0.18, saturated above about 0.2 V
-xsi2 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi3 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi4 ctaili iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq1 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq2 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq4 ctailq iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi1 ctaili iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.3 mA, coupling factor near 0.18, saturated above about 0.2 V
+xsi2 ctaili iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi3 ctaili iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi4 ctaili iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq1 ctailq iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq2 ctailq iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3 ctailq iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq4 ctailq iref ns vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * feed the PMOS diode
-xnf1 vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2 units, 25 uA
-xnf2 vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnf1 vbp iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2 units, 25 uA
+xnf2 vbp iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * bias the OTA tails
 xpd1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; 2 units of 12.5 uA, wide for moderate inversion
@@ -67,6 +67,14 @@ xnbi bi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 xnbq bq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xngi gi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; gate side, so RB adds no delay
 xngq gq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* ground the mirror's sources only with en high
+* The stack cuts the coupling tails' leakage while off, about 4 uA at ff_hot with the
+* coupling pairs' gates at vdd. Every mirror device shares the switch, so the ratios hold.
+xns1 ns en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=2.65p pd=11.9u ps=17.3u   ; 0.7 mA in four at about 10 mV
+xns2 ns en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=2.65p pd=11.9u ps=17.3u
+xns3 ns en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=2.65p pd=11.9u ps=17.3u
+xns4 ns en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=2.65p pd=11.9u ps=17.3u
 
 * hold the bias off with en low
 xpo vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; pulls vbp to vdd, nothing fights it
