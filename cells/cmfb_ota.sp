@@ -22,8 +22,11 @@ xrrd1 ref fr vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
 xnfs fs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 10 uA at about 1 mV
 xnfr fr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* bias the tail from vbp
-xpt tail vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V
+* bias the tail from vbp, switched off with en low
+xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xps ts enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 4 mV at 14 uA
+xpt tail vbp ts vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V
 
 * compare sense and reference
 * The sense input drives the diode side, so a rising common mode raises out.

@@ -40,11 +40,11 @@ xloadi ifip ifin vdd vss lmv_load
 xloadq ifqp ifqn vdd vss lmv_load
 
 * common-mode loops
-xcmi ifip ifin vcmref outi vbp en vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref outq vbp en vdd vss cmfb_ota
+xcmi ifip ifin vcmref outi vbp enl vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp enl vdd vss cmfb_ota
 
 * bias
-xbias iref en vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
+xbias iref en enl vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
 
 * estimated wire loads, not extracted
 cwti tip vss 5f

@@ -1,9 +1,9 @@
 * receiver bias
-.subckt rx_bias iref en vgp ctaili ctailq vbp bi bq gi gq vdd vss
+.subckt rx_bias iref en enl vgp ctaili ctailq vbp bi bq gi gq vdd vss
 
 * invert the enable
-xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; minimum inverter, drives gates only
-xne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xie enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; switches about 30 fF of gates within 1 ns
+xne enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * take iref in 4 diode units of 12.5 uA
 xnr1 iref iref ns vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; L 1 um for matching and output resistance
@@ -43,11 +43,14 @@ xrep vgp vgp rs vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u 
 xrr rs vss vss rppd w=1u l=30u b=0   ; 7.8 kohm, puts the pair tail near 0.44 V at tt
 xcv vgp vss cap_cmim w=50u l=50u     ; 3.8 pF, decouples vgp from the pair gate resistors
 
-* delay en for the vgp start pulse
-xrd enb dl vss rhigh w=0.5u l=147u b=0   ; 200 kohm
-xcd dl vss cap_cmim w=11.5u l=11.5u      ; 0.2 pF, the pulse lasts about 0.7 RC, near 28 ns
+* delay en by about 30 ns
+* enl starts the common-mode amplifiers and releases the gate hold once vgp and the IF common mode have settled.
+xrd enb dl vss rhigh w=0.5u l=73.5u b=0  ; 200 kohm
+xcd dl vss cap_cmim w=11.5u l=11.5u      ; 0.2 pF, about 0.7 RC to the inverter threshold
 xpl enl dl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnl enl dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xplb enlb enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnlb enlb enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pull vgp to vdd while en is high and enl still low
 * The replica feed alone charges vgp and the pair gate network at about 10 V/us, which
@@ -55,18 +58,18 @@ xnl enl dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 xpsa vsa enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 1 mA with the pair in series, 5 pF in a few ns
 xpsb vgp enl vsa vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* hold the M1 gates near their bias with en low
+* hold the M1 gates near their bias until enl rises
 * vgp at 0 V cuts the pair, so M1 carries no current while its gate is held. A minimum-width
 * diode at about 1 uA, lifted by its source resistor, tracks the M1 gate voltage over the
-* corners within about 30 mV, so the common-mode loop only trims it after en rises.
-xph vht en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; feeds the hold only with en low
+* corners within about 30 mV, so the common-mode loop only trims it once enl starts it.
+xph vht enl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; feeds the hold only with enl low
 xrh vht vh vss rhigh w=0.5u l=184u b=0    ; 500 kohm, about 1 uA
 xnh vh vh vhs vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u   ; minimum width, strong inversion like M1 at 1 uA
 xrhs vhs vss vss rhigh w=0.5u l=37u b=0   ; 100 kohm, adds about 0.1 V
-xnbi bi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; amplifier side of RB
-xnbq bq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xngi gi enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; gate side, so RB adds no delay
-xngq gq enb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnbi bi enlb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; amplifier side of RB
+xnbq bq enlb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xngi gi enlb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; gate side, so RB adds no delay
+xngq gq enlb vh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ground the mirror's sources only with en high
 * The stack cuts the coupling tails' leakage while off, about 4 uA at ff_hot with the
