@@ -1,5 +1,5 @@
 * IF common-mode amplifier
-.subckt cmfb_ota ifp ifn vcmref out vbp en vdd vss
+.subckt cmfb_ota ifp ifn vcmref out vbp en enl vdd vss
 
 * sense the IF common mode, divided by 2
 * Halving, not a third, lifts the pair's inputs and so its tail, which keeps the output PMOS
@@ -18,14 +18,15 @@ xrrn2 rn1 ref vss rppd w=0.5u l=98u b=0      ; 50 kohm unit
 xrrd1 ref fr vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
 
 * open both dividers with en low
+* They close at en, ahead of the amplifier's start at enl, so that sense and reference have settled when it starts.
 * Each divider has its own switch: a shared foot would pass current from the IF nodes into vcmref while off.
 xnfs fs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 10 uA at about 1 mV
 xnfr fr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* bias the tail from vbp, switched off with en low
-xie enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xne enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xps ts enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 4 mV at 14 uA
+* bias the tail from vbp, switched off until enl rises
+xie enlb enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xne enlb enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xps ts enlb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 4 mV at 14 uA
 xpt tail vbp ts vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V
 
 * compare sense and reference

@@ -40,8 +40,8 @@ xloadi ifip ifin vdd vss lmv_load
 xloadq ifqp ifqn vdd vss lmv_load
 
 * common-mode loops
-xcmi ifip ifin vcmref outi vbp enl vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref outq vbp enl vdd vss cmfb_ota
+xcmi ifip ifin vcmref outi vbp en enl vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp en enl vdd vss cmfb_ota
 
 * bias
 xbias iref en enl vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
