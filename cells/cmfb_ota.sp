@@ -1,5 +1,5 @@
 * IF common-mode amplifier
-.subckt cmfb_ota ifp ifn vcmref out vbp en enl vdd vss
+.subckt cmfb_ota ifp ifn vcmref out vbp en en_late vdd vss
 
 * sense the IF common mode, divided by 2
 * Halving, not a third, lifts the pair's inputs and so its tail, which keeps the output PMOS
@@ -8,26 +8,26 @@ xrsp1 ifp sp1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit, 200 kohm across the IF
 xrsp2 sp1 sen vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrsn1 ifn sn1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrsn2 sn1 sen vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
-xrsd1 sen fs vss rppd w=0.5u l=98u b=0  ; one unit against two arms of 100 kohm, ratio 1/2
+xrsd1 sen sense_foot vss rppd w=0.5u l=98u b=0  ; one unit against two arms of 100 kohm, ratio 1/2
 
 * divide vcmref with the same units and the same topology
 xrrp1 vcmref rp1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrrp2 rp1 ref vss rppd w=0.5u l=98u b=0      ; 50 kohm unit
 xrrn1 vcmref rn1 vss rppd w=0.5u l=98u b=0   ; 50 kohm unit
 xrrn2 rn1 ref vss rppd w=0.5u l=98u b=0      ; 50 kohm unit
-xrrd1 ref fr vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
+xrrd1 ref ref_foot vss rppd w=0.5u l=98u b=0     ; 50 kohm unit
 
 * open both dividers with en low
-* They close at en, ahead of the amplifier's start at enl, so that sense and reference have settled when it starts.
+* They close at en, ahead of the amplifier's start at en_late, so that sense and reference have settled when it starts.
 * Each divider has its own switch: a shared foot would pass current from the IF nodes into vcmref while off.
-xnfs fs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 10 uA at about 1 mV
-xnfr fr en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnfs sense_foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 10 uA at about 1 mV
+xnfr ref_foot en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* bias the tail from vbp, switched off until enl rises
-xie enlb enl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xne enlb enl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xps ts enlb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 4 mV at 14 uA
-xpt tail vbp ts vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V
+* bias the tail from vbp, switched off until en_late rises
+xie en_late_b en_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xne en_late_b en_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xps tail_switch en_late_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; about 4 mV at 14 uA
+xpt tail vbp tail_switch vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; one bias unit, about 14 uA, wide for a low saturation voltage at 1.14 V
 
 * compare sense and reference
 * The sense input drives the diode side, so a rising common mode raises out.

@@ -40,11 +40,11 @@ xloadi ifip ifin vdd vss lmv_load
 xloadq ifqp ifqn vdd vss lmv_load
 
 * common-mode loops
-xcmi ifip ifin vcmref outi vbp en enl vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref outq vbp en enl vdd vss cmfb_ota
+xcmi ifip ifin vcmref outi vbp en en_late vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp en en_late vdd vss cmfb_ota
 
 * bias
-xbias iref en enl vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
+xbias iref en en_late vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
 
 * estimated wire loads, not extracted
 cwti tip vss 5f
