@@ -42,15 +42,17 @@ xpb3 out ref tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u p
 xpb4 out ref tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * mirror the diode side
-xna1 da da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 4 units a side, L 4 um for output resistance
-xna2 da da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xna3 da da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xna4 da da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnb1 out da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnb2 out da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnb3 out da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnb4 out da vss vss sg13_lv_nmos w=0.5u l=6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* While da charges at the amplifier's start, the output side takes the whole half tail current
+* onto out. Units of 1.2 um2 keep that charge small; at 3 um2 a unit it raised the M1 current by a fifth at tt.
+xna1 da da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; 4 units a side, L 4 um for output resistance
+xna2 da da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xna3 da da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xna4 da da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnb1 out da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnb2 out da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnb3 out da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xnb4 out da vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * compensate at the output
-xcc out vss cap_cmim w=38u l=38u   ; 2.2 pF puts crossover near 2.7 MHz with 57 deg or more, fast enough to trim the bias after en
+xcc out vss cap_cmim w=38u l=38u   ; 2.2 pF puts crossover near 2.6 MHz with at least 60 deg, fast enough to trim the bias after en
 .ends cmfb_ota
