@@ -62,6 +62,31 @@ if abs(offi) > 63e-3 or abs(offq) > 63e-3
   quit 1
 end
 
+* report the least saturation margin, drain-source less saturation voltage, of the amplifiers' devices
+let margin = 1
+let device = @n.xdut.xcmi.xpt.nsg13_lv_pmos[vds] - @n.xdut.xcmi.xpt.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmi.xpa1.nsg13_lv_pmos[vds] - @n.xdut.xcmi.xpa1.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmi.xpb1.nsg13_lv_pmos[vds] - @n.xdut.xcmi.xpb1.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmi.xna1.nsg13_lv_nmos[vds] - @n.xdut.xcmi.xna1.nsg13_lv_nmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmi.xnb1.nsg13_lv_nmos[vds] - @n.xdut.xcmi.xnb1.nsg13_lv_nmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmq.xpt.nsg13_lv_pmos[vds] - @n.xdut.xcmq.xpt.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmq.xpa1.nsg13_lv_pmos[vds] - @n.xdut.xcmq.xpa1.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmq.xpb1.nsg13_lv_pmos[vds] - @n.xdut.xcmq.xpb1.nsg13_lv_pmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmq.xna1.nsg13_lv_nmos[vds] - @n.xdut.xcmq.xna1.nsg13_lv_nmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let device = @n.xdut.xcmq.xnb1.nsg13_lv_nmos[vds] - @n.xdut.xcmq.xnb1.nsg13_lv_nmos[vdss]
+let margin = (device lt margin) * device + (device ge margin) * margin
+let margin_mv = margin * 1000
+echo "ota_sat_mv = $&margin_mv"
+
 * run the four injections
 foreach n 1 2 3 4
   alterparam inject=$n
