@@ -33,7 +33,7 @@ xpt tail vbp tail_switch vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.
 * The sense input drives the diode side, so a rising common mode raises out.
 * The wells are tied to the pair's source to keep the body effect out of the 1.14 V headroom.
 xpa1 da sen tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 4 units a side, moderate inversion, L 2 um for output resistance
-xpa2 da sen tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 12 um2 a unit, half the first cut, keeps the sense pole above crossover
+xpa2 da sen tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 12 um2 a unit keeps the sense pole above crossover
 xpa3 da sen tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xpa4 da sen tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xpb1 out ref tail tail sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
