@@ -40,11 +40,11 @@ xloadi ifip ifin vdd vss lmv_load
 xloadq ifqp ifqn vdd vss lmv_load
 
 * common-mode loops
-xcmi ifip ifin vcmref outi vbp vdd vss cmfb_ota
-xcmq ifqp ifqn vcmref outq vbp vdd vss cmfb_ota
+xcmi ifip ifin vcmref outi vbp en en_late vdd vss cmfb_ota
+xcmq ifqp ifqn vcmref outq vbp en en_late vdd vss cmfb_ota
 
 * bias
-xbias iref en vgp ctaili ctailq vbp bi bq vdd vss rx_bias
+xbias iref en en_late vgp ctaili ctailq vbp bi bq gi gq vdd vss rx_bias
 
 * estimated IF routes outside the drawn core; the core's own tank and tail wiring is extracted
 cwfip ifip vss 3f
