@@ -8,7 +8,7 @@
 * supply and references
 vvdd vdd 0 {vdd}
 iiref vdd iref 50u
-vcm vcmr 0 {vdd-0.18}
+vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 {vdd}
 ren ens en 1k

@@ -7,7 +7,7 @@
 * supply and references
 vvdd vdd 0 {vdd}
 iiref vdd iref 50u
-vcm vcmr 0 {vdd-0.18}
+vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 {vdd}
 ren ens en 1k
@@ -39,8 +39,8 @@ ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
 inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
 * latched state: 225 mV between the IF nodes of each cell, tank nodes with them
-.ic v(ifip)={vdd-0.18+0.1125} v(ifin)={vdd-0.18-0.1125} v(xdut.xrx.tip)={vdd-0.18+0.1125} v(xdut.xrx.tin)={vdd-0.18-0.1125}
-.ic v(ifqp)={vdd-0.18+0.1125} v(ifqn)={vdd-0.18-0.1125} v(xdut.xrx.tqp)={vdd-0.18+0.1125} v(xdut.xrx.tqn)={vdd-0.18-0.1125}
+.ic v(ifip)={vdd-0.19+0.1125} v(ifin)={vdd-0.19-0.1125} v(xdut.xrx.tip)={vdd-0.19+0.1125} v(xdut.xrx.tin)={vdd-0.19-0.1125}
+.ic v(ifqp)={vdd-0.19+0.1125} v(ifqn)={vdd-0.19-0.1125} v(xdut.xrx.tqp)={vdd-0.19+0.1125} v(xdut.xrx.tqn)={vdd-0.19-0.1125}
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 vvdd vdd 0 {vdd}
 vref vdr 0 {vdd}
 iiref vdr iref 50u
-vcm vcmr 0 {vdd-0.18}
+vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 0
 ren ens en 1k

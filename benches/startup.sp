@@ -9,7 +9,7 @@
 * supply and references
 vvdd vdd 0 {vdd}
 iiref vdd iref 50u
-vcm vcmr 0 {vdd-0.18}
+vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 pulse({vdd*(1-enoff)} {vdd} {ten} 0.1n 0.1n 1u 2u)
 ren ens en 1k

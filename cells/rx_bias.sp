@@ -11,16 +11,16 @@ xnr2 iref iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=
 xnr3 iref iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnr4 iref iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* sink the coupling tails, 24 units each
-* Each kit instance carries m=6 to keep the netlist short. The four instances still draw mismatch four times.
-xsi1 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.3 mA, coupling factor near 0.18, saturated above about 0.2 V
-xsi2 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi3 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsi4 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq1 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq2 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq4 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sink the coupling tails, 16 units each
+* Each kit instance carries m=4 to keep the netlist short. The four instances still draw mismatch four times.
+xsi1 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 0.2 mA, coupling factor near 0.12: less non-signal current in R_L for the gain
+xsi2 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi3 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsi4 ctaili iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq1 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq2 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq4 ctailq iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * feed the PMOS diode
 xnf1 vbp iref mirror_foot vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2 units, 25 uA
