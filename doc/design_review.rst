@@ -44,8 +44,8 @@ The runs named here are the benches of ``signoff/kagami_quad.toml``.
        or a slow start can settle there.
      - blocks osc_start, mc_lock
      - Pair gates AC-coupled through 0.4 pF MIMs with 5 kohm rppd bias. Every
-       bench fails when the operating point shows more than 5 mV between ifp
-       and ifn, or when nothing oscillates.
+       bench fails when the operating point shows a latched pair between ifp
+       and ifn (see D8), or when nothing oscillates.
      - Bench latch (row latch_start): a start with 225 mV forced between the
        IF nodes of each cell must oscillate and lock within 200 ns.
    * - R5
@@ -115,6 +115,114 @@ The runs named here are the benches of ``signoff/kagami_quad.toml``.
      - The tone rule of the S11 bench could drop the band edges, where the
        match is worst.
      - can hide an s11 miss
-     - Bench s11 trims vtune to put the LO near 2442.5 MHz and always drives
-       2.40 and 2.48 GHz. Its measurement fails when either is missing.
+     - Bench s11 trims vtune to put the LO near 2458 MHz (see D14) and always
+       drives 2.40 and 2.48 GHz. Its measurement fails when either is missing.
      - ``tests/test_s11.py``; bench s11 at both bond wires.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists and benches, by its
+waveforms at tt, and by runs at crossings of the operating range, from en, on
+the image side and with independent readings of gain and S11. Each finding
+was fixed at its cause, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - 15.62 dB at tt and 14.66 dB at ff_hot, 0.62 dB over the limit at best.
+     - M1 cut to 48 um with a 20.5 nH gate inductor, the coupling tails cut to
+       0.2 mA, R_L of 200 ohm in rsil, vcmref at vdd - 0.19 V. The attempts are
+       in the design notes.
+     - Rows function_tt and conv_gain, bench rx on the extracted core at every
+       corner; bench s11 for the match.
+   * - D2
+     - The receiver locked 720 ns after en at tt, because the M1 gates were held
+       at 0 V and recharged by the amplifier's slew.
+     - A weak replica holds bi, bq and the M1 gates near their bias while off, a
+       PMOS pulse lifts vgp after en rises, and the amplifiers start and the hold
+       is released about 30 ns after en.
+     - Bench startup run a starts from en rising and counts lock from the en
+       edge (rows osc_start, mc_lock, mc_phase, core_lock);
+       ``tests/test_startup.py`` (``test_late_start_counts_from_enable``).
+   * - D3
+     - At ss_cold the amplifier's output PMOS had 109 mV across it, the loop's DC
+       gain was 16.5 dB and the IF common mode sat 9 mV off vcmref.
+     - Sense and reference dividers halve instead of dividing by 3, which lifts
+       the pair's tail, and the pair and mirror were resized.
+     - Project rows cm_loop_gain (at least 30 dB) and cm_amp_saturation (every
+       amplifier device saturated), bench cmfb at every corner.
+   * - D4
+     - kagami/cmfb.py read 252 degrees of margin for T = -1000/((1 + s/w1)(1 + s/w2)).
+     - The measurement fails when the loop gain at the lowest frequency is not
+       positive.
+     - ``tests/test_cmfb.py`` (``test_wrong_feedback_sign_fails``).
+   * - D5
+     - A reset restored the configuration's gear, so rx's settle and main runs
+       read the LO 0.6 percent low and the RF tone moved it by 3 MHz.
+     - A convergence study chose the trapezoidal rule at 5 ps. The
+       configurations set the method in their options, so every reset keeps it,
+       and every tran line steps at 5 ps.
+     - ``make convergence``; the study is in the design notes.
+   * - D6
+     - Bench lo read each state 12 to 22 ns after its step, and state 0 while
+       the oscillator started.
+     - A 28 ns lead before state 0, and settled runs of the best code at both
+       tuning ends, which must agree with the stepped readings within 2 MHz.
+     - ``tests/test_lo.py`` (``test_settled_run_far_from_stepped_fails``,
+       ``test_held_code_with_less_margin_fails``); bench lo at every corner.
+   * - D7
+     - The pair's gate-coupling corner (69 MHz) is about three times the bench
+       IF, and a hand estimate gave 0.4 dB of IF regeneration.
+     - No change. Runs at a 5 MHz and a 20 MHz IF on the same circuit differ
+       by under 0.2 dB at every corner, and the 5 MHz run reads higher.
+     - ``make if5`` (bench rx with a 5 MHz IF at every corner), recorded in the
+       design notes.
+   * - D8
+     - The 5 mV operating-point bound refused samples that oscillate and lock
+       (up to 16 mV from mismatch alone).
+     - The bound is a quarter of the pair current times R_L (63 mV), and the
+       offset is printed as op_offset_mv.
+     - ``tests/test_startup.py`` and ``tests/test_rx.py`` (a latched 252 mV
+       fails, 9 mV passes); rows mc_lock and mc_phase over 20 samples.
+   * - D9
+     - With en low the IP drew 32 uA from vdd and 27 uA from vcmref.
+     - Every divider has its own en switch at its foot, and the bias mirror's
+       sources return through one en switch.
+     - Bench off and project row off_current (at most 5 uA, iref's own
+       current excluded); ``tests/test_off.py``.
+   * - D10
+     - At 1.32 V the tank nodes reach 1.62 V and the varactors see up to
+       1.47 V from gate to vtune.
+     - Bench rx prints the largest gate-oxide, drain-source and junction
+       voltage of each device class, and bench lo the varactor's over every
+       state. The stress and its reason are stated in the datasheet.
+     - ``tests/test_rx.py`` and ``tests/test_lo.py``; benches rx and lo at
+       ff_hot.
+   * - D11
+     - About 81 mV peak per IF pin at f_LO at tt.
+     - Stated in the datasheet with what it asks of the next stage.
+     - Bench rx record (tanks and IF pins).
+   * - D12
+     - benches/cmfb.sp held a line-for-line copy of the receiver top.
+     - The top kagami_quad_open brings each amplifier output and gate-bias
+       input out as two ports, and kagami_quad joins them. Bench cmfb drives
+       kagami_quad_open.
+     - Bench cmfb.
+   * - D13
+     - Every run warned that ind_q10 was redefined, because rx_input used it.
+     - The gate inductor is placed in the top, so rx_input uses no cell of the
+       project.
+     - Run logs of every bench.
+   * - D14
+     - The tones' images about the LO fell 0.44 Hann bin from the tones.
+     - A 250 ns window, tones at 2400, 2408, 2416 and 2480 MHz, and an LO
+       trimmed into the 2454 to 2460 MHz range where every image is at least
+       3 bins from every tone. The measurement fails otherwise.
+     - ``tests/test_s11.py`` (``test_image_near_a_tone_fails``); bench s11.
