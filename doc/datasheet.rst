@@ -11,7 +11,7 @@ quadrature.
 Operation
 ---------
 
-The transconductor M1 of each cell is a common-source sg13_lv NMOS, 64 um
+The transconductor M1 of each cell is a common-source sg13_lv NMOS, 48 um
 wide. Both gates are fed from one gate inductor Lg through their own DC-block
 MIM, and both sources return to vss through one degeneration inductor Ls, so
 each cell receives half of the matched input current. M1's drain is the tail
@@ -19,13 +19,15 @@ of an NMOS cross-coupled pair, which is the negative resistance of the LC
 oscillator and, because it switches at the LO, the current-commutating mixer.
 
 The tank inductor is split into two 4 nH halves. Each half returns from its
-tank node to an IF node, which returns to vdd through 180 ohm in parallel
-with 0.5 pF. The IF network is part of the LO loop, so the LO frequency moves
+tank node to an IF node, which returns to vdd through 200 ohm of rsil in
+parallel with 0.5 pF. rsil is used because its resistance rises with
+temperature and spreads less than rppd, which holds the gain up at the fast
+and hot corner. The IF network is part of the LO loop, so the LO frequency moves
 with the capacitance that you load the IF pins with. The pair's gates are
 AC-coupled to the opposite tank nodes through 0.4 pF MIMs and biased through
 5 kohm rppd resistors, because a DC-coupled pair would latch at DC.
 
-Each cell also has a coupling pair on its own 0.3 mA tail, driven from the
+Each cell also has a coupling pair on its own 0.2 mA tail, driven from the
 other cell's tank nodes, direct in cell I and crossed in cell Q. An rppd in
 series with each coupling gate lags the injection by about 55 degrees, which
 leaves one stable mode, with LO Q lagging LO I by 90 degrees.
@@ -35,7 +37,10 @@ on vtune) and a 3-bit MIM bank. Each bank bit is a pair of MIMs with one NMOS
 switch between them, pulled to vdd by PMOS devices when off.
 
 Each cell's IF common mode is held at vcmref by its own five-transistor OTA,
-which sets M1's gate bias through a 20 kohm rppd.
+which sets M1's gate bias through a 20 kohm rppd. The OTA senses the IF
+common mode and vcmref through equal dividers of one half, and its loop gain
+is above 30 dB at every corner, so the IF common mode sits within a few mV of
+vcmref. The drop across each IF load is then vdd less vcmref.
 
 Changes from the published 90 nm design
 ---------------------------------------
@@ -97,16 +102,28 @@ Ports
      - bias reference current
    * - vcmref
      - input
-     - vdd - 0.18 V
-     - IF common-mode reference, loaded by about 37 kohm to vss
+     - vdd - 0.19 V
+     - IF common-mode reference, loaded by about 50 kohm to vss while en is high
 
 Note the IF sense. The LO of cell Q lags that of cell I, so for an RF tone
 above the LO the IF of Q leads the IF of I, and for a tone below the LO it
 lags. Your image-reject combiner must use this sense.
 
-With en low every bias current is off and both M1 gates are held at vss. The
-common-mode dividers still draw about 16 uA each from the IF nodes and from
-vcmref, and the reference current keeps flowing into iref.
+Enable
+------
+
+With en low every bias current and every common-mode divider is off, vgp is
+held at vss so that M1 carries no current, and the M1 gates and the amplifier
+outputs are held near their bias by a weak replica of about 1 uA. The IP then
+draws at most a few uA from vdd and vcmref (bench off). The reference current
+keeps flowing into iref, into a switch that holds the pin near vss, so you
+should turn it off with en where standby current matters.
+
+When en rises, the dividers close, a PMOS pulse lifts vgp within about 20 ns,
+and about 30 ns later an internal delayed enable starts both common-mode
+amplifiers and releases the gate hold. The tanks start from the noise and
+lock in quadrature within the time that row osc_start gives (bench startup,
+counted from the en edge).
 
 Performance
 -----------
