@@ -51,6 +51,10 @@ but only after 168 ns at tt and 196 ns at ss_cold, because the IF nodes must fir
 through R_L and the 2 pF load while the AC-coupled pair gates recover. The
 row latch_start holds it to 200 ns.
 
+The enable rework below shortened it, because the common-mode loop no longer
+pushes the gates while the IF nodes recover: 44.6, 94.9 and 53.6 ns at tt,
+ss_cold and ff_hot (bench latch, before the gain changes).
+
 Wrong quadrature sense stays stable
 -----------------------------------
 
@@ -62,15 +66,73 @@ gates from 3 to 5.9 kohm (about 55 degrees) fixed it: run b locks to -90
 degrees within 27 ns at every corner. Raising the tail back to 0.4 mA also
 fixed it in a hand run, but costs gain.
 
-LO drift after start-up
------------------------
+LO drift after start-up (corrected)
+-----------------------------------
 
-The LO drifts down by 15 to 20 MHz over the first 200 ns while the bias
-settles, so a tone placed 20 MHz above the code search's frequency landed
-35 MHz above the LO of the main run. Bench rx now settles 260 ns at the chosen
-code with no RF, measures the LO where the main run is analysed, and places
-the tone from that figure. The IF of the main run is then near 23 MHz, the
-remaining 3 MHz being pulling by the RF tone.
+An earlier note put a 15 to 20 MHz LO drift over the first 200 ns down to the
+bias settling, and 3 MHz of pulling down to the RF tone. Both were the solver.
+A reset in a deck restores the configuration's options, so in bench rx only
+the code search ran by the trapezoidal rule and the settle and main runs ran
+by gear at 10 ps, which reads the LO about 0.6 percent low and takes longer
+steps with the tone on. With the trapezoidal rule at 5 ps and no RF, the LO
+at code 3 falls by 2.1 MHz over the first 260 ns (2444.9 MHz from 25 to
+50 ns, 2442.8 MHz from 200 to 260 ns), 0.7 MHz of it after 100 ns, and the
+-50 dBm tone pulls it by 0.02 MHz. Bench rx keeps its settle run, because
+the search reads each code 12 to 22 ns after its step.
+
+Integration method and step
+---------------------------
+
+The study (``make convergence``, a copy of bench rx's settle and main runs at
+tt, code 3, vtune 0.6 V, -50 dBm, the tone 20 MHz above each setting's own
+settled LO) halves the step from 20 to 2.5 ps for both methods.
+
+========  ======  ===============  =========  ================  ==========
+method    step    LO, RF on (MHz)  gain (dB)  pull by RF (MHz)  CPU (s)
+========  ======  ===============  =========  ================  ==========
+gear      20 ps   2371.46          15.698     -55.90            127
+gear      10 ps   2424.95          15.626     -3.02             149
+gear      5 ps    2439.23          15.672     -0.01             212
+gear      2.5 ps  2442.84          15.679     -0.01             456
+trap      20 ps   2425.27          15.727     -9.75             97
+trap      10 ps   2439.30          15.680     -0.02             132
+trap      5 ps    2442.83          15.680     -0.02             211
+trap      2.5 ps  2443.73          15.680     -0.01             440
+========  ======  ===============  =========  ================  ==========
+
+Halving the trapezoidal step from 5 to 2.5 ps moves the LO by 0.037 percent
+and the gain by 0.001 dB, so the trapezoidal rule at 5 ps is the cheapest
+setting within 0.1 percent and 0.05 dB (at 10 ps the LO still moves by
+0.14 percent). Both configurations set the method in their options, so
+every reset keeps it, and every tran line steps at 5 ps. A 260 ns
+whole-receiver transient then takes about 105 CPU seconds, about 35 percent
+over the 1.5 CPU minutes budgeted for it. Note that ngspice keeps options as
+variables of the same name, so a control variable called method is
+overwritten by every reset.
+
+Stepped LO readings
+-------------------
+
+Bench lo read each 22 ns state 12 to 22 ns after its step and read state 0
+while the oscillator started. With the trapezoidal rule at 5 ps a stepped
+state settles within 0.1 MHz 12 ns after its step, so the states stay 22 ns
+long and a 28 ns lead now holds state 0. The bench then holds its best code
+at each tuning end from power-up, and fails when the settled and stepped
+readings differ by more than 2 MHz (at most 0.49 MHz at any corner before
+the gain changes).
+
+S11 tone images
+---------------
+
+The images of the tones about the LO fell 0.44 Hann bin from the tones. With
+the old tones no LO 20 MHz clear of every tone keeps the images 3 bins away
+in a 200 ns window. The window is now 250 ns and the tones are at 2400, 2408,
+2416 and 2480 MHz. The trim aims at 2458 MHz, inside the 2454 to 2460 MHz
+range that is free of images, and the measurement fails outside it. The aim
+sits 1 MHz above the middle because the LO falls by up to 1.5 MHz between
+the trim window and the analysed window, and the trim's second step follows
+the slope of a parabola through its three points, because a straight secant
+left the LO 0.1 MHz from the limit at ff_hot.
 
 Operating-point offset under mismatch
 -------------------------------------
@@ -90,6 +152,12 @@ over the same 20 samples:
 The longer pairs triple the pair's gate capacitance, which lowers its
 switching speed and moves the tank, and they were not carried into the
 design in this cut. The rows mc_lock and mc_phase stay pending.
+
+The 5 mV bound itself was the fault: a latched pair puts the pair current on
+one side, about 250 mV, while mismatch alone puts up to 16 mV there in
+samples that lock. The bound is now a quarter of the pair current times R_L
+(63 mV), every bench prints the offset (op_offset_mv), and the pairs keep
+their 0.13 um units.
 
 Input compression not measurable
 --------------------------------
@@ -208,3 +276,64 @@ The extracted netlist has one device for each finger (16 for each pair side
 instead of 4 units), and the PDK draws its length mismatch once for each
 instance. The rows under mismatch therefore see about half of the
 schematic's pair mismatch spread when they simulate the extracted core.
+
+Common-mode amplifier output in triode
+--------------------------------------
+
+The amplifier's inputs sat near 0.33 V, so its tail sat only about 0.8 V above
+ground. With the output at the M1 gate voltage of ss_cold (0.70 V), the output
+PMOS had about 0.11 V across it and left saturation, which cut the loop gain
+to 16.5 dB. The dividers now halve instead of dividing by three, which lifts
+the inputs to 0.48 to 0.57 V and the tail to 0.94 to 0.98 V. Longer pair and
+mirror devices then give 32.3 to 33.9 dB (bench cmfb), and every device keeps
+at least 41 mV of saturation margin.
+
+Shared divider foot
+-------------------
+
+A first version opened both dividers with one shared switch. That left a path
+from the IF nodes (at vdd) through both dividers into vcmref, which carried
+1.8 uA while off. Each divider now has its own switch.
+
+Coupling-tail leakage while off
+-------------------------------
+
+With en low the coupling pairs' gates sit at vdd through the tank and the tail
+sinks see about 20 mV on their gates, which leaked about 4 uA at ff_hot. All
+mirror sources now return through one en-gated foot switch, so the sinks are
+stacked while off and the mirror ratios are unchanged.
+
+Slow bias start
+---------------
+
+The replica feed needed 160 ns to charge vgp, and the M1 gates started from
+0 V. The gates are now held near their bias by a weak replica while off, and
+vgp at 0 V keeps M1's current at zero. A PMOS pulse lifts vgp in about 20 ns
+after en rises. It leaves vgp up to 0.13 V high at ff_hot, which decays over
+about 200 ns.
+
+Amplifier acting during the turn-on transient
+---------------------------------------------
+
+An amplifier running from en integrated the turn-on transient of the IF common
+mode and pushed the gates about 30 mV too high, so the tank amplitude
+overshot by 21 percent. The amplifier now starts, and the hold is released,
+at an internal delayed enable about 30 ns after en. The dividers close at en,
+so they have settled by then.
+
+Start kick from the amplifier's mirror
+--------------------------------------
+
+While the mirror's diode node charged at the amplifier's start, the output side
+took the whole half tail current, and at tt the M1 current rose by about a
+fifth. Mirror units of 1.2 um2 instead of 3 um2 cut this, and the lock time
+from en at tt fell from 105.8 to 25.6 ns at a loop-gain cost under 0.5 dB.
+The mechanism was read from the waveforms.
+
+Hold accuracy at the corners
+----------------------------
+
+The weak hold tracks the M1 gate within -10, -21 and +29 mV at tt, ss_cold and
+ff_hot. That error sets the lock time from en at the extreme corners, where
+the common-mode loop must trim it after the delayed enable (25.6, 83.9 and
+102.2 ns from en at tt, ss_cold and ff_hot, before the gain changes).
