@@ -125,6 +125,32 @@ amplifiers and releases the gate hold. The tanks start from the noise and
 lock in quadrature within the time that row osc_start gives (bench startup,
 counted from the en edge).
 
+LO at the IF pins
+-----------------
+
+The LO current of each tank closes through the IF network, so each IF pin
+carries about 84 mV peak at f_LO at tt (168 mV differential), 88 mV at
+ss_cold and 82 mV at ff_hot (bench rx, extracted core). The IF pins sit at
+vcmref, about 1 V, so the next stage must take an input common mode near
+vdd less 0.19 V, and its first pole or filter must reject about 170 mV
+differential at 2.4 GHz without rectifying it or letting it through as
+offset. An IF amplifier with a capacitive input and a pole below 100 MHz
+does both.
+
+Device voltages
+---------------
+
+The kit's process specification gives a gate-source limit of 1.65 V at 125 C
+for the sg13_lv devices and a drain-source breakdown of at least 2.0 V, and
+the kit's device models flag any terminal pair above 1.6 V. Bench rx prints
+the largest gate-oxide, drain-source and junction voltage of each device
+class, and bench lo the varactor's over every tuning state. At 1.32 V and
+85 C the largest is 1.58 V (rx) on an off bank bit, whose MIM plate, held at
+vdd by its pull-up, swings against its gate at 0 V, and 1.56 V (lo) from a
+varactor gate to its bulk at the top of the tuning range. Both stay under
+both limits, with 0.02 to 0.04 V to the models' flag, so you should keep the
+supply within the operating range.
+
 Performance
 -----------
 
