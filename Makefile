@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending convergence layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending convergence if5 layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -15,6 +15,10 @@ $(BENCHES): layout
 # integration study at tt: gear and the trapezoidal rule, halving the step from 20 ps
 convergence:
 	signoff sim signoff/dev_convergence.toml convergence --corner tt --samples 0 -j 2 --at trap=0,1
+
+# bench rx with a 5 MHz IF at every corner, against the pair's IF regeneration
+if5: layout
+	signoff sim $(CONFIG) rx --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --at fif=5e6 --out build/if5
 
 # draw the core from the kit's PCells
 layout: build/gds/lmv_core.gds

@@ -5,6 +5,10 @@
 * -50 dBm available from 50 ohm
 .param vemf=2m
 .param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
+* IF of the main run, two IF periods analysed after 160 ns
+.param fif=20e6
+.csparam fif={fif}
+.csparam tmain={2/fif+160n}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -86,21 +90,21 @@ tran 5p 260n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=101 td=200n
-let frf = 100 / (tb - ta) + 20e6
+let frf = 100 / (tb - ta) + fif
 set f_rf_chosen = "$&frf"
 alterparam rfon=1
 alterparam frf=$&frf
 reset
 
-* main run with the RF tone 20 MHz above the chosen LO
-tran 5p 260n
+* main run with the RF tone fif above the chosen LO
+tran 5p $&tmain
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
-meas tran prefw avg pref from=100n to=260n
-meas tran emf max v(s0) from=100n to=260n
-meas tran vddm avg v(vdd) from=100n to=260n
+meas tran prefw avg pref from=100n to=$&tmain
+meas tran emf max v(s0) from=100n to=$&tmain
+meas tran vddm avg v(vdd) from=100n to=$&tmain
 let vavail = emf / 2
-let tstop = 260n
+let tstop = tmain
 echo "f_rf = $f_rf_chosen" > rx_main.txt
 echo "v_avail = $&vavail" >> rx_main.txt
 echo "vdd = $&vddm" >> rx_main.txt
