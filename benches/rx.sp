@@ -121,16 +121,19 @@ let src = v(xdut.xrx.src)
 wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
 
 * write every device terminal for the device voltages
-wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref) v(vdd) v(vtune) v(xdut.bi) v(xdut.bq)
-+ v(xdut.xrx.ctaili) v(xdut.xrx.ctailq) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
+wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref)
++ v(vdd) v(vtune) v(xdut.bi) v(xdut.bq) v(xdut.xrx.ctaili)
++ v(xdut.xrx.ctailq) v(xdut.xrx.en_late) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
 + v(xdut.xrx.taili) v(xdut.xrx.tailq) v(xdut.xrx.tin) v(xdut.xrx.tip) v(xdut.xrx.tqn)
-+ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.rs)
-+ v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.ref) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.tail)
-+ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.sen) v(xdut.xrx.xcmq.tail)
-+ v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib) v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb)
-+ v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa) v(xdut.xrx.xcore.kqb)
-+ v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
-+ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1)
-+ v(xdut.xrx.xtankq.a2) v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
++ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.delay) v(xdut.xrx.xbias.en_late_b)
++ v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.hold) v(xdut.xrx.xbias.hold_feed) v(xdut.xrx.xbias.hold_foot) v(xdut.xrx.xbias.mirror_foot)
++ v(xdut.xrx.xbias.pulse) v(xdut.xrx.xbias.rs) v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.en_late_b) v(xdut.xrx.xcmi.ref)
++ v(xdut.xrx.xcmi.ref_foot) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.sense_foot) v(xdut.xrx.xcmi.tail) v(xdut.xrx.xcmi.tail_switch)
++ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.en_late_b) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.ref_foot) v(xdut.xrx.xcmq.sen)
++ v(xdut.xrx.xcmq.sense_foot) v(xdut.xrx.xcmq.tail) v(xdut.xrx.xcmq.tail_switch) v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib)
++ v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb) v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa)
++ v(xdut.xrx.xcore.kqb) v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
++ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1) v(xdut.xrx.xtankq.a2)
++ v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
 .endc
 .end

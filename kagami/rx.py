@@ -51,17 +51,28 @@ def device_terminals():
             classes["bank"] += [(plate_p, control, plate_n, "0"), (plate_p, control, "0", "0"),
                                 (plate_n, control, "0", "0")]
             classes["pullup"] += [(plate, control, "vdd", "vdd") for plate in (plate_p, plate_n)]
-    vbp, vgp, enb = "xdut.xrx.vbp", "xdut.xrx.vgp", bias + "enb"
+    vbp, vgp, enb, late = "xdut.xrx.vbp", "xdut.xrx.vgp", bias + "enb", "xdut.xrx.en_late"
+    foot, hold = bias + "mirror_foot", bias + "hold"
     for prefix, out in otas:
-        tail, diode = prefix + "tail", prefix + "da"
-        classes["ota"] += [(tail, vbp, "vdd", "vdd"), (diode, prefix + "sen", tail, tail),
-                           (out, prefix + "ref", tail, tail), (diode, diode, "0", "0"), (out, diode, "0", "0")]
+        tail, diode, late_b = prefix + "tail", prefix + "da", prefix + "en_late_b"
+        classes["ota"] += [
+            (prefix + "sense_foot", "en", "0", "0"), (prefix + "ref_foot", "en", "0", "0"),
+            (late_b, late, "vdd", "vdd"), (late_b, late, "0", "0"),
+            (prefix + "tail_switch", late_b, "vdd", "vdd"), (tail, vbp, prefix + "tail_switch", "vdd"),
+            (diode, prefix + "sen", tail, tail), (out, prefix + "ref", tail, tail),
+            (diode, diode, "0", "0"), (out, diode, "0", "0")]
     classes["bias"] = [
-        (enb, "en", "vdd", "vdd"), (enb, "en", "0", "0"), ("iref", "iref", "0", "0"),
-        ("xdut.xrx.ctaili", "iref", "0", "0"), ("xdut.xrx.ctailq", "iref", "0", "0"),
-        (vbp, "iref", "0", "0"), (vbp, vbp, "vdd", "vdd"), (vgp, vbp, "vdd", "vdd"),
-        (vgp, vgp, bias + "rs", "0"), (vbp, "en", "vdd", "vdd"), ("iref", enb, "0", "0"),
-        (vgp, enb, "0", "0"), ("xdut.bi", enb, "0", "0"), ("xdut.bq", enb, "0", "0"),
+        (enb, "en", "vdd", "vdd"), (enb, "en", "0", "0"), ("iref", "iref", foot, "0"),
+        ("xdut.xrx.ctaili", "iref", foot, "0"), ("xdut.xrx.ctailq", "iref", foot, "0"),
+        (vbp, "iref", foot, "0"), (vbp, vbp, "vdd", "vdd"), (vgp, vbp, "vdd", "vdd"),
+        (vgp, vgp, bias + "rs", "0"),
+        (late, bias + "delay", "vdd", "vdd"), (late, bias + "delay", "0", "0"),
+        (bias + "en_late_b", late, "vdd", "vdd"), (bias + "en_late_b", late, "0", "0"),
+        (bias + "pulse", enb, "vdd", "vdd"), (vgp, late, bias + "pulse", "vdd"),
+        (bias + "hold_feed", late, "vdd", "vdd"), (hold, hold, bias + "hold_foot", "0"),
+        ("xdut.bi", bias + "en_late_b", hold, "0"), ("xdut.bq", bias + "en_late_b", hold, "0"),
+        ("xdut.xrx.gi", bias + "en_late_b", hold, "0"), ("xdut.xrx.gq", bias + "en_late_b", hold, "0"),
+        (foot, "en", "0", "0"), (vbp, "en", "vdd", "vdd"), ("iref", enb, "0", "0"), (vgp, enb, "0", "0"),
     ]
     return classes
 
