@@ -5,6 +5,10 @@
 * -50 dBm available from 50 ohm
 .param vemf=2m
 .param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
+* IF of the main run, two IF periods analysed after 160 ns
+.param fif=20e6
+.csparam fif={fif}
+.csparam tmain={2/fif+160n}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -86,21 +90,21 @@ tran 5p 260n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=101 td=200n
-let frf = 100 / (tb - ta) + 20e6
+let frf = 100 / (tb - ta) + fif
 set f_rf_chosen = "$&frf"
 alterparam rfon=1
 alterparam frf=$&frf
 reset
 
-* main run with the RF tone 20 MHz above the chosen LO
-tran 5p 260n
+* main run with the RF tone fif above the chosen LO
+tran 5p $&tmain
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
-meas tran prefw avg pref from=100n to=260n
-meas tran emf max v(s0) from=100n to=260n
-meas tran vddm avg v(vdd) from=100n to=260n
+meas tran prefw avg pref from=100n to=$&tmain
+meas tran emf max v(s0) from=100n to=$&tmain
+meas tran vddm avg v(vdd) from=100n to=$&tmain
 let vavail = emf / 2
-let tstop = 260n
+let tstop = tmain
 echo "f_rf = $f_rf_chosen" > rx_main.txt
 echo "v_avail = $&vavail" >> rx_main.txt
 echo "vdd = $&vddm" >> rx_main.txt
@@ -117,16 +121,19 @@ let src = v(xdut.xrx.src)
 wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
 
 * write every device terminal for the device voltages
-wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref) v(vdd) v(vtune) v(xdut.bi) v(xdut.bq)
-+ v(xdut.xrx.ctaili) v(xdut.xrx.ctailq) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
+wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref)
++ v(vdd) v(vtune) v(xdut.bi) v(xdut.bq) v(xdut.xrx.ctaili)
++ v(xdut.xrx.ctailq) v(xdut.xrx.en_late) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
 + v(xdut.xrx.taili) v(xdut.xrx.tailq) v(xdut.xrx.tin) v(xdut.xrx.tip) v(xdut.xrx.tqn)
-+ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.rs)
-+ v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.ref) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.tail)
-+ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.sen) v(xdut.xrx.xcmq.tail)
-+ v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib) v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb)
-+ v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa) v(xdut.xrx.xcore.kqb)
-+ v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
-+ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1)
-+ v(xdut.xrx.xtankq.a2) v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
++ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.delay) v(xdut.xrx.xbias.en_late_b)
++ v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.hold) v(xdut.xrx.xbias.hold_feed) v(xdut.xrx.xbias.hold_foot) v(xdut.xrx.xbias.mirror_foot)
++ v(xdut.xrx.xbias.pulse) v(xdut.xrx.xbias.rs) v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.en_late_b) v(xdut.xrx.xcmi.ref)
++ v(xdut.xrx.xcmi.ref_foot) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.sense_foot) v(xdut.xrx.xcmi.tail) v(xdut.xrx.xcmi.tail_switch)
++ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.en_late_b) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.ref_foot) v(xdut.xrx.xcmq.sen)
++ v(xdut.xrx.xcmq.sense_foot) v(xdut.xrx.xcmq.tail) v(xdut.xrx.xcmq.tail_switch) v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib)
++ v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb) v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa)
++ v(xdut.xrx.xcore.kqb) v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
++ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1) v(xdut.xrx.xtankq.a2)
++ v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
 .endc
 .end
