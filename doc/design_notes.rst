@@ -211,11 +211,12 @@ IF regeneration of the pair
 The pair's gate coupling corner (5 kohm, 0.46 pF, about 69 MHz) is about
 three times the bench IF. A hand estimate gave the pair a loop gain near 0.1
 at the bench IF, which would raise the gain there by about 0.4 dB over the
-1 MHz figure. Runs at a 5 MHz IF against a 20 MHz IF, on the same circuit,
-gave 16.23 against 16.13 dB at ff_hot and 17.57 against 17.52 dB at ss_cold
-(15.73 against 15.68 dB at tt on the first cut): the lower IF reads
-higher, by the IF pole's roll-off, so no regeneration lifts the bench
-figure. The corner was kept, since raising it tenfold would have loaded the
+1 MHz figure. ``make if5`` runs bench rx with a 5 MHz IF at every corner.
+On the final circuit with the extracted core it gave 17.13, 17.87 and
+16.17 dB at tt, ss_cold and ff_hot, against 17.07, 17.79 and 16.08 dB at the
+20 MHz bench IF (bench rx in the sign-off run of the same commit). The lower
+IF reads higher by 0.06 to 0.09 dB, which is the IF pole's roll-off, so no
+regeneration lifts the bench figure. The corner was kept, since raising it tenfold would have loaded the
 tank with the gate resistors or divided the LO at the pair gates.
 
 Coupling gates routed through the tank crossing
