@@ -155,12 +155,15 @@ Performance
 -----------
 
 See the results table in the README, which names the run behind each
-figure. Every figure there is from the schematic, with estimated wire loads
-on the tank, tail and IF nets. The core's layout and the LTV model are not
-built yet.
+figure. The core lmv_core is drawn and extracted, and every row of the
+receiver simulates it; the other blocks are schematics with estimated wire
+loads on the routes outside the core. The LTV model is not built yet.
 
 Plots
 -----
+
+The plots are drawn by ``python3 -m kagami.plots RUN`` from the records of
+the sign-off run that ``.ci/run`` makes.
 
 .. image:: lo_tuning.png
 
@@ -169,6 +172,11 @@ bench lo.
 
 .. image:: startup.png
 
-LO phase of Q against I while the oscillator starts at tt, from bench
-startup: run a starts from the operating point with a noise seed, run b is
-driven into the wrong sense for 20 ns and released.
+LO phase of Q against I at tt, from bench startup: run a starts when en
+rises at 5 ns, with a noise seed, and run b is driven into the wrong sense
+and released.
+
+.. image:: lmv_core_layout.png
+
+The drawn core, cell I on the left and its mirror image, cell Q, on the
+right (``make layout-png``).

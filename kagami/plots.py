@@ -51,7 +51,7 @@ def lo_tuning(run, out):
 
 def startup(run, out):
     plt.figure(figsize=(6, 4))
-    for name, label in (("a", "from the operating point"), ("b", "released from the wrong sense")):
+    for name, label in (("a", "from en rising at 5 ns"), ("b", "released from the wrong sense")):
         wave = read_wave(os.path.join(run, "spec", "startup", "tt", f"startup_{name}.dat"), TANKS)
         time = wave["time"]
         starts, _, phase = spectra.cycle_phases(time, wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"], 0, time[-1])
