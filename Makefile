@@ -23,8 +23,11 @@ if5: layout
 # draw the core from the kit's PCells
 layout: build/gds/lmv_core.gds
 
+# Give each build its own temporary folder, because the PDK's PCell library writes
+# and removes fixed file names there and two builds at once (fault copies) collide.
 build/gds/lmv_core.gds: layout/lmv_core.py
-	$(PYTHON_EXE) layout/lmv_core.py $@
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/lmv_core.py $@
 
 # picture of the drawn core for the documents
 layout-png: layout
