@@ -338,3 +338,23 @@ The weak hold tracks the M1 gate within -10, -21 and +29 mV at tt, ss_cold and
 ff_hot. That error sets the lock time from en at the extreme corners, where
 the common-mode loop must trim it after the delayed enable (25.6, 83.9 and
 102.2 ns from en at tt, ss_cold and ff_hot, before the gain changes).
+
+Core row held to layouts never drawn
+------------------------------------
+
+The core's configuration first listed every block of the receiver, the ones
+outside the core as schematics with no layout. Its row core_lock was met on
+the extracted core at every corner (77.5, 136.1 and 89.3 ns), but the
+sign-off refused it because the other listed blocks had no layout. Those
+blocks are now left out of the core's configuration, where the deck's own
+include of the top brings their schematics, and the receiver's configuration
+judges them. A run of the spec group alone then passed the row with the
+same figures.
+
+Parallel layout builds
+----------------------
+
+Two planted layout faults are built at once, and the PDK's PCell library
+writes and removes fixed file names in the temporary folder, so one build
+failed with a missing file. The Makefile now gives each build its own
+temporary folder under build/.

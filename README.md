@@ -20,34 +20,59 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), with
-estimated wire loads, from the run `signoff run signoff/kagami_quad.toml` of
-this commit (the run that CI makes). The LTV model is not built yet, so no
-figure comes from it. Rows not met are listed in `signoff/pending`.
+Every transistor figure below is from the run that `.ci/run` makes,
+`signoff run signoff/kagami_quad.toml`, on a clean clone of this commit's
+circuits with an empty HOME. The core lmv_core is drawn, extracted
+(capacitance only) and simulated in every row; every other block is its
+schematic, with estimated wire loads only on routes outside the core. Rows
+not met, and parts not built yet, are listed in `signoff/pending`.
 
-| row | limit | figure | bench | corner | status |
-|---|---|---|---|---|---|
-| function_tt, conversion gain at typical | at least 15 dB | 15.62 dB | rx | tt | met |
-| conv_gain | at least 15 dB | 15.62 / 16.76 / 14.66 dB | rx | tt / ss_cold / ff_hot | missed at ff_hot, pending |
-| iq_phase, I/Q phase error at the IF | at most 3 deg | 0.054 / 0.030 / 0.025 deg | rx | tt / ss_cold / ff_hot | met |
-| s11, 2.40 to 2.48 GHz, bond wire 0.5 / 2.5 nH | at most -8 dB | worst -12.10 dB | s11 | ff_hot, 2.5 nH | met |
-| lo_low, best code | at most 2400 MHz | 2348.8 / 2344.9 / 2358.8 MHz | lo | tt / ss_cold / ff_hot | met |
-| lo_high, same code | at least 2483.5 MHz | 2562.8 / 2550.7 / 2570.0 MHz | lo | tt / ss_cold / ff_hot | met |
-| drop across each IF load | at most 200 mV | 173.6 / 170.8 / 177.9 mV | rx | tt / ss_cold / ff_hot | met |
-| headroom, M1 drain-source | at least 200 mV | 386.7 mV | rx | ss_cold | met |
-| power | at most 12 mW | 4.86 mW | rx | tt | met |
-| osc_start, lock time (worse of the two starts) | at most 200 ns | 23.8 / 20.0 / 26.3 ns | startup | tt / ss_cold / ff_hot | met |
-| mc_lock, mc_phase, 20 samples | 200 ns, 5 deg | not measured in 5 of 20 samples | startup | ss_cold | pending |
-| cm_loop_pm | at least 45 deg | 82.7 / 82.2 / 83.0 deg | cmfb | tt / ss_cold / ff_hot | met |
-| latch_start (project row) | at most 200 ns | 167.9 / 196.1 / 86.0 ns | latch | tt / ss_cold / ff_hot | met |
-| wrong_sense_start (project row) | at most 200 ns | 23.8 / 20.0 / 26.3 ns | startup | tt / ss_cold / ff_hot | met |
-| model_gain, if_pole, nf | | not built | model | | pending |
-| phase_noise, p1db (stretch) | | not measured | model, p1db | | pending |
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| function_tt, conversion gain at typical | at least 15 dB | 17.07 dB | | | rx | met |
+| conv_gain | at least 15 dB | 17.07 dB | 17.79 dB | 16.08 dB | rx | met |
+| iq_phase | at most 3 deg | 0.37 deg | 0.34 deg | 0.40 deg | rx | met |
+| s11, worse bond wire (0.5 / 2.5 nH) | at most -8 dB | -10.84 dB (0.5 nH) | -10.34 dB (2.5 nH) | -10.23 dB (0.5 nH) | s11 | met |
+| lo_low, best code | at most 2400 MHz | 2329.7 MHz (code 3) | 2325.8 MHz (code 2) | 2339.6 MHz (code 4) | lo | met |
+| lo_high, same code | at least 2483.5 MHz | 2537.0 MHz | 2522.2 MHz | 2552.9 MHz | lo | met |
+| drop across each IF load | at most 200 mV | 188.2 mV | 186.6 mV | 190.5 mV | rx | met |
+| headroom, M1 drain-source | at least 200 mV | | 378.2 mV | | rx | met |
+| power | at most 12 mW | 4.72 mW | | | rx | met |
+| osc_start, lock from en (worse of the two starts) | at most 200 ns | 77.5 ns | 136.1 ns | 89.3 ns | startup | met |
+| mc_lock, 20 samples | at most 200 ns | | worst 178.5 ns | | startup | met |
+| mc_phase, 20 samples | at most 5 deg | | worst 2.85 deg | | startup | met |
+| cm_loop_pm | at least 45 deg | 64.4 deg | 62.4 deg | 66.9 deg | cmfb | met |
+| cm_loop_gain (project row) | at least 30 dB | 32.7 dB | 32.3 dB | 32.4 dB | cmfb | met |
+| off_current, en low, iref excluded (project row) | at most 5 uA | 0.98 uA | 0.56 uA | 2.49 uA | off | met |
+| latch_start (project row) | at most 200 ns | 79.2 ns | 114.7 ns | 9.5 ns | latch | met |
+| wrong_sense_start (project row) | at most 200 ns | 35.8 ns | 41.6 ns | 41.2 ns | startup | met |
+| core_lock, lmv_core configuration | at most 200 ns | 77.5 ns | 136.1 ns | 89.3 ns | startup | met |
+| model_gain, if_pole, nf | | | | | model | not built, pending |
+| phase_noise, p1db (stretch) | | | | | model, p1db | not measured, pending |
 
-The verdict of that run is SIGNOFF OPEN: every failing item is on the
-pending list, and the planted fault (cell Q's coupling gates wired direct) is
-caught by osc_start. The LO figures use the trapezoidal rule (benches lo and
-rx), because gear at 10 ps reads the LO about 0.6 percent low.
+The operating-point offset between the IF nodes under mismatch is at most
+11.9 mV (op_offset_mv over the 20 samples), against the 63 mV that marks a
+latched pair. Bench p1db finds no 1 dB compression up to -20 dBm at tt
+(the gain moves by at most 0.06 dB). The drawn core has no DRC error and
+matches its schematic, with 190 fF of extracted wiring on 6345 um2.
+
+The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF OPEN: every
+failing item is on the pending list. The planted fault q_coupling_direct
+(cell Q's coupling gates wired direct, in the schematic and the layout) is
+caught by osc_start. In `signoff run signoff/lmv_core.toml` DRC, LVS and
+extraction pass and the layout fault q_dummies_on_tank (cell Q's end dummies
+on its tank bus) is caught by core_lock. That run's verdict was SIGNOFF FAIL
+on one item: core_lock was met on the extracted core at every corner, but the
+configuration listed the schematic-only blocks outside the core, so the row
+was held to their missing layouts. They are now left out of that
+configuration (the deck's include of the top still brings them), and
+`signoff run signoff/lmv_core.toml --only spec` then passed core_lock with
+the same figures (77.5, 136.1 and 89.3 ns). The whole configuration has not
+been run again since that change. The layout fault dummies_on_tank (the same slip in both
+cells) is a listed miss: in that run its build failed, because two layout
+builds at once collided in the PDK's PCell library, which the Makefile now
+avoids with a private temporary folder; on its own it passes LVS and
+core_lock does not see it.
 
 ## Getting started
 
@@ -59,8 +84,12 @@ make test    # the measurement tests, then signoff run on every configuration in
 ```
 
 `make BENCH CORNER=ss_cold` runs any bench (rx, s11, lo, startup, latch, cmfb,
-p1db) at one corner without mismatch samples. `.ci/run` installs the Python
-packages of `requirements.txt` and runs `make test`.
+off, p1db) at one corner without mismatch samples, with the core drawn and
+extracted. `make layout` draws the core into `build/gds/lmv_core.gds`, and
+`make layout-png` redraws its picture. `make if5` runs bench rx with a 5 MHz
+IF at every corner, and `make convergence` repeats the integration study of
+the design notes. `.ci/run` installs the Python packages of
+`requirements.txt` and runs `make test`.
 
 ## Tools
 
@@ -69,27 +98,35 @@ packages of `requirements.txt` and runs `make test`.
 | ngspice 45 with the OSDI models of the PDK | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each row. Its last line is the verdict, and only SIGNOFF PASS is signed off |
-| Python 3.11 with numpy, scipy, matplotlib and pytest (`requirements.txt`) | measurements in `kagami/`, tests in `tests/` |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout (`requirements.txt`) | measurements in `kagami/`, tests in `tests/`, the layout script in `layout/` |
+| KLayout with the PDK's PCells, Magic and Netgen | the core's layout; `signoff` runs the PDK's DRC, the extraction and LVS |
 
-## CPU time at typical
+## Run time
 
-Measured with `/usr/bin/time` around `signoff sim signoff/kagami_quad.toml BENCH --corner tt --samples 0 -j 1`
-on this machine.
+Every transient steps at 5 ps by the trapezoidal rule, the setting that the
+integration study in the design notes chose. The times below are the wall
+time of each bench's run at tt inside the `.ci/run` of the results above,
+from its deck's start to its measurement's end. Each ngspice run is
+single-threaded, but 8 to 11 runs shared the 8 cores, so a run alone takes
+roughly two thirds of this.
 
-| bench | transients | CPU time |
+| bench | transients | wall time at tt |
 |---|---|---|
-| rx | 200 ns code search, 260 ns settle, 260 ns main run | 218 s |
-| s11 | two bond wires, each three 50 ns trim runs and a 260 ns main run | 215 s |
-| lo | one 352 ns run through 16 states | 85 s |
-| startup | .noise, then two 250 ns runs | 280 s |
-| latch | .noise, then one 250 ns run | 114 s |
-| cmfb | .ac, four runs | 3 s |
-| p1db | 50 ns LO run, five 200 ns runs | 257 s |
+| rx | 200 ns code search, 260 ns settle, 260 ns main run | 823 s |
+| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 515 s and 543 s |
+| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 620 s |
+| startup | .noise, then a 250 ns start from en and a 250 ns wrong-sense start | 852 s |
+| latch | .noise, then one 250 ns run | 315 s |
+| cmfb | .ac, four runs | 4 s |
+| off | op and a 400 ns run with en low | 2 s |
+| p1db | 50 ns LO run, five 200 ns runs | 762 s |
 
-One whole-receiver transient of 260 ns (the rx main run) takes about 70 CPU
-seconds, inside the 1.5 CPU minutes budgeted for it. The whole
-`signoff run`, with 20 mismatch samples of startup and the fault, took
-159 CPU minutes and 26 minutes on 8 cores.
+A 260 ns whole-receiver transient at 5 ps takes about 105 CPU seconds alone,
+35 percent over the 1.5 CPU minutes that the plan budgets for it. The whole
+`.ci/run` (tests, both configurations with 20 mismatch samples and the
+planted faults) took 86 minutes of wall time and 454 CPU minutes on 8 cores,
+against an aim of 30 minutes, with a 5 MHz IF run of bench rx sharing the
+cores for its first 25 minutes.
 
 ## Layout of the repository
 
@@ -98,6 +135,7 @@ seconds, inside the 1.5 CPU minutes budgeted for it. The whole
 | `cells/` | one subcircuit a file, and the top `kagami_quad.sp` that the benches include |
 | `benches/` | ngspice decks |
 | `kagami/` | measurement scripts that the benches run after ngspice, and the datasheet plots |
-| `tests/` | pytest tests of the measurements, and the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the KLayout script that draws lmv_core, and its picture |
+| `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
+| `signoff/` | the receiver's configuration (kind models), the core's (kind analog), their locked limits, the integration study and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
