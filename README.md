@@ -21,8 +21,10 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every transistor figure below is from the run that `.ci/run` makes,
-`signoff run signoff/kagami_quad.toml`, on a clean clone of this commit's
-circuits with an empty HOME. The core lmv_core is drawn, extracted
+`signoff run signoff/kagami_quad.toml`, on a clean clone of commit 56c7b90
+with an empty HOME. Later commits change documents, the plots' labels, the
+Makefile's layout build and the core's configuration, not the circuits or
+benches. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
