@@ -197,7 +197,7 @@ def conversion(wave, f_rf, v_avail, label):
              f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns, gain I {gains['I']:.3f} dB, Q {gains['Q']:.3f} dB")
     return {
         "start": start, "stop": stop, "f_lo": f_lo, "f_if": f_if, "lo_phase": lo_phase,
-        "gain": min(gains.values()), "if_phase": if_phase,
+        "gain": min(gains.values()), "gains": gains, "if_phase": if_phase,
     }
 
 

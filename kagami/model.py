@@ -1,0 +1,568 @@
+# LTV model bench
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from kagami import ltv, rx, spectra
+from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "cells", "kagami_quad.sp")
+RX_DECK = os.path.join(ROOT, "benches", "rx.sp")
+
+STATES = 16
+HARMONICS = (1, 3, 5)
+F_SPEC_IF = 1e6
+LO_PERIODS = 20
+OFFSET = 1e6
+SAMPLES = 20
+SWEEP_POINTS = 401
+SWEEP_SPAN = 0.1
+
+INJECTION = (20e6, 50e6, 100e6)
+INJECTION_CURRENT = 20e-6
+INJECTION_STOP = 260e-9
+INJECTION_WINDOW = 100e-9
+
+# the rx bench's sources, which the block runs repeat
+SOURCE_RESISTANCE = 50.0
+BOND_WIRE = 1.5e-9
+VCM_DROP = 0.19
+VTUNE = 0.6
+IREF = 50e-6
+
+CELLS = {"I": ("tip", "tin", "taili", "ctaili"), "Q": ("tqp", "tqn", "tailq", "ctailq")}
+GATES = ("gia", "gib", "gqa", "gqb", "kia", "kib", "kqa", "kqb")
+TANK_NODES = ("tip", "tin", "tqp", "tqn")
+TAILS = ("taili", "tailq", "ctaili", "ctailq")
+BIAS = ("bi", "bq")
+CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
+    r"unable to open|undefined parameter|is not a valid|transient op started", re.I | re.M)
+
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise MeasurementError(f"{name} {os.environ[name]} is not a file")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def top_text():
+    # The receiver top without its leaf includes, which the sign-off netlist supplies
+    with open(TOP) as handle:
+        return "".join(line for line in handle if not line.lower().startswith(".include"))
+
+
+def prelude(title, site, header=None):
+    return (f"* {title}\n.include \"{header or site['header']}\"\n.include \"{site['netlist']}\"\n"
+            f"{top_text()}\n")
+
+
+def simulate(name, text, site):
+    # Run one deck in its own folder; any ngspice error, a non-zero exit or a missing output fails
+    # Start from an empty folder, since the decks append to their records
+    folder = os.path.join(site["folder"], name)
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text + "\n.end\n")
+    progress(f"model: running {name}")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    found = NGSPICE_ERROR.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise MeasurementError(f"model block {name} failed: {reason}; see {folder}/{name}.log")
+    return folder
+
+
+# receiver transient
+
+def receiver(site):
+    with open(RX_DECK) as handle:
+        lines = handle.read().split("\n")
+    include = [index for index, line in enumerate(lines) if line.lower().startswith(".include")]
+    if len(include) != 1:
+        raise MeasurementError(f"{RX_DECK}: expected one .include line, found {len(include)}")
+    body = "\n".join(lines[include[0] + 1:]).replace(".end\n", "")
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    folder = simulate("receiver", prelude("model receiver run", site) + body, site)
+
+    scalars = read_scalars(os.path.join(folder, "rx_main.txt"),
+                           ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "t_stop"))
+    wave = read_wave(os.path.join(folder, "rx_main.dat"), rx.WAVE)
+    check_span(wave, folder, scalars["t_stop"])
+    rx.check_operating_point(wave, folder)
+    result = rx.conversion(wave, scalars["f_rf"], scalars["v_avail"], "model receiver")
+    stress = read_wave(os.path.join(folder, rx.STRESS_FILE), ("time",) + tuple(rx.stress_nodes()))
+    check_span(stress, folder, scalars["t_stop"])
+    return scalars, result, stress
+
+
+def injection_run(site, scalars):
+    # IF impedance of the running receiver: the rx deck's sources at the chosen code, no RF, and
+    # small IF currents into each cell at bins 2, 5 and 10 of the last 100 ns
+    with open(RX_DECK) as handle:
+        text = handle.read()
+    start = text.lower().index(".include")
+    start = text.index("\n", start) + 1
+    sources = text[start:text.index(".control")]
+    bits = [(int(scalars["code"]) >> bit) & 1 for bit in range(3)]
+    sources, count = re.subn(r"(?m)^\.param srch=1 rfon=0 b0m=0 b1m=0 b2m=0",
+                             f".param srch=0 rfon=0 b0m={bits[0]} b1m={bits[1]} b2m={bits[2]}", sources)
+    if count != 1:
+        raise MeasurementError(f"{RX_DECK}: bank and RF parameters not found")
+    deck = prelude("model receiver run with IF injection", site) + sources
+    for cell, (positive_net, negative_net) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
+        for frequency in INJECTION:
+            deck += f"ij{cell}{int(frequency / 1e6)} {negative_net} {positive_net} dc 0 " \
+                    f"sin(0 {INJECTION_CURRENT} {frequency:.9g} 0 0 0)\n"
+    deck += CONTROL + f"tran 5p {INJECTION_STOP:.9g}\n"
+    deck += "wrdata injection.dat ifip ifin ifqp ifqn tip tin tqp tqn\n.endc\n"
+    folder = simulate("injection", deck, site)
+    wave = read_wave(os.path.join(folder, "injection.dat"),
+                     ("time", "ifip", "ifin", "ifqp", "ifqn", "tip", "tin", "tqp", "tqn"))
+    check_span(wave, folder, INJECTION_STOP)
+    time = wave["time"]
+    stop = time[-1]
+    begin = stop - INJECTION_WINDOW
+    for tank in (wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"]):
+        if spectra.amplitude(time, tank, begin, stop) < rx.SWING_LIMIT:
+            raise MeasurementError("injection run: a tank does not oscillate")
+    impedances = {}
+    for cell, (positive_net, negative_net) in (("I", ("ifip", "ifin")), ("Q", ("ifqp", "ifqn"))):
+        output = wave[positive_net] - wave[negative_net]
+        # a sine drive is the phasor -j I
+        impedances[cell] = {frequency: spectra.phasor(time, output, frequency, begin, stop)
+                            / (-1j * INJECTION_CURRENT) / 2 for frequency in INJECTION}
+    return impedances
+
+
+def operating_point(stress, result):
+    # Means over whole LO periods, the coupling lag, the tank swing, and the core's nets at N states
+    f_lo = result["f_lo"]
+    period = 1 / f_lo
+    stop = result["stop"]
+    start = stop - LO_PERIODS * period
+    time = stress["time"]
+
+    def net(name):
+        if name in BIAS:
+            return stress[f"xdut.{name}"]
+        if name in GATES:
+            return stress[f"xdut.xrx.xcore.{name}"]
+        return stress[f"xdut.xrx.{name}"]
+
+    means = {name: spectra.mean(time, net(name), start, stop)
+             for name in GATES + TANK_NODES + TAILS + BIAS + ("vgp",)}
+    moments = stop - period + (np.arange(STATES) + 0.5) * period / STATES
+    states = [{name: float(np.interp(moment, time, net(name))) for name in GATES + TANK_NODES}
+              for moment in moments]
+    lags = []
+    for gate, drive in (("kia", "tqp"), ("kib", "tqn"), ("kqa", "tin"), ("kqb", "tip")):
+        ratio = spectra.phasor(time, net(gate) - means[gate], f_lo, start, stop) / \
+            spectra.phasor(time, net(drive) - means[drive], f_lo, start, stop)
+        lags.append(-np.angle(ratio))
+    swing = spectra.amplitude(time, net("tip") - net("tin"), start, stop)
+    swing_q = spectra.amplitude(time, net("tqp") - net("tqn"), start, stop)
+    return {"means": means, "states": states, "coupling_lag": float(np.mean(lags)),
+            "swing": min(swing, swing_q)}
+
+
+# block fixtures
+
+def supplies(site, code):
+    bits = [(int(code) >> bit) & 1 for bit in range(3)]
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        f"vcm vcmref 0 {{vdd-{VCM_DROP}}}",
+        "ven en 0 {vdd}",
+        f"vtn vtune 0 {VTUNE}",
+    ]
+    lines += [f"vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
+    return "\n".join(lines) + "\n"
+
+
+def receiver_instance(point, suffix="", rf_ac=False, gates=None, tanks=None, tails=None, gm_off=False):
+    # One open-loop receiver with its M1 gate bias held at the running value and chosen nets forced
+    name = f"xdut{suffix}"
+    lines = [
+        f"iiref{suffix} vdd iref{suffix} {IREF}",
+        f"vs{suffix} s0{suffix} 0 dc 0" + (" ac 1" if rf_ac else ""),
+        f"rs{suffix} s0{suffix} sp{suffix} {SOURCE_RESISTANCE}",
+        f"lb{suffix} sp{suffix} rfin{suffix} {BOND_WIRE}",
+        f"{name} vdd 0 rfin{suffix} ifip{suffix} ifin{suffix} ifqp{suffix} ifqn{suffix} vtune b0 b1 b2 "
+        f"en iref{suffix} vcmref bi{suffix} outi{suffix} bq{suffix} outq{suffix} kagami_quad_open",
+        f"vbi{suffix} bi{suffix} 0 {point['means']['bi']:.6f}",
+        f"vbq{suffix} bq{suffix} 0 {point['means']['bq']:.6f}",
+        f"routi{suffix} outi{suffix} 0 1g",
+        f"routq{suffix} outq{suffix} 0 1g",
+        f"cli{suffix} ifip{suffix} ifin{suffix} {{cif}}",
+        f"rli{suffix} ifip{suffix} ifin{suffix} {{rif}}",
+        f"clq{suffix} ifqp{suffix} ifqn{suffix} {{cif}}",
+        f"rlq{suffix} ifqp{suffix} ifqn{suffix} {{rif}}",
+    ]
+    for group, prefix in ((gates, f"{name}.xcore."), (tanks, f"{name}."), (tails, f"{name}.")):
+        for net, value in (group or {}).items():
+            lines.append(f"vf{net}{suffix} {prefix}{net} 0 dc {value:.6f}")
+    if gm_off:
+        lines += [f"vfgi{suffix} {name}.gi 0 dc 0", f"vfgq{suffix} {name}.gq 0 dc 0"]
+    return "\n".join(lines) + "\n"
+
+
+def echo(file, name, expression):
+    return f"let value = {expression}\necho \"{name} = $&value\" >> {file}\n"
+
+
+# transconductor block
+
+def gm_block(site, point, scalars, f_lo):
+    # M1 of each cell into its tail held at the running voltage, pair and coupling gates low
+    tails = {net: point["means"][net] for net in TAILS}
+    text = prelude("model block: input network and transconductors", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, rf_ac=True, gates={gate: 0.0 for gate in GATES}, tails=tails)
+    text += "hsense nsense 0 vftaili 1\n" + CONTROL + "op\n"
+    text += "".join(echo("gm.txt", f"i_{net}", f"abs(i(vf{net}))") for net in TAILS)
+    text += f"ac lin 1 {scalars['f_rf']:.9g} {scalars['f_rf']:.9g}\n"
+    text += echo("gm.txt", "tail_per_emf", "abs(i(vftaili))")
+    text += echo("gm.txt", "tail_per_emf_q", "abs(i(vftailq))")
+    text += "setplot const\n"
+    for order in HARMONICS:
+        frequency = order * f_lo
+        text += f"noise v(nsense) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
+        text += echo("gm.txt", f"tail_noise_{order}", "onoise_spectrum")
+        text += "setplot const\n"
+    text += ".endc\n"
+    folder = simulate("gm", text, site)
+    names = tuple(f"i_{net}" for net in TAILS) + ("tail_per_emf", "tail_per_emf_q") + \
+        tuple(f"tail_noise_{order}" for order in HARMONICS)
+    values = read_scalars(os.path.join(folder, "gm.txt"), names)
+    emf_share = 0.5
+    return {
+        "transconductance": {"I": values["tail_per_emf"] / emf_share,
+                             "Q": values["tail_per_emf_q"] / emf_share},
+        "tail_noise": {order: values[f"tail_noise_{order}"] ** 2 for order in HARMONICS},
+        "currents": {net: values[f"i_{net}"] for net in TAILS},
+    }
+
+
+# frozen switching states
+
+def state_alters(state):
+    text = ""
+    for net in GATES + TANK_NODES:
+        text += f"alter @vf{net}[dc] = {state[net]:.6f}\n"
+    return text
+
+
+def states_block(site, point, scalars, f_lo, f_if):
+    # Commutated tail current and IF loading of the core at each state, M1 and the tail wiring in place
+    # The last state holds every core gate low, the reference for the IF loading.
+    text = prelude("model block: frozen switching states, transfer", site)
+    text += supplies(site, scalars["code"])
+    first = point["states"][0]
+    text += receiver_instance(point, gates={net: first[net] for net in GATES},
+                              tanks={net: first[net] for net in TANK_NODES})
+    text += "iti xdut.taili 0 dc 0 ac 1\nitq xdut.tailq 0 dc 0 ac 1\n"
+    text += CONTROL
+    off = dict(first, **{gate: 0.0 for gate in GATES})
+    for index, state in enumerate(point["states"] + [off]):
+        text += state_alters(state) + "op\n"
+        text += "alter @iti[acmag] = 1\nalter @itq[acmag] = 1\n"
+        text += "".join(f"alter @vf{net}[acmag] = 0\n" for net in TANK_NODES)
+        for order in HARMONICS:
+            frequency = order * f_lo
+            text += f"ac lin 1 {frequency:.9g} {frequency:.9g}\n"
+            for cell, (positive_net, negative_net, _, _) in CELLS.items():
+                difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
+                text += echo("states.txt", f"g{order}{cell.lower()}_re_{index}", f"real{difference}")
+                text += echo("states.txt", f"g{order}{cell.lower()}_im_{index}", f"imag{difference}")
+            text += "setplot const\n"
+
+        # the whole path from the source, for comparison with G_m times commutation
+        text += "alter @iti[acmag] = 0\nalter @itq[acmag] = 0\nalter @vs[acmag] = 1\n"
+        text += f"ac lin 1 {f_lo:.9g} {f_lo:.9g}\n"
+        for cell, (positive_net, negative_net, _, _) in CELLS.items():
+            difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
+            text += echo("states.txt", f"h{cell.lower()}_re_{index}", f"real{difference}")
+            text += echo("states.txt", f"h{cell.lower()}_im_{index}", f"imag{difference}")
+        text += "setplot const\nalter @vs[acmag] = 0\n"
+
+        # half a volt on each drain in antiphase, for the IF admittance
+        text += "alter @iti[acmag] = 0\nalter @itq[acmag] = 0\n"
+        for positive_net, negative_net, _, _ in CELLS.values():
+            text += f"alter @vf{positive_net}[acmag] = 0.5\nalter @vf{positive_net}[acphase] = 0\n"
+            text += f"alter @vf{negative_net}[acmag] = 0.5\nalter @vf{negative_net}[acphase] = 180\n"
+        text += f"ac lin 1 {f_if:.9g} {f_if:.9g}\n"
+        for cell, (positive_net, negative_net, _, _) in CELLS.items():
+            admittance = f"(i(vf{negative_net}) - i(vf{positive_net}))"
+            text += echo("states.txt", f"y{cell.lower()}_re_{index}", f"real{admittance}")
+            text += echo("states.txt", f"y{cell.lower()}_im_{index}", f"imag{admittance}")
+        text += "setplot const\n"
+    text += ".endc\n"
+    folder = simulate("states", text, site)
+    count = STATES + 1
+    names = [f"g{order}{cell.lower()}_{part}_{index}" for order in HARMONICS for cell in CELLS
+             for part in ("re", "im") for index in range(count)]
+    names += [f"y{cell.lower()}_{part}_{index}" for cell in CELLS for part in ("re", "im")
+              for index in range(count)]
+    names += [f"h{cell.lower()}_{part}_{index}" for cell in CELLS
+              for part in ("re", "im") for index in range(count)]
+    values = read_scalars(os.path.join(folder, "states.txt"), names)
+
+    def series(key):
+        return [complex(values[f"{key}_re_{index}"], values[f"{key}_im_{index}"]) for index in range(count)]
+
+    transfer = {(order, cell): series(f"g{order}{cell.lower()}")[:STATES]
+                for order in HARMONICS for cell in CELLS}
+    loading = {}
+    for cell in CELLS:
+        admittance = series(f"y{cell.lower()}")
+        loading[cell] = {"admittance": np.mean(admittance[:STATES]) - admittance[STATES],
+                         "direct": series(f"h{cell.lower()}")[:STATES]}
+    return transfer, loading
+
+
+def noise_block(site, point, scalars, gm):
+    # IF noise of the pair, coupling pair and loads at each state; M1 off and its current ideal
+    text = prelude("model block: frozen switching states, IF noise", site)
+    text += supplies(site, scalars["code"])
+    first = point["states"][0]
+    text += receiver_instance(point, gates={net: first[net] for net in GATES},
+                              tanks={net: first[net] for net in TANK_NODES}, gm_off=True)
+    text += f"iti xdut.taili 0 dc {gm['currents']['taili']:.6e} ac 1\n"
+    text += f"itq xdut.tailq 0 dc {gm['currents']['tailq']:.6e}\n"
+    text += "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
+    text += CONTROL + ""
+    for index, state in enumerate(point["states"]):
+        text += state_alters(state) + "op\n"
+        text += f"noise v(np,nn) iti lin 1 {F_SPEC_IF:.9g} {F_SPEC_IF:.9g}\n"
+        text += echo("noise.txt", f"state_noise_{index}", "onoise_spectrum")
+        text += "setplot const\n"
+    text += ".endc\n"
+    folder = simulate("noise", text, site)
+    values = read_scalars(os.path.join(folder, "noise.txt"),
+                          tuple(f"state_noise_{index}" for index in range(STATES)))
+    return [values[f"state_noise_{index}"] ** 2 for index in range(STATES)]
+
+
+# IF load and tank
+
+def load_block(site, point, scalars, f_lo):
+    # IF impedance with every core gate held low, and the tank's with the core's tails lifted to vdd
+    # Held gates would load the tank through the 0.4 pF gate couplers, so the tank run leaves
+    # them free and turns the pairs off at their sources instead.
+    text = prelude("model block: IF load", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, gates={net: 0.0 for net in GATES})
+    text += "iif ifin ifip dc 0 ac 1\n" + CONTROL + "op\n"
+    text += "ac dec 20 1e5 1e9\nlet zr = real(v(ifip) - v(ifin))\nlet zi = imag(v(ifip) - v(ifin))\n"
+    text += "wrdata if_load.dat zr zi\n.endc\n"
+    folder = simulate("if_load", text, site)
+    if_load = read_wave(os.path.join(folder, "if_load.dat"), ("frequency", "zr", "zi"), "frequency")
+
+    text = prelude("model block: tank", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, tails={net: site["vdd"] for net in TAILS})
+    text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL + "op\n"
+    low, high = f_lo * (1 - SWEEP_SPAN), f_lo * (1 + SWEEP_SPAN)
+    text += f"ac lin {SWEEP_POINTS} {low:.9g} {high:.9g}\n"
+    text += "let zr = real(v(xdut.tip) - v(xdut.tin))\nlet zi = imag(v(xdut.tip) - v(xdut.tin))\n"
+    text += "wrdata tank.dat zr zi\n.endc\n"
+    folder = simulate("tank", text, site)
+    tank = read_wave(os.path.join(folder, "tank.dat"), ("frequency", "zr", "zi"), "frequency")
+    return if_load, tank
+
+
+def side_admittance(if_load, frequency):
+    # Per-side admittance of the differential IF load
+    impedance = np.interp(frequency, if_load["frequency"], if_load["zr"]) + \
+        1j * np.interp(frequency, if_load["frequency"], if_load["zi"])
+    return 2 / impedance
+
+
+def fit_load(if_load, f_fit, extra):
+    # Per-side R and C of the IF node, with the switching core's mean admittance at f_fit added
+    low = side_admittance(if_load, ltv.POLE_FLOOR) + extra.real
+    high = side_admittance(if_load, f_fit) + extra
+    resistance = 1 / low.real
+    capacitance = high.imag / (2 * np.pi * f_fit)
+    return ltv.positive("IF resistance", resistance), ltv.positive("IF capacitance", capacitance)
+
+
+def resonance(frequency, real, imaginary):
+    # Zero of the impedance phase, its peak resistance and the 3 dB bandwidth
+    impedance = real + 1j * imaginary
+    phase = np.angle(impedance)
+    crossings = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
+    if len(crossings) != 1:
+        raise MeasurementError(f"tank sweep has {len(crossings)} resonances, expected one")
+    index = crossings[0]
+    share = phase[index] / (phase[index] - phase[index + 1])
+    centre = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    peak = float(np.interp(centre, frequency, np.abs(impedance)))
+    above = np.abs(impedance) >= peak / math.sqrt(2)
+    inside = np.nonzero(above)[0]
+    if inside[0] == 0 or inside[-1] == len(frequency) - 1:
+        raise MeasurementError("tank 3 dB band reaches the end of the sweep")
+    bandwidth = frequency[inside[-1]] - frequency[inside[0]]
+    return peak, centre, centre / bandwidth
+
+
+# mismatch of the tanks
+
+def mismatch_header(site):
+    # The corner's header with the kit's mismatch sections for MOS, MIM and resistors
+    with open(site["header"]) as handle:
+        text = handle.read()
+    changed, count = re.subn(r"(?m)^(\.lib\s+\S*corner(?:MOSlv|CAP|RES)\.lib\s+)(\w+)\s*$",
+                             r"\1\2_mismatch", text)
+    if count != 3:
+        raise MeasurementError(f"{site['header']}: found {count} of the three model sections to draw")
+    path = os.path.join(site["folder"], "mismatch_header.spice")
+    with open(path, "w") as handle:
+        handle.write(changed)
+    return path
+
+
+def mismatch_block(site, point, scalars, f_lo):
+    # Tank resonance of both cells in each of 20 receivers, every device drawn once
+    text = prelude("model block: tank mismatch", site, mismatch_header(site))
+    text += supplies(site, scalars["code"])
+    for sample in range(SAMPLES):
+        suffix = f"_{sample}"
+        text += receiver_instance(point, suffix, tails={net: site["vdd"] for net in TAILS})
+        text += f"iti{suffix} xdut{suffix}.tin xdut{suffix}.tip dc 0 ac 1\n"
+        text += f"itq{suffix} xdut{suffix}.tqn xdut{suffix}.tqp dc 0 ac 1\n"
+    low, high = f_lo * (1 - SWEEP_SPAN), f_lo * (1 + SWEEP_SPAN)
+    text += CONTROL + f"op\nac lin {SWEEP_POINTS} {low:.9g} {high:.9g}\n"
+    columns = []
+    for sample in range(SAMPLES):
+        for cell, (positive_net, negative_net) in (("i", ("tip", "tin")), ("q", ("tqp", "tqn"))):
+            difference = f"(v(xdut_{sample}.{positive_net}) - v(xdut_{sample}.{negative_net}))"
+            text += f"let {cell}r{sample} = real{difference}\nlet {cell}i{sample} = imag{difference}\n"
+            columns += [f"{cell}r{sample}", f"{cell}i{sample}"]
+    text += f"wrdata tanks.dat {' '.join(columns)}\n.endc\n"
+    folder = simulate("mismatch", text, site)
+    sweep = read_wave(os.path.join(folder, "tanks.dat"), ("frequency",) + tuple(columns), "frequency")
+    samples = []
+    for sample in range(SAMPLES):
+        tanks = {}
+        for cell in ("i", "q"):
+            tanks[cell] = resonance(sweep["frequency"], sweep[f"{cell}r{sample}"], sweep[f"{cell}i{sample}"])
+        samples.append(tanks)
+    return samples
+
+
+# model
+
+def build(site):
+    scalars, result, stress = receiver(site)
+    f_lo, f_if = result["f_lo"], result["f_if"]
+    point = operating_point(stress, result)
+    progress(f"model: LO {f_lo / 1e6:.3f} MHz, tank swing {point['swing']:.3f} V, "
+             f"coupling lag {math.degrees(point['coupling_lag']):.1f} deg")
+
+    transfer, loading = states_block(site, point, scalars, f_lo, f_if)
+    gm = gm_block(site, point, scalars, f_lo)
+    injected = injection_run(site, scalars)
+    state_noise = noise_block(site, point, scalars, gm)
+    if_load, tank = load_block(site, point, scalars, f_lo)
+    samples = mismatch_block(site, point, scalars, f_lo)
+
+    # conversion gain of each cell against its transistor figure
+    figures = {}
+    errors = []
+    model_gains = {}
+    loads = {}
+    for cell in CELLS:
+        extra = loading[cell]["admittance"]
+        resistance, capacitance = fit_load(if_load, f_if, extra)
+        loads[cell], misfit = ltv.fit_sharing(injected[cell], resistance, capacitance, f_lo)
+        figures[f"if_fit_error_{cell.lower()}_db"] = misfit
+        factor = ltv.commutation(transfer[(1, cell)])
+        gain = ltv.conversion_gain(f_if, gm["transconductance"][cell], factor, loads[cell])
+        model_gains[cell] = ltv.decibels(gain)
+        errors.append(ltv.gain_error(model_gains[cell], result["gains"][cell]))
+        direct = abs(ltv.harmonic(loading[cell]["direct"], -1)) / 0.5
+        progress(f"model: cell {cell} G_m {gm['transconductance'][cell] * 1e3:.2f} mS, commutation "
+                 f"{factor:.4f} (product {gm['transconductance'][cell] * factor * 1e3:.2f} mS, "
+                 f"{direct * 1e3:.2f} mS from the source), model {model_gains[cell]:.3f} dB, "
+                 f"transistors {result['gains'][cell]:.3f} dB")
+    ltv.if_phase(transfer[(1, "I")], transfer[(1, "Q")])
+    load = loads["I"]
+    factor_i = ltv.commutation(transfer[(1, "I")])
+    figures["gain_db"] = min(model_gains.values())
+    figures["gain_1mhz_db"] = ltv.decibels(
+        ltv.conversion_gain(F_SPEC_IF, gm["transconductance"]["I"], factor_i, load))
+    figures["gain_transistors_db"] = result["gain"]
+    figures["gain_error_db"] = max(errors)
+    figures["if_pole_mhz"] = ltv.if_pole(load) / 1e6
+    figures["if_resistance_ohm"] = load["resistance"]
+    figures["if_capacitance_pf"] = load["capacitance"] * 1e12
+    figures["shared_capacitance_ff"] = load["shared"] * 1e15
+    figures["transconductance_ms"] = gm["transconductance"]["I"] * 1e3
+    figures["commutation"] = factor_i
+
+    # noise figure of cell I
+    source_noise = 4 * ltv.BOLTZMANN * (site["temp"] + 273.15) * SOURCE_RESISTANCE * \
+        (gm["transconductance"]["I"] / 2) ** 2
+    harmonics = {order: ltv.harmonic(transfer[(order, "I")], -order) for order in HARMONICS}
+    figures["nf_dsb_db"] = ltv.noise_figure_dsb(gm["tail_noise"], harmonics, source_noise, state_noise)
+
+    # phase noise of the tank
+    peak, centre, quality = resonance(tank["frequency"], tank["zr"], tank["zi"])
+    kelvin = site["temp"] + 273.15
+    excess = 1 + float(np.mean(state_noise)) * peak / (4 * ltv.BOLTZMANN * kelvin)
+    figures["pn_dbc_hz"] = ltv.leeson(OFFSET, f_lo, quality, point["swing"], peak, excess, kelvin)
+    figures["tank_q"] = quality
+    figures["tank_resistance_ohm"] = peak
+
+    # quadrature error over the mismatch draw
+    coupling = (gm["currents"]["ctaili"] + gm["currents"]["ctailq"]) / \
+        (gm["currents"]["taili"] + gm["currents"]["tailq"])
+    phases, ratios = [], []
+    for tanks in samples:
+        error, ratio = ltv.quadrature((tanks["i"][0], tanks["i"][1], quality),
+                                      (tanks["q"][0], tanks["q"][1], quality),
+                                      coupling, point["coupling_lag"])
+        phases.append(abs(error))
+        ratios.append(abs(20 * math.log10(ratio)))
+    figures["iq_phase_err_deg"] = max(phases)
+    figures["iq_amplitude_err_db"] = max(ratios)
+    figures["coupling"] = coupling
+    return figures
+
+
+def measure(folder):
+    site = corner()
+    if os.path.abspath(folder) != os.path.abspath(site["folder"]):
+        raise MeasurementError(f"run folder {folder} is not SIGNOFF_DIR")
+    try:
+        return build(site)
+    except ltv.ModelError as error:
+        raise MeasurementError(f"model: {error}") from None
+
+
+if __name__ == "__main__":
+    sys.exit(run("model", measure))
