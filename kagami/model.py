@@ -16,6 +16,7 @@ TOP = os.path.join(ROOT, "cells", "kagami_quad.sp")
 RX_DECK = os.path.join(ROOT, "benches", "rx.sp")
 
 STATES = 16
+CURVE_POINTS = 41
 HARMONICS = (1, 3, 5)
 F_SPEC_IF = 1e6
 LO_PERIODS = 20
@@ -511,11 +512,24 @@ def build(site):
                  f"transistors {result['gains'][cell]:.3f} dB")
     ltv.if_phase(transfer[(1, "I")], transfer[(1, "Q")])
     load = loads["I"]
+
+    # write the gain curve for the datasheet, with the transistor point in its header
+    curve = np.logspace(5, 9, CURVE_POINTS)
+    columns = [curve] + [20 * np.log10(ltv.conversion_gain(
+        curve, gm["transconductance"][cell], ltv.commutation(transfer[(1, cell)]), loads[cell]))
+        for cell in CELLS]
+    with open(os.path.join(site["folder"], "model_gain.dat"), "w") as handle:
+        handle.write(f"# bench IF {f_if:.6g} Hz, transistors I {result['gains']['I']:.4f} dB, "
+                     f"Q {result['gains']['Q']:.4f} dB\n")
+        handle.write("frequency gain_i_db gain_q_db\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     factor_i = ltv.commutation(transfer[(1, "I")])
     figures["gain_db"] = min(model_gains.values())
     figures["gain_1mhz_db"] = ltv.decibels(
         ltv.conversion_gain(F_SPEC_IF, gm["transconductance"]["I"], factor_i, load))
     figures["gain_transistors_db"] = result["gain"]
+    figures["bench_if_mhz"] = f_if / 1e6
     figures["gain_error_db"] = max(errors)
     figures["if_pole_mhz"] = ltv.if_pole(load) / 1e6
     figures["if_resistance_ohm"] = load["resistance"]
