@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending convergence if5 layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending convergence if5 s11-sweep plots layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -19,6 +19,14 @@ convergence:
 # bench rx with a 5 MHz IF at every corner, against the pair's IF regeneration
 if5: layout
 	signoff sim $(CONFIG) rx --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --at fif=5e6 --out build/if5
+
+# bench s11 at tt with the tone sets spread over 2.3 to 2.6 GHz, for the datasheet
+s11-sweep: layout
+	signoff sim $(CONFIG) s11 --corner tt --samples 0 -j $(JOBS) --at toneset=0,1,2,3,4 --out build/s11_sweep
+
+# datasheet plots from the sign-off run, with the sweeps where they were run
+plots:
+	python3 -m kagami.plots build/signoff/kagami_quad
 
 # draw the core from the kit's PCells
 layout: build/gds/lmv_core.gds

@@ -7,7 +7,12 @@
 * Tones on the 4 MHz bin grid of the 250 ns window. While the LO stays between 2454
 * and 2460 MHz every tone lies 20 MHz or more from it, and every image about the LO
 * (2 f_LO - f) lies 3 bins or more from every tone.
-.param ftone1=2.400e9 ftone2=2.408e9 ftone3=2.416e9 ftone4=2.480e9
+* Set 0 is the sign-off set. Sets 1 to 4 keep both band edges and move the other two
+* tones across 2.3 to 2.6 GHz for the datasheet sweep, under the same two rules.
+.param toneset=0
+.param ftone1=2.400e9 ftone4=2.480e9
+.param ftone2={toneset==1 ? 2.300e9 : toneset==2 ? 2.364e9 : toneset==3 ? 2.488e9 : toneset==4 ? 2.560e9 : 2.408e9}
+.param ftone3={toneset==1 ? 2.332e9 : toneset==2 ? 2.388e9 : toneset==3 ? 2.536e9 : toneset==4 ? 2.600e9 : 2.416e9}
 .csparam ftone1={ftone1}
 .csparam ftone2={ftone2}
 .csparam ftone3={ftone3}
