@@ -24,9 +24,9 @@ if5: layout
 s11-sweep: layout
 	signoff sim $(CONFIG) s11 --corner tt --samples 0 -j $(JOBS) --at toneset=0,1,2,3,4 --out build/s11_sweep
 
-# datasheet plots from the sign-off run, with the sweeps where they were run
+# datasheet plots from the sign-off run and the s11 sweep, with the 5 MHz points once make if5 has run
 plots:
-	python3 -m kagami.plots build/signoff/kagami_quad
+	python3 -m kagami.plots build/signoff/kagami_quad --s11 build/s11_sweep $(if $(wildcard build/if5/spec),--if5 build/if5)
 
 # draw the core from the kit's PCells
 layout: build/gds/lmv_core.gds

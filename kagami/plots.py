@@ -85,9 +85,14 @@ def finish(out, source, xlabel=None, ylabel=None, legend=True):
         plt.ylabel(ylabel)
     if legend:
         plt.legend(fontsize="small")
-    figure = plt.gcf()
-    figure.text(0.995, 0.005, source, ha="right", va="bottom", fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plt.gcf(), out, source)
+
+
+def save(figure, out, source, top=1.0):
+    # Stamp the generator and the run under the plot, and write it
+    figure.text(0.995, 0.005, f"drawn by kagami/plots.py from {source}", ha="right", va="bottom",
+                fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, top))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 
@@ -229,10 +234,7 @@ def lo_vtune(run, out):
         axis.set_xlim(0, 1.2)
     axes[0].set_ylabel("LO (MHz)")
     figure.legend(loc="upper center", ncol=5, fontsize="x-small")
-    figure.text(0.995, 0.005, describe(run), ha="right", va="bottom", fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 0.86))
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
+    save(figure, out, describe(run), top=0.86)
 
 
 # input match across the sweep
