@@ -21,8 +21,11 @@ if5: layout
 	signoff sim $(CONFIG) rx --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --at fif=5e6 --out build/if5
 
 # bench s11 at tt with the tone sets spread over 2.3 to 2.6 GHz, for the datasheet
+# The commit is taken before the run, because signoff empties the folder first.
 s11-sweep: layout
-	signoff sim $(CONFIG) s11 --corner tt --samples 0 -j $(JOBS) --at toneset=0,1,2,3,4 --out build/s11_sweep
+	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	signoff sim $(CONFIG) s11 --corner tt --samples 0 -j $(JOBS) --at toneset=0,1,2,3,4 --out build/s11_sweep; \
+	status=$$?; echo "$$commit" > build/s11_sweep/commit.txt; exit $$status
 
 # datasheet plots from the sign-off run and the s11 sweep, with the 5 MHz points once make if5 has run
 plots:

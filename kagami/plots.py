@@ -29,6 +29,7 @@ MODEL_HEADER = ("frequency", "gain_i_db", "gain_q_db")
 SWEEP_FOLDER = re.compile(r"^tt_lbond_([0-9.eE+-]+)_toneset_([0-9.]+)$")
 SAMPLE_FOLDER = re.compile(r"^ss_cold_sample_(\d+)$")
 ENVELOPE_BIN = 0.5e-9
+COMMIT_FILE = "commit.txt"
 LOCK_AGREEMENT_NS = 0.01
 PHASE_AGREEMENT_DEG = 0.001
 
@@ -64,17 +65,25 @@ def git(folder, *arguments):
 
 
 def describe(folder):
-    # Name a run by its folder and the commit that its checkout holds now
+    # Name a run by its folder and by the commit that its make target recorded, or else the
+    # commit that its checkout holds now
     if not os.path.isdir(folder):
         raise MeasurementError(f"missing run folder {folder}")
     top = git(folder, "rev-parse", "--show-toplevel")
+    name = os.path.relpath(os.path.abspath(folder), top) if top else os.path.abspath(folder)
+    recorded = os.path.join(folder, COMMIT_FILE)
+    if os.path.isfile(recorded):
+        with open(recorded) as handle:
+            commit = handle.read().strip()
+        if not commit:
+            raise MeasurementError(f"{recorded} is empty")
+        return f"run {name} made at commit {commit}"
     commit = git(folder, "rev-parse", "--short", "HEAD")
-    if top is None or commit is None:
-        return f"run {os.path.abspath(folder)}, commit unknown"
-    name = os.path.relpath(os.path.abspath(folder), top)
+    if commit is None:
+        return f"run {name}, commit unknown"
     dirty = git(folder, "status", "--porcelain", "--untracked-files=no")
     state = " with uncommitted changes" if dirty else ""
-    return f"run {name} of commit {commit}{state}"
+    return f"run {name}, checkout at commit {commit}{state}"
 
 
 def finish(out, source, xlabel=None, ylabel=None, legend=True):

@@ -91,3 +91,47 @@ def test_main_lists_what_it_could_not_draw(tmp_path, capsys):
 
 def test_main_fails_without_a_run(tmp_path):
     assert plots.main([str(tmp_path / "none"), "--out", str(tmp_path / "doc")]) == 1
+
+
+def sweep_run(folder):
+    # Two tone sets for each bond wire, as make s11-sweep names its folders
+    for wire in ("5e-10", "2.5e-09"):
+        for toneset, (second, third) in enumerate(((2.408e9, 2.416e9), (2.300e9, 2.332e9))):
+            target = folder / "spec" / "s11" / f"tt_lbond_{wire}_toneset_{toneset}.0"
+            target.mkdir(parents=True)
+            tones = (2.400e9, second, third, 2.480e9)
+            (target / "s11.txt").write_text(
+                "".join(f"f_tone{index} = {tone:g}\n" for index, tone in enumerate(tones, 1))
+                + "t_start = 6e-08\nt_stop = 3.1e-07\n")
+            (target / "post.log").write_text(
+                "s11: reading s11.dat\n"
+                + "".join(f"s11_db_{index} = {-10 - index}\n" for index in range(1, 5))
+                + "lo_mhz = 2457.1\n")
+    (folder / plots.COMMIT_FILE).write_text("abc1234\n")
+    return str(folder)
+
+
+def test_synthetic_sweep_draws(tmp_path):
+    sweep = sweep_run(tmp_path / "sweep")
+    wires = plots.s11_sweep(sweep)
+    assert sorted(wires) == [5e-10, 2.5e-9]
+    assert len(wires[5e-10]["tones"]) == 8
+    out = tmp_path / "s11.png"
+    plots.s11_plot(str(tmp_path), str(out), sweep)
+    assert 0 < out.stat().st_size < SIZE_LIMIT
+
+
+def test_sweep_without_figures_fails(tmp_path):
+    sweep = sweep_run(tmp_path / "sweep")
+    (tmp_path / "sweep" / "spec" / "s11" / "tt_lbond_5e-10_toneset_1.0" / "post.log").write_text(
+        "s11: image of tone 2300.0 MHz falls near a tone\n")
+    with pytest.raises(MeasurementError, match="toneset_1.0/post.log: no s11_db_1"):
+        plots.s11_sweep(sweep)
+
+
+def test_recorded_commit_names_the_run(tmp_path):
+    sweep = sweep_run(tmp_path / "sweep")
+    assert "made at commit abc1234" in plots.describe(sweep)
+    (tmp_path / "sweep" / plots.COMMIT_FILE).write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        plots.describe(sweep)
