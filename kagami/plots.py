@@ -43,7 +43,10 @@ def figures(path, required=()):
         for line in stream:
             match = FIGURE_LINE.match(line.strip())
             if match:
-                values[match.group(1)] = float(match.group(2))
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasurementError(f"{path}: {line.strip()!r} is not a number") from None
     for name in required:
         if name not in values:
             raise MeasurementError(f"{path}: no {name}")
@@ -109,8 +112,9 @@ def save(figure, out, source, top=1.0):
 def lo_tuning(run, out):
     plt.figure(figsize=SIZE)
     for corner in CORNERS:
-        values = figures(os.path.join(run, "spec", "lo", corner, "post.log"))
         codes = range(8)
+        values = figures(os.path.join(run, "spec", "lo", corner, "post.log"),
+                         [f"f_{end}_mhz_{code}" for code in codes for end in ("low", "high")])
         low = [values[f"f_low_mhz_{code}"] for code in codes]
         high = [values[f"f_high_mhz_{code}"] for code in codes]
         plt.fill_between(codes, low, high, alpha=0.3, label=corner)
