@@ -21,7 +21,9 @@ if5: layout
 	signoff sim $(CONFIG) rx --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --at fif=5e6 --out build/if5
 
 # bench s11 at tt with the tone sets spread over 2.3 to 2.6 GHz, for the datasheet
-# The commit is taken before the run, because signoff empties the folder first.
+# The commit is taken before the run, because signoff empties the folder first. The s11 row
+# judges every tone against the in-band limit, so the out-of-band tones of sets 1 to 4 make
+# signoff sim report a miss and exit 1. The plot reads each run's figures instead.
 s11-sweep: layout
 	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
 	signoff sim $(CONFIG) s11 --corner tt --samples 0 -j $(JOBS) --at toneset=0,1,2,3,4 --out build/s11_sweep; \
