@@ -21,10 +21,8 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 Every transistor figure below is from the run that `.ci/run` makes,
-`signoff run signoff/kagami_quad.toml`, on a clean clone of commit 56c7b90
-with an empty HOME. Later commits change documents, the plots' labels, the
-Makefile's layout build and the core's configuration, not the circuits or
-benches. The core lmv_core is drawn, extracted
+`signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
+on a clean clone of commit 44042ee with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -61,20 +59,12 @@ matches its schematic, with 190 fF of extracted wiring on 6345 um2.
 The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF OPEN: every
 failing item is on the pending list. The planted fault q_coupling_direct
 (cell Q's coupling gates wired direct, in the schematic and the layout) is
-caught by osc_start. In `signoff run signoff/lmv_core.toml` DRC, LVS and
-extraction pass and the layout fault q_dummies_on_tank (cell Q's end dummies
-on its tank bus) is caught by core_lock. That run's verdict was SIGNOFF FAIL
-on one item: core_lock was met on the extracted core at every corner, but the
-configuration listed the schematic-only blocks outside the core, so the row
-was held to their missing layouts. They are now left out of that
-configuration (the deck's include of the top still brings them), and
-`signoff run signoff/lmv_core.toml --only spec` then passed core_lock with
-the same figures (77.5, 136.1 and 89.3 ns). The whole configuration has not
-been run again since that change. The layout fault dummies_on_tank (the same slip in both
-cells) is a listed miss: in that run its build failed, because two layout
-builds at once collided in the PDK's PCell library, which the Makefile now
-avoids with a private temporary folder; on its own it passes LVS and
-core_lock does not see it.
+caught by osc_start. The verdict of `signoff run signoff/lmv_core.toml` is
+SIGNOFF OPEN: DRC, LVS and extraction pass, core_lock is met at every corner,
+and the layout fault q_dummies_on_tank (cell Q's end dummies on its tank bus)
+is caught by core_lock. The layout fault dummies_on_tank (the same slip in
+both cells) is the one open item there, a listed miss: it passes LVS and
+detunes both tanks alike, so core_lock does not see it.
 
 ## Getting started
 
@@ -107,7 +97,7 @@ the design notes. `.ci/run` installs the Python packages of
 
 Every transient steps at 5 ps by the trapezoidal rule, the setting that the
 integration study in the design notes chose. The times below are the wall
-time of each bench's run at tt inside the `.ci/run` of the results above,
+time of each bench's run at tt inside the `.ci/run` of commit 56c7b90,
 from its deck's start to its measurement's end. Each ngspice run is
 single-threaded, but 8 to 11 runs shared the 8 cores, so a run alone takes
 roughly two thirds of this.
@@ -126,9 +116,10 @@ roughly two thirds of this.
 A 260 ns whole-receiver transient at 5 ps takes about 105 CPU seconds alone,
 35 percent over the 1.5 CPU minutes that the plan budgets for it. The whole
 `.ci/run` (tests, both configurations with 20 mismatch samples and the
-planted faults) took 86 minutes of wall time and 454 CPU minutes on 8 cores,
-against an aim of 30 minutes, with a 5 MHz IF run of bench rx sharing the
-cores for its first 25 minutes.
+planted faults) took 86 minutes of wall time and 454 CPU minutes on 8 cores
+for commit 56c7b90, against an aim of 30 minutes, with a 5 MHz IF run of
+bench rx sharing the cores for its first 25 minutes. The run of commit 44042ee
+took 93 minutes, sharing the cores with development runs.
 
 ## Layout of the repository
 
