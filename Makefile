@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending convergence if5 layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending datasheet convergence if5 layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -32,6 +32,13 @@ build/gds/lmv_core.gds: layout/lmv_core.py
 # picture of the drawn core for the documents
 layout-png: layout
 	klayout -zz -r layout/lmv_core_png.py
+
+# results table of the datasheet from the last whole runs; give RUN_COMMIT when they were made on another commit
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	mkdir -p build
+	python3 -m kagami.datasheet_table --commit $(RUN_COMMIT) build/signoff/kagami_quad build/signoff/lmv_core > build/results.rst
+	mv build/results.rst doc/results.rst
 
 # measurement tests, then the whole sign-off of every configuration
 test: pytest signoff

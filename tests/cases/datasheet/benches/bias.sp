@@ -1,0 +1,4 @@
+* Synthetic bias bench
+.include ../cells/bias.sp
+xbias vdd 0 bias
+.end
