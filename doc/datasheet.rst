@@ -2,11 +2,53 @@ kagami-quad datasheet
 =====================
 
 kagami-quad is the quadrature receiver front end of a low-power 2.4 GHz ISM
-radio, hard IP on IHP SG13G2 at 1.2 V. Two LNA-mixer-VCO cells share the RF
-input. In each cell one bias current amplifies the RF signal, sustains the LO
-and commutates the RF current to the IF, so one cell gives the I output and
-the other the Q output. Coupling transistors lock the two oscillators in
-quadrature.
+radio, hard IP on IHP SG13G2 at 1.2 V with sg13_lv devices. Two
+LNA-mixer-VCO cells share the RF input. In each cell one bias current
+amplifies the RF signal, sustains the LO and commutates the RF current to the
+IF, so one cell gives the I output and the other the Q output. Coupling
+transistors lock the two oscillators in quadrature. You supply the bias
+reference, the common-mode reference and the tuning voltage, and you take I
+and Q at the IF pins.
+
+Block diagram
+-------------
+
+::
+
+                    vdd                                   vdd
+                     |                                     |
+              +-------------+                       +-------------+
+   ifip, ifin | lmv_load I  |            ifqp, ifqn | lmv_load Q  |
+       <------+-------------+                <------+-------------+
+                 4 nH | | 4 nH                         4 nH | | 4 nH
+              +-------------+                       +-------------+
+    vtune --->| lmv_tank I  |                       | lmv_tank Q  |<--- vtune
+    b0 to b2  +-------------+                       +-------------+   b0 to b2
+              +---------------------------------------------------+
+              | lmv_core    pair I <-- coupling pairs --> pair Q  |
+              +---------------------------------------------------+
+                  taili |                                 | tailq
+              +-------------+                       +-------------+
+              |  lmv_gm I   |--- src ---+--- src ---|  lmv_gm Q   |
+              +-------------+           |           +-------------+
+                     | gi               Ls                  | gq
+                     |                  |                   |
+                     |                 vss                  |
+              +---------------------------------------------------+
+    rfin ---->| rx_input and Lg: pad and ESD, Lg, CB to gi and gq |
+              | RB from outi to gi and from outq to gq            |
+              +---------------------------------------------------+
+                     ^ outi                                 ^ outq
+              +-------------+       +-----------+     +-------------+
+              | cmfb_ota I  |       |  rx_bias  |     | cmfb_ota Q  |
+              +-------------+       +-----------+     +-------------+
+                                          ^
+                                   vcmref, iref, en
+
+Each cmfb_ota senses the IF common mode of its own cell. lmv_core holds both
+cross-coupled pairs and both coupling pairs, and is the drawn and extracted
+part of the IP. Every other block is a schematic. The inductors (Lg, Ls and
+the tank halves) are lumped models with a Q of 10, placed outside the core.
 
 Operation
 ---------
@@ -22,10 +64,10 @@ The tank inductor is split into two 4 nH halves. Each half returns from its
 tank node to an IF node, which returns to vdd through 200 ohm of rsil in
 parallel with 0.5 pF. rsil is used because its resistance rises with
 temperature and spreads less than rppd, which holds the gain up at the fast
-and hot corner. The IF network is part of the LO loop, so the LO frequency moves
-with the capacitance that you load the IF pins with. The pair's gates are
-AC-coupled to the opposite tank nodes through 0.4 pF MIMs and biased through
-5 kohm rppd resistors, because a DC-coupled pair would latch at DC.
+and hot corner. The IF network is part of the LO loop, so the LO frequency
+moves with the capacitance that you load the IF pins with. The pair's gates
+are AC-coupled to the opposite tank nodes through 0.4 pF MIMs and biased
+through 5 kohm rppd resistors, because a DC-coupled pair would latch at DC.
 
 Each cell also has a coupling pair on its own 0.2 mA tail, driven from the
 other cell's tank nodes, direct in cell I and crossed in cell Q. An rppd in
@@ -37,26 +79,10 @@ on vtune) and a 3-bit MIM bank. Each bank bit is a pair of MIMs with one NMOS
 switch between them, pulled to vdd by PMOS devices when off.
 
 Each cell's IF common mode is held at vcmref by its own five-transistor OTA,
-which sets M1's gate bias through a 20 kohm rppd. The OTA senses the IF
-common mode and vcmref through equal dividers of one half, and its loop gain
-is above 30 dB at every corner, so the IF common mode sits within a few mV of
-vcmref. The drop across each IF load is then vdd less vcmref.
-
-Changes from the published 90 nm design
----------------------------------------
-
-The design follows the LMV quadrature receiver described in "Design of a
-low-power LNA-mixer-VCO cell for 2.4 GHz wireless communications" (section
-3.2). The following changes were made for a 1.2 V supply and sg13_lv devices.
-
-* The oscillator is an NMOS-only pair. sg13_lv has one regular threshold, and
-  a complementary pair under the IF load needs about two gate-source voltages
-  plus the IF drop, which 1.14 V does not leave. Its LO amplitude is (2/pi)
-  I R_p, half that of a complementary pair.
-* The pair's gates are AC-coupled, because gm R_L of the DC-coupled pair
-  exceeds 1 and the pair would latch.
-* The coupling path carries a phase lag, because the coupling sign alone
-  admits both quadrature senses.
+which sets M1's gate bias through a 20 kohm rppd (RB). The OTA senses the IF
+common mode and vcmref through equal dividers of one half. Its loop gain is
+above 30 dB at every corner, so the IF common mode sits within a few mV of
+vcmref, and the drop across each IF load is vdd less vcmref.
 
 Ports
 -----
@@ -109,33 +135,104 @@ Note the IF sense. The LO of cell Q lags that of cell I, so for an RF tone
 above the LO the IF of Q leads the IF of I, and for a tone below the LO it
 lags. Your image-reject combiner must use this sense.
 
+Operating conditions
+--------------------
+
+Every figure in the results table was simulated under these conditions. The
+corners are tt (1.2 V, 27 C), ss_cold (slow devices, worst-case passives,
+1.14 V, -20 C) and ff_hot (fast devices, best-case passives, 1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - In the testbenches
+   * - supply vdd
+     - 1.14 to 1.32 V
+     - the corner's supply at the pin
+   * - temperature
+     - -20 to 85 C
+     - the corner's temperature
+   * - RF source
+     - 50 ohm with a 0.5 to 2.5 nH bond wire
+     - 50 ohm and 1.5 nH, and bench s11 at 0.5 and at 2.5 nH
+   * - IF load
+     - 2 pF in parallel with 50 kohm across each pair
+     - the same on both pairs
+   * - iref
+     - 50 uA into the pin
+     - 50 uA from vdd
+   * - vcmref
+     - vdd - 0.19 V
+     - vdd - 0.19 V through 50 ohm
+   * - vtune
+     - 0.1 to 1.1 V
+     - 0.6 V through 1 kohm, and bench lo over the whole range
+   * - b0, b1, b2 and en
+     - 0 or vdd
+     - through 1 kohm
+
+Because the drop across each IF load is vdd less vcmref, you must keep
+vcmref above vdd - 0.2 V to hold the drop within its limit, and the drop sets
+the cell current.
+
+Performance
+-----------
+
+The table below is generated by ``make datasheet`` from the reports of the
+last whole sign-off runs of the two configurations. The receiver
+configuration (kagami_quad) judges the specification's rows and the
+project's own rows, and the core configuration (lmv_core) adds the drawn
+core's own row, core_lock. A column gives the worst figure at each corner,
+over every condition that the row sets (the bond wire of s11), and the
+mismatch column gives the worst of the samples. A blank cell is a corner at
+which the row is not required, and "not run" is a figure that the run did
+not make. The margin is that of the worst point, in the row's unit.
+
+The source of each figure is one of the following:
+
+* extracted core: lmv_core is extracted from its layout (capacitance only)
+  and the other blocks are their schematics, with estimated wire loads on the
+  routes outside the core. The mismatch rows run on this netlist too.
+* model: the LTV model of the receiver.
+
+.. include:: results.rst
+
 Enable
 ------
 
 With en low every bias current and every common-mode divider is off, vgp is
 held at vss so that M1 carries no current, and the M1 gates and the amplifier
 outputs are held near their bias by a weak replica of about 1 uA. The IP then
-draws at most a few uA from vdd and vcmref (bench off). The reference current
-keeps flowing into iref, into a switch that holds the pin near vss, so you
-should turn it off with en where standby current matters.
+draws at most a few uA from vdd and vcmref (row off_current, bench off). The
+reference current keeps flowing into iref, into a switch that holds the pin
+near vss, so you should turn the reference off with en where standby current
+matters.
 
 When en rises, the dividers close, a PMOS pulse lifts vgp within about 20 ns,
 and about 30 ns later an internal delayed enable starts both common-mode
 amplifiers and releases the gate hold. The tanks start from the noise and
-lock in quadrature within the time that row osc_start gives (bench startup,
-counted from the en edge).
+lock in quadrature within the time that row osc_start gives, counted from
+the en edge (bench startup).
 
 LO at the IF pins
 -----------------
 
 The LO current of each tank closes through the IF network, so each IF pin
-carries about 84 mV peak at f_LO at tt (168 mV differential), 88 mV at
-ss_cold and 82 mV at ff_hot (bench rx, extracted core). The IF pins sit at
-vcmref, about 1 V, so the next stage must take an input common mode near
-vdd less 0.19 V, and its first pole or filter must reject about 170 mV
-differential at 2.4 GHz without rectifying it or letting it through as
-offset. An IF amplifier with a capacitive input and a pole below 100 MHz
-does both.
+carries about 84 mV peak at f_LO at tt (168 mV differential), 89 mV at
+ss_cold and 82 mV at ff_hot. These figures are the amplitude at f_LO of each
+IF pin over the analysed window of bench rx, read from that bench's records
+in the sign-off run of commit 44042ee. The IF pins sit at vcmref, about 1 V,
+so the next stage must take an input common mode near vdd less 0.19 V, and
+its first pole or filter must reject about 180 mV differential at 2.4 GHz
+without rectifying it or letting it through as offset. An IF amplifier with a
+capacitive input and a pole below 100 MHz does both.
+
+Input level and compression
+---------------------------
+
+LOCK_LOSS_TEXT
 
 Device voltages
 ---------------
@@ -144,26 +241,59 @@ The kit's process specification gives a gate-source limit of 1.65 V at 125 C
 for the sg13_lv devices and a drain-source breakdown of at least 2.0 V, and
 the kit's device models flag any terminal pair above 1.6 V. Bench rx prints
 the largest gate-oxide, drain-source and junction voltage of each device
-class, and bench lo the varactor's over every tuning state. At 1.32 V and
-85 C the largest is 1.58 V (rx) on an off bank bit, whose MIM plate, held at
-vdd by its pull-up, swings against its gate at 0 V, and 1.56 V (lo) from a
-varactor gate to its bulk at the top of the tuning range. Both stay under
-both limits, with 0.02 to 0.04 V to the models' flag, so you should keep the
-supply within the operating range.
+class, and bench lo the varactor's over every tuning state. In the sign-off
+run of commit 44042ee at ff_hot (1.32 V, 85 C) the largest is 1.58 V in bench
+rx, on an off bank bit whose MIM plate, held at vdd by its pull-up, swings
+against its gate at 0 V, and 1.56 V in bench lo, from a varactor gate to its
+bulk at the top of the tuning range. Both stay under both limits, with 0.02
+to 0.04 V to the models' flag, so you should keep the supply within the
+operating range.
 
-Performance
------------
+Changes from the published 90 nm design
+---------------------------------------
 
-See the results table in the README, which names the run behind each
-figure. The core lmv_core is drawn and extracted, and every row of the
-receiver simulates it; the other blocks are schematics with estimated wire
-loads on the routes outside the core. The LTV model is not built yet.
+The design follows the LMV quadrature receiver described in "Design of a
+low-power LNA-mixer-VCO cell for 2.4 GHz wireless communications" (section
+3.2), which carries the published 90 nm receiver to a 130 nm process. The
+following changes were made for a 1.2 V supply and sg13_lv devices.
+
+* The oscillator is an NMOS-only pair. sg13_lv has one regular threshold, and
+  a complementary pair under the IF load needs about two gate-source voltages
+  plus the IF drop, which 1.14 V does not leave. Its LO amplitude is
+  (2/pi) I R_p, half that of a complementary pair.
+* The common-mode loop sets M1's gate bias. In the published design the loop
+  drives the gates of the PMOS pair (section 3.3), which the NMOS-only pair
+  does not have.
+* The pair's gates are AC-coupled, because gm R_L of the DC-coupled pair
+  exceeds 1 and the pair would latch.
+* The coupling path carries a phase lag, because the coupling sign alone
+  admits both quadrature senses.
 
 Plots
 -----
 
 The plots are drawn by ``python3 -m kagami.plots RUN`` from the records of
 the sign-off run that ``.ci/run`` makes.
+
+.. image:: gain_if.png
+
+Caption to follow: conversion gain against IF frequency.
+
+.. image:: lo_vtune.png
+
+Caption to follow: LO frequency against vtune for every bank code.
+
+.. image:: s11.png
+
+Caption to follow: input reflection across the band for both bond wires.
+
+.. image:: startup_en.png
+
+Caption to follow: start-up and quadrature lock after the en edge.
+
+.. image:: mismatch.png
+
+Caption to follow: lock time and LO phase error over the mismatch samples.
 
 .. image:: lo_tuning.png
 

@@ -421,10 +421,17 @@ def render(runs, command):
         for name, result in report["checks"].items():
             items = result.get("items", [])
             passed = sum(item["status"] == "pass" for item in items)
-            checks.append([f"{run['commit']} {report['name']}", name, result["status"], f"{passed} of {len(items)}"])
+            count = f"{passed} of {len(items)}" if items else ""
+            checks.append([f"{run['commit']} {report['name']}", name, result["status"], count])
         for name in report.get("not_run", []):
             checks.append([f"{run['commit']} {report['name']}", name, NOT_RUN, ""])
     lines += list_table(["Run", "Check", "Status", "Items passed"], checks) + [""]
+
+    # List the figures that belong to no row
+    others = [f"* {name} = {value:g} ({run['commit']} {run['report']['name']})"
+              for run in runs for name, value in run["report"]["figures"].items() if not name.startswith("spec.")]
+    if others:
+        lines += ["Figures of these runs that belong to no row:", ""] + others + [""]
     for run in runs:
         report = run["report"]
         lines.append(f"The verdict of run {report['name']} of commit {run['commit']} is SIGNOFF {report['verdict']}.")
