@@ -366,6 +366,12 @@ def results_of(root, folder, commit):
 
 # Table writing
 
+def plain(text):
+    # Escape inline markup, so that a report's words print as they are
+    text = re.sub(r"([\\*`|])", r"\\\1", text)
+    return re.sub(r"_(?=\W|$)", r"\\_", text)
+
+
 def list_table(header, lines, widths=None):
     out = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -389,7 +395,7 @@ def render(runs, command):
         for result in run["results"]:
             row = result["row"]
             table.append([
-                f"``{row.name}``" + (" (stretch)" if row.stretch else "") + (f" {row.about}" if row.about else ""),
+                f"``{row.name}``" + (" (stretch)" if row.stretch else "") + (f" {plain(row.about)}" if row.about else ""),
                 row.limit_text(),
                 *[result["cells"][corner] for corner in CORNERS],
                 result["mismatch"],
@@ -406,10 +412,10 @@ def render(runs, command):
     for run in runs:
         for result in run["results"]:
             if result["status"] != "met":
-                words = (result["text"] or "no figure in this run").rstrip(".")
+                words = plain(result["text"] or "no figure in this run").rstrip(".")
                 line = f"* ``{result['row'].name}`` ({result['status']}): {words}."
                 if result["pending"]:
-                    line += f" Pending: {result['pending'].rstrip('.')}."
+                    line += f" Pending: {plain(result['pending']).rstrip('.')}."
                 reasons.append(line)
     if reasons:
         lines += ["Rows not met in these runs:", ""] + reasons + [""]

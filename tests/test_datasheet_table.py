@@ -178,3 +178,9 @@ def test_command_line():
     print(garbled.stderr)
     assert garbled.returncode == 1
     assert garbled.stdout == ""
+
+
+def test_report_words_are_escaped():
+    text = datasheet_table.plain("a *starred* word_ and `quoted` pipe|")
+    print(text)
+    assert text == "a \\*starred\\* word\\_ and \\`quoted\\` pipe\\|"
