@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending datasheet convergence if5 layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending datasheet convergence lock-loss if5 layout layout-png $(BENCHES)
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -15,6 +15,10 @@ $(BENCHES): layout
 # integration study at tt: gear and the trapezoidal rule, halving the step from 20 ps
 convergence:
 	signoff sim signoff/dev_convergence.toml convergence --corner tt --samples 0 -j 2 --at trap=0,1
+
+# quadrature lock at tt from -20 to -15 dBm, above the levels of bench p1db
+lock-loss: layout
+	signoff sim signoff/dev_lock_loss.toml lock_loss --corner tt --samples 0 -j 1 --out build/lock_loss
 
 # bench rx with a 5 MHz IF at every corner, against the pair's IF regeneration
 if5: layout
