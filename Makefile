@@ -18,7 +18,7 @@ convergence:
 
 # quadrature lock at tt from -20 to -15 dBm, above the levels of bench p1db
 lock-loss: layout
-	signoff sim signoff/dev_lock_loss.toml lock_loss --corner tt --samples 0 -j 1 --out build/lock_loss
+	signoff sim signoff/dev_lock_loss.toml lock_loss --corner tt --samples 0 -j 1 --out build/lock-loss
 
 # bench rx with a 5 MHz IF at every corner, against the pair's IF regeneration
 if5: layout
