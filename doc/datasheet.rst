@@ -232,7 +232,70 @@ capacitive input and a pole below 100 MHz does both.
 Input level and compression
 ---------------------------
 
-LOCK_LOSS_TEXT
+The receiver stays within 0.4 dB of its small-signal gain until the RF input
+pulls the two oscillators out of quadrature lock, so it has no 1 dB
+compression point while it is locked and the stretch row p1db is not
+measured. You should keep the available input power at or below -19 dBm. The
+lock was studied at tt only.
+
+In the sign-off run of commit 44042ee, bench p1db steps the available power at
+tt with the tone 20 MHz above the LO measured with no RF. The conversion gain
+(the lesser of I and Q) never falls by 1 dB, so the bench finds no
+compression up to -20 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available power
+     - Conversion gain
+     - LO
+     - LO phase of Q against I, mean
+     - LO phase of Q against I, cycle by cycle
+   * - -50 dBm
+     - 17.08 dB
+     - 2422.9 MHz
+     - -90.4 deg
+     - -91.4 to -89.5 deg
+   * - -34 dBm
+     - 17.13 dB
+     - 2422.1 MHz
+     - -90.4 deg
+     - -98.9 to -85.8 deg
+   * - -28 dBm
+     - 17.28 dB
+     - 2419.5 MHz
+     - -90.7 deg
+     - -113.3 to -79.2 deg
+   * - -24 dBm
+     - 17.43 dB
+     - 2415.1 MHz
+     - -90.0 deg
+     - -136.2 to -66.4 deg
+   * - -20 dBm
+     - 17.01 dB
+     - 2411.4 MHz
+     - -88.8 deg
+     - -168.5 to -47.0 deg
+
+The gain and LO columns are printed by the bench. The phase figures were
+computed from the same records, over the window that the gain is taken on,
+with the measurement of the lock study below and that of bench rx. Note that a strong tone pulls both
+LOs toward it and swings the LO phase of Q against I within every IF period,
+although the mean stays within 1.3 degrees of -90 and the IF phase of Q
+against I stays within 0.7 degrees of 90.
+The quadrature of the LO that a large signal sees is therefore far worse than
+row iq_phase, which is measured at -50 dBm.
+
+``make lock-loss`` continues the same steps from -20 to -15 dBm in 1 dB
+steps at tt. A level counts as locked when both tanks keep one frequency over
+the last two IF periods (within 0.1 percent, as bench rx asks) and Q lags I
+in every LO cycle. In its run at commit 3147cbe, whose circuits and benches
+equal those of commit 44042ee, the lock holds at -20 dBm (17.01 dB, the
+figure of bench p1db) and at -19 dBm (16.71 dB, cycles from -176.2 to
+-42.6 degrees). From -18 dBm on, Q slips cycles against I and the two tanks
+run up to 6.5 MHz apart (at -17 dBm). The gain taken on the unlocked records
+is 15.83 dB at -17 dBm and 14.89 dB at -15 dBm, and the records at -18 and
+-16 dBm are not coherent enough for a gain.
 
 Device voltages
 ---------------
