@@ -324,9 +324,9 @@ following changes were made for a 1.2 V supply and sg13_lv devices.
   a complementary pair under the IF load needs about two gate-source voltages
   plus the IF drop, which 1.14 V does not leave. Its LO amplitude is
   (2/pi) I R_p, half that of a complementary pair.
-* The common-mode loop sets M1's gate bias. In the published design the loop
-  drives the gates of the PMOS pair (section 3.3), which the NMOS-only pair
-  does not have.
+* The common-mode loop sets M1's gate bias. In the receiver that the design
+  follows, the loop drives the gates of the PMOS pair (section 3.3), which
+  the NMOS-only pair does not have.
 * The pair's gates are AC-coupled, because gm R_L of the DC-coupled pair
   exceeds 1 and the pair would latch.
 * The coupling path carries a phase lag, because the coupling sign alone
