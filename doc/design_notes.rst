@@ -162,9 +162,15 @@ their 0.13 um units.
 Input compression not measurable
 --------------------------------
 
-Bench p1db steps the RF from -50 to -20 dBm and the gain does not fall by
-1 dB. Above about -17 dBm the two oscillators lose quadrature lock before the
-gain compresses, so the stretch row p1db is not measured.
+Bench p1db steps the RF from -50 to -20 dBm at tt, and the gain moves by
++0.35 to -0.06 dB, so there is no 1 dB compression. The study ``make
+lock-loss`` continues in 1 dB steps to -15 dBm. The lock holds at -19 dBm
+(16.71 dB) and is lost from -18 dBm, where Q slips cycles against I. The gain
+falls by more than 1 dB only on unlocked records (15.83 dB at -17 dBm), so
+the stretch row p1db is not measured. A strong tone also swings the LO phase
+of Q against I within each IF period, by 1 deg at -50 dBm, 17 deg at
+-28 dBm and from -168 to -47 deg at -20 dBm, while the mean stays within
+1.3 deg of quadrature.
 
 Gain margin at fast and hot
 ---------------------------

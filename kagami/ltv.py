@@ -184,3 +184,15 @@ def fit_sharing(measured, resistance, capacitance, f_lo):
         raise ModelError(f"charge-sharing fit failed: {best.message}")
     load = {"resistance": resistance, "capacitance": capacitance, "shared": float(best.x), "f_lo": f_lo}
     return load, float(np.max(np.abs(misfit(best.x))))
+
+
+def commutation_from_run(transimpedance, measured, f_mixed):
+    # Commutation factor from a running receiver: the IF voltage per unit RF tail current over the
+    # IF impedance at the same frequency, interpolated in log-log between the measured points
+    frequencies = np.array(sorted(measured))
+    if len(frequencies) < 2 or not frequencies[0] <= f_mixed <= frequencies[-1]:
+        raise ModelError(f"tail tone at {f_mixed / 1e6:.3f} MHz lies outside the measured IF impedances")
+    magnitudes = np.log([positive("measured impedance", abs(measured[f])) for f in frequencies])
+    impedance = math.exp(np.interp(math.log(f_mixed), np.log(frequencies), magnitudes))
+    # The differential IF voltage is the per-side impedance times the differential current.
+    return positive("transimpedance", transimpedance) / impedance

@@ -17,6 +17,7 @@ RX_DECK = os.path.join(ROOT, "benches", "rx.sp")
 
 STATES = 16
 CURVE_POINTS = 41
+LOW_FREQUENCY = 50e6
 HARMONICS = (1, 3, 5)
 F_SPEC_IF = 1e6
 LO_PERIODS = 20
@@ -25,10 +26,12 @@ SAMPLES = 20
 SWEEP_POINTS = 401
 SWEEP_SPAN = 0.1
 
-INJECTION = (20e6, 50e6, 100e6)
+INJECTION = (20e6, 40e6)
 INJECTION_CURRENT = 20e-6
-INJECTION_STOP = 260e-9
-INJECTION_WINDOW = 100e-9
+INJECTION_STOP = 360e-9
+INJECTION_WINDOW = 200e-9
+TAIL_OFFSET = 30e6
+TAIL_CURRENT = 10e-6
 
 # the rx bench's sources, which the block runs repeat
 SOURCE_RESISTANCE = 50.0
@@ -119,9 +122,13 @@ def receiver(site):
     return scalars, result, stress
 
 
-def injection_run(site, scalars):
-    # IF impedance of the running receiver: the rx deck's sources at the chosen code, no RF, and
-    # small IF currents into each cell at bins 2, 5 and 10 of the last 100 ns
+def injection_run(site, scalars, f_lo):
+    # Commutation and IF impedance of the running receiver, in one run at the chosen code with
+    # no RF at the input. An RF current 30 MHz above the LO into both tails, in phase as M1
+    # delivers it, gives the commutated IF; IF currents at 20 and 40 MHz into each cell's pins,
+    # Q leading I by 90 degrees as the commutated IF does, give the impedance that the
+    # commutated current meets, with the coupling pairs carrying each cell's IF into the other.
+    # The tones sit two bins apart in the last 200 ns, so each is read without the others.
     with open(RX_DECK) as handle:
         text = handle.read()
     start = text.lower().index(".include")
@@ -132,12 +139,17 @@ def injection_run(site, scalars):
                              f".param srch=0 rfon=0 b0m={bits[0]} b1m={bits[1]} b2m={bits[2]}", sources)
     if count != 1:
         raise MeasurementError(f"{RX_DECK}: bank and RF parameters not found")
-    deck = prelude("model receiver run with IF injection", site) + sources
-    for cell, (positive_net, negative_net) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
+    deck = prelude("model receiver run with tail and IF injection", site) + sources
+    f_tail = f_lo + TAIL_OFFSET
+    for tail in ("taili", "tailq"):
+        deck += f"ir{tail} 0 xdut.xrx.{tail} dc 0 sin(0 {TAIL_CURRENT} {f_tail:.9g} 0 0 0)\n"
+    for cell, (positive_net, negative_net), phase in (("i", ("ifip", "ifin"), 0),
+                                                      ("q", ("ifqp", "ifqn"), 90)):
         for frequency in INJECTION:
             deck += f"ij{cell}{int(frequency / 1e6)} {negative_net} {positive_net} dc 0 " \
-                    f"sin(0 {INJECTION_CURRENT} {frequency:.9g} 0 0 0)\n"
+                    f"sin(0 {INJECTION_CURRENT} {frequency:.9g} 0 0 {phase})\n"
     deck += CONTROL + f"tran 5p {INJECTION_STOP:.9g}\n"
+    deck += "".join(f"let {net} = v(xdut.xrx.{net})\n" for net in TANK_NODES)
     deck += "wrdata injection.dat ifip ifin ifqp ifqn tip tin tqp tqn\n.endc\n"
     folder = simulate("injection", deck, site)
     wave = read_wave(os.path.join(folder, "injection.dat"),
@@ -149,13 +161,24 @@ def injection_run(site, scalars):
     for tank in (wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"]):
         if spectra.amplitude(time, tank, begin, stop) < rx.SWING_LIMIT:
             raise MeasurementError("injection run: a tank does not oscillate")
-    impedances = {}
-    for cell, (positive_net, negative_net) in (("I", ("ifip", "ifin")), ("Q", ("ifqp", "ifqn"))):
+    f_run = spectra.crossing_frequency(time, wave["tip"] - wave["tin"], begin, stop)
+    f_mixed = f_tail - f_run
+    cycles = round(f_mixed * INJECTION_WINDOW)
+    if abs(f_mixed - TAIL_OFFSET) > 0.1 * TAIL_OFFSET or cycles < 2:
+        raise MeasurementError(f"injection run: tail tone mixes to {f_mixed / 1e6:.3f} MHz, "
+                               f"not near {TAIL_OFFSET / 1e6:.0f} MHz")
+    results = {}
+    for cell, (positive_net, negative_net), phase in (("I", ("ifip", "ifin"), 0),
+                                                      ("Q", ("ifqp", "ifqn"), 90)):
         output = wave[positive_net] - wave[negative_net]
-        # a sine drive is the phasor -j I
-        impedances[cell] = {frequency: spectra.phasor(time, output, frequency, begin, stop)
-                            / (-1j * INJECTION_CURRENT) / 2 for frequency in INJECTION}
-    return impedances
+        drive = -1j * INJECTION_CURRENT * np.exp(1j * math.radians(phase))
+        impedance = {frequency: spectra.phasor(time, output, frequency, begin, stop) / drive / 2
+                     for frequency in INJECTION}
+        mixed = spectra.phasor(time, output, f_mixed, stop - cycles / f_mixed, stop)
+        results[cell] = {"impedance": impedance, "transimpedance": abs(mixed) / TAIL_CURRENT,
+                         "f_mixed": f_mixed}
+    progress(f"model: injection run LO {f_run / 1e6:.3f} MHz, tail tone at {f_mixed / 1e6:.3f} MHz IF")
+    return results
 
 
 def operating_point(stress, result):
@@ -236,34 +259,81 @@ def echo(file, name, expression):
 
 # transconductor block
 
-def gm_block(site, point, scalars, f_lo):
-    # M1 of each cell into its tail held at the running voltage, pair and coupling gates low
+def gm_block(site, point, scalars, f_lo, loading):
+    # M1 of each cell into its tail, pair and coupling gates low
+    # The first run holds the tail at its running voltage, for the tail noise and the tail's own
+    # shunt admittance (M1's drain, the off pair, the wiring). The second hangs on each tail,
+    # through a 1 H choke, the branch that makes up the mean tail impedance of the switching
+    # states, so that M1 sees the RF voltage it sees in the cell (Miller feedback through
+    # its gate-drain capacitance); its drain current is the branch's plus the shunt's.
+    couplers = {net: point["means"][net] for net in ("ctaili", "ctailq")}
     tails = {net: point["means"][net] for net in TAILS}
-    text = prelude("model block: input network and transconductors", site)
+    text = prelude("model block: transconductors into held tails", site)
     text += supplies(site, scalars["code"])
     text += receiver_instance(point, rf_ac=True, gates={gate: 0.0 for gate in GATES}, tails=tails)
     text += "hsense nsense 0 vftaili 1\n" + CONTROL + "op\n"
-    text += "".join(echo("gm.txt", f"i_{net}", f"abs(i(vf{net}))") for net in TAILS)
+    text += "".join(echo("held.txt", f"i_{net}", f"abs(i(vf{net}))") for net in TAILS)
     text += f"ac lin 1 {scalars['f_rf']:.9g} {scalars['f_rf']:.9g}\n"
-    text += echo("gm.txt", "tail_per_emf", "abs(i(vftaili))")
-    text += echo("gm.txt", "tail_per_emf_q", "abs(i(vftailq))")
-    text += "setplot const\n"
+    text += echo("held.txt", "short_i", "abs(i(vftaili))")
+    text += "setplot const\nalter @vs[acmag] = 0\nalter @vftaili[acmag] = 1\nalter @vftailq[acmag] = 1\n"
+    text += f"ac lin 1 {scalars['f_rf']:.9g} {scalars['f_rf']:.9g}\n"
+    for cell, (_, _, tail, _) in CELLS.items():
+        text += echo("held.txt", f"shunt_{cell.lower()}_re", f"-real(i(vf{tail}))")
+        text += echo("held.txt", f"shunt_{cell.lower()}_im", f"-imag(i(vf{tail}))")
+    text += "setplot const\nalter @vftaili[acmag] = 0\nalter @vftailq[acmag] = 0\nalter @vs[acmag] = 1\n"
     for order in HARMONICS:
         frequency = order * f_lo
         text += f"noise v(nsense) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
-        text += echo("gm.txt", f"tail_noise_{order}", "onoise_spectrum")
+        text += echo("held.txt", f"tail_noise_{order}", "onoise_spectrum")
         text += "setplot const\n"
     text += ".endc\n"
-    folder = simulate("gm", text, site)
-    names = tuple(f"i_{net}" for net in TAILS) + ("tail_per_emf", "tail_per_emf_q") + \
+    folder = simulate("gm_held", text, site)
+    names = tuple(f"i_{net}" for net in TAILS) + ("short_i",) + \
+        tuple(f"shunt_{cell}_{part}" for cell in "iq" for part in ("re", "im")) + \
         tuple(f"tail_noise_{order}" for order in HARMONICS)
-    values = read_scalars(os.path.join(folder, "gm.txt"), names)
+    held = read_scalars(os.path.join(folder, "held.txt"), names)
+
+    text = prelude("model block: transconductors into the mean tail impedance", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, rf_ac=True, gates={gate: 0.0 for gate in GATES}, tails=couplers)
+    for cell, (_, _, tail, _) in CELLS.items():
+        shunt = complex(held[f"shunt_{cell.lower()}_re"], held[f"shunt_{cell.lower()}_im"])
+        branch = 1 / (1 / loading[cell]["tail_impedance"] - shunt)
+        if branch.real <= 0:
+            raise MeasurementError(f"cell {cell}: tail branch {branch:.3g} ohm has no loss")
+        text += f"vf{tail} x{tail} 0 dc {point['means'][tail]:.6f}\n"
+        text += f"lf{tail} xdut.{tail} x{tail} 1\n"
+        text += f"rt{tail} xdut.{tail} y{tail} {branch.real:.6g}\nvr{tail} y{tail} z{tail} 0\n"
+        if branch.imag < 0:
+            text += f"ct{tail} z{tail} 0 {-1 / (2 * math.pi * scalars['f_rf'] * branch.imag):.6g}\n"
+        else:
+            inductance = branch.imag / (2 * math.pi * scalars["f_rf"])
+            text += f"lt{tail} z{tail} w{tail} {inductance:.6g}\ncb{tail} w{tail} 0 1\n"
+    text += CONTROL + "op\n"
+    text += f"ac lin 1 {scalars['f_rf']:.9g} {scalars['f_rf']:.9g}\n"
+    for cell, (_, _, tail, _) in CELLS.items():
+        text += echo("loaded.txt", f"branch_{cell.lower()}_re", f"real(i(vr{tail}))")
+        text += echo("loaded.txt", f"branch_{cell.lower()}_im", f"imag(i(vr{tail}))")
+        text += echo("loaded.txt", f"tail_{cell.lower()}_re", f"real(v(xdut.{tail}))")
+        text += echo("loaded.txt", f"tail_{cell.lower()}_im", f"imag(v(xdut.{tail}))")
+    text += ".endc\n"
+    folder = simulate("gm_loaded", text, site)
+    names = tuple(f"{key}_{cell}_{part}" for key in ("branch", "tail") for cell in "iq" for part in ("re", "im"))
+    loaded = read_scalars(os.path.join(folder, "loaded.txt"), names)
+
     emf_share = 0.5
+    transconductance = {}
+    for cell in CELLS:
+        key = cell.lower()
+        shunt = complex(held[f"shunt_{key}_re"], held[f"shunt_{key}_im"])
+        drain = complex(loaded[f"branch_{key}_re"], loaded[f"branch_{key}_im"]) + \
+            shunt * complex(loaded[f"tail_{key}_re"], loaded[f"tail_{key}_im"])
+        transconductance[cell] = abs(drain) / emf_share
     return {
-        "transconductance": {"I": values["tail_per_emf"] / emf_share,
-                             "Q": values["tail_per_emf_q"] / emf_share},
-        "tail_noise": {order: values[f"tail_noise_{order}"] ** 2 for order in HARMONICS},
-        "currents": {net: values[f"i_{net}"] for net in TAILS},
+        "transconductance": transconductance,
+        "short_circuit": held["short_i"] / emf_share,
+        "tail_noise": {order: held[f"tail_noise_{order}"] ** 2 for order in HARMONICS},
+        "currents": {net: held[f"i_{net}"] for net in TAILS},
     }
 
 
@@ -294,11 +364,25 @@ def states_block(site, point, scalars, f_lo, f_if):
         for order in HARMONICS:
             frequency = order * f_lo
             text += f"ac lin 1 {frequency:.9g} {frequency:.9g}\n"
-            for cell, (positive_net, negative_net, _, _) in CELLS.items():
+            for cell, (positive_net, negative_net, tail, _) in CELLS.items():
                 difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
                 text += echo("states.txt", f"g{order}{cell.lower()}_re_{index}", f"real{difference}")
                 text += echo("states.txt", f"g{order}{cell.lower()}_im_{index}", f"imag{difference}")
+                if order == 1:
+                    # the injection draws 1 A out of the tail, so the tail's impedance is -v
+                    text += echo("states.txt", f"z{cell.lower()}_re_{index}", f"-real(v(xdut.{tail}))")
+                    text += echo("states.txt", f"z{cell.lower()}_im_{index}", f"-imag(v(xdut.{tail}))")
             text += "setplot const\n"
+
+        # the same at a low frequency, where the tail's capacitance draws nothing
+        text += f"ac lin 1 {LOW_FREQUENCY:.9g} {LOW_FREQUENCY:.9g}\n"
+        for cell, (positive_net, negative_net, tail, _) in CELLS.items():
+            difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
+            text += echo("states.txt", f"l{cell.lower()}_re_{index}", f"real{difference}")
+            text += echo("states.txt", f"l{cell.lower()}_im_{index}", f"imag{difference}")
+            text += echo("states.txt", f"w{cell.lower()}_re_{index}", f"-real(v(xdut.{tail}))")
+            text += echo("states.txt", f"w{cell.lower()}_im_{index}", f"-imag(v(xdut.{tail}))")
+        text += "setplot const\n"
 
         # the whole path from the source, for comparison with G_m times commutation
         text += "alter @iti[acmag] = 0\nalter @itq[acmag] = 0\nalter @vs[acmag] = 1\n"
@@ -327,7 +411,7 @@ def states_block(site, point, scalars, f_lo, f_if):
              for part in ("re", "im") for index in range(count)]
     names += [f"y{cell.lower()}_{part}_{index}" for cell in CELLS for part in ("re", "im")
               for index in range(count)]
-    names += [f"h{cell.lower()}_{part}_{index}" for cell in CELLS
+    names += [f"{key}{cell.lower()}_{part}_{index}" for key in "hzlw" for cell in CELLS
               for part in ("re", "im") for index in range(count)]
     values = read_scalars(os.path.join(folder, "states.txt"), names)
 
@@ -340,7 +424,11 @@ def states_block(site, point, scalars, f_lo, f_if):
     for cell in CELLS:
         admittance = series(f"y{cell.lower()}")
         loading[cell] = {"admittance": np.mean(admittance[:STATES]) - admittance[STATES],
-                         "direct": series(f"h{cell.lower()}")[:STATES]}
+                         "direct": series(f"h{cell.lower()}")[:STATES],
+                         "tail_impedance": complex(np.mean(series(f"z{cell.lower()}")[:STATES])),
+                         "tail": series(f"z{cell.lower()}")[:STATES],
+                         "steering_low": series(f"l{cell.lower()}")[:STATES],
+                         "tail_low": series(f"w{cell.lower()}")[:STATES]}
     return transfer, loading
 
 
@@ -485,8 +573,8 @@ def build(site):
              f"coupling lag {math.degrees(point['coupling_lag']):.1f} deg")
 
     transfer, loading = states_block(site, point, scalars, f_lo, f_if)
-    gm = gm_block(site, point, scalars, f_lo)
-    injected = injection_run(site, scalars)
+    gm = gm_block(site, point, scalars, f_lo, loading)
+    injected = injection_run(site, scalars, f_lo)
     state_noise = noise_block(site, point, scalars, gm)
     if_load, tank = load_block(site, point, scalars, f_lo)
     samples = mismatch_block(site, point, scalars, f_lo)
@@ -496,19 +584,22 @@ def build(site):
     errors = []
     model_gains = {}
     loads = {}
+    factors = {}
     for cell in CELLS:
         extra = loading[cell]["admittance"]
         resistance, capacitance = fit_load(if_load, f_if, extra)
-        loads[cell], misfit = ltv.fit_sharing(injected[cell], resistance, capacitance, f_lo)
+        measured = injected[cell]["impedance"]
+        loads[cell], misfit = ltv.fit_sharing(measured, resistance, capacitance, f_lo)
         figures[f"if_fit_error_{cell.lower()}_db"] = misfit
-        factor = ltv.commutation(transfer[(1, cell)])
-        gain = ltv.conversion_gain(f_if, gm["transconductance"][cell], factor, loads[cell])
+        frozen = ltv.commutation(transfer[(1, cell)])
+        factors[cell] = ltv.commutation_from_run(injected[cell]["transimpedance"], measured,
+                                                injected[cell]["f_mixed"])
+        gain = ltv.conversion_gain(f_if, gm["transconductance"][cell], factors[cell], loads[cell])
         model_gains[cell] = ltv.decibels(gain)
         errors.append(ltv.gain_error(model_gains[cell], result["gains"][cell]))
-        direct = abs(ltv.harmonic(loading[cell]["direct"], -1)) / 0.5
         progress(f"model: cell {cell} G_m {gm['transconductance'][cell] * 1e3:.2f} mS, commutation "
-                 f"{factor:.4f} (product {gm['transconductance'][cell] * factor * 1e3:.2f} mS, "
-                 f"{direct * 1e3:.2f} mS from the source), model {model_gains[cell]:.3f} dB, "
+                 f"{factors[cell]:.4f} (frozen states {frozen:.4f}), |Z_IF| "
+                 f"{abs(ltv.if_impedance(f_if, **loads[cell])):.1f} ohm, model {model_gains[cell]:.3f} dB, "
                  f"transistors {result['gains'][cell]:.3f} dB")
     ltv.if_phase(transfer[(1, "I")], transfer[(1, "Q")])
     load = loads["I"]
@@ -516,15 +607,14 @@ def build(site):
     # write the gain curve for the datasheet, with the transistor point in its header
     curve = np.logspace(5, 9, CURVE_POINTS)
     columns = [curve] + [20 * np.log10(ltv.conversion_gain(
-        curve, gm["transconductance"][cell], ltv.commutation(transfer[(1, cell)]), loads[cell]))
-        for cell in CELLS]
+        curve, gm["transconductance"][cell], factors[cell], loads[cell])) for cell in CELLS]
     with open(os.path.join(site["folder"], "model_gain.dat"), "w") as handle:
         handle.write(f"# bench IF {f_if:.6g} Hz, transistors I {result['gains']['I']:.4f} dB, "
                      f"Q {result['gains']['Q']:.4f} dB\n")
         handle.write("frequency gain_i_db gain_q_db\n")
         for row in zip(*columns):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
-    factor_i = ltv.commutation(transfer[(1, "I")])
+    factor_i = factors["I"]
     figures["gain_db"] = min(model_gains.values())
     figures["gain_1mhz_db"] = ltv.decibels(
         ltv.conversion_gain(F_SPEC_IF, gm["transconductance"]["I"], factor_i, load))
@@ -536,12 +626,17 @@ def build(site):
     figures["if_capacitance_pf"] = load["capacitance"] * 1e12
     figures["shared_capacitance_ff"] = load["shared"] * 1e15
     figures["transconductance_ms"] = gm["transconductance"]["I"] * 1e3
+    figures["transconductance_short_ms"] = gm["short_circuit"] * 1e3
     figures["commutation"] = factor_i
+    figures["commutation_frozen"] = ltv.commutation(transfer[(1, "I")])
 
     # noise figure of cell I
     source_noise = 4 * ltv.BOLTZMANN * (site["temp"] + 273.15) * SOURCE_RESISTANCE * \
         (gm["transconductance"]["I"] / 2) ** 2
-    harmonics = {order: ltv.harmonic(transfer[(order, "I")], -order) for order in HARMONICS}
+    # The frozen states give the shape of the time-variant transconductance; its size is the
+    # commutation of the running receiver.
+    scale = factor_i / ltv.commutation(transfer[(1, "I")])
+    harmonics = {order: scale * ltv.harmonic(transfer[(order, "I")], -order) for order in HARMONICS}
     figures["nf_dsb_db"] = ltv.noise_figure_dsb(gm["tail_noise"], harmonics, source_noise, state_noise)
 
     # phase noise of the tank

@@ -219,3 +219,19 @@ def test_charge_sharing_fit_recovers_a_known_capacitance():
 def test_charge_sharing_fit_needs_two_points():
     with pytest.raises(ltv.ModelError):
         ltv.fit_sharing({20e6: 150 + 0j}, 190.0, 6e-12, F_LO)
+
+
+def test_commutation_from_a_running_receiver():
+    # 100 ohm of differential IF per unit tail current over 200 ohm a side is a half
+    measured = {20e6: 200 + 0j, 40e6: 200 + 0j}
+    assert ltv.commutation_from_run(100.0, measured, 30e6) == pytest.approx(0.5)
+
+
+def test_commutation_interpolates_the_impedance_in_log_log():
+    measured = {20e6: 100 + 0j, 80e6: 400 + 0j}
+    assert ltv.commutation_from_run(200.0, measured, 40e6) == pytest.approx(1.0)
+
+
+def test_commutation_outside_the_measured_band_fails():
+    with pytest.raises(ltv.ModelError):
+        ltv.commutation_from_run(100.0, {20e6: 200 + 0j, 40e6: 200 + 0j}, 50e6)
