@@ -335,39 +335,41 @@ following changes were made for a 1.2 V supply and sg13_lv devices.
 Plots
 -----
 
-The plots are drawn by ``python3 -m kagami.plots RUN`` from the records of
-the sign-off run that ``.ci/run`` makes.
+The plots are drawn by ``make plots`` (``python3 -m kagami.plots``) from the
+records of the sign-off run that ``.ci/run`` makes, and from ``make
+s11-sweep``. A grey line under each plot names the run it was drawn from.
 
 .. image:: gain_if.png
 
-Caption to follow: conversion gain against IF frequency.
+Conversion gain against IF frequency from the LTV model at tt, ss_cold and
+ff_hot (bench model), with the transistor figure of each corner at the bench
+IF. The model is described in the model document of this folder.
 
 .. image:: lo_vtune.png
 
-Caption to follow: LO frequency against vtune for every bank code.
+LO frequency of every bank code at vtune 0.1 and 1.1 V at each corner, from
+bench lo. Only the marked points are measured, and the lines only join them.
+The crosses are the settled runs of the held code.
 
 .. image:: s11.png
 
-Caption to follow: input reflection across the band for both bond wires.
+S11 at tt for the 0.5 and 2.5 nH bond wires, measured with the oscillator
+running, at four tones a run (``make s11-sweep``). Lines join measured tones
+only. No tone can lie within 20 MHz of the LO (shaded), and the dotted line
+is the in-band limit.
 
 .. image:: startup_en.png
 
-Caption to follow: start-up and quadrature lock after the en edge.
+Start from en at tt (bench startup, run a): the tank envelopes, the IF
+differential of each cell averaged over each LO cycle (about 169 mV of LO
+ripple removed), and the phase of Q against I. The red line is the lock
+instant, 77.5 ns after en rises at 5 ns.
 
 .. image:: mismatch.png
 
-Caption to follow: lock time and LO phase error over the mismatch samples.
-
-.. image:: lo_tuning.png
-
-LO range of every bank code from vtune 0.1 to 1.1 V at each corner, from
-bench lo.
-
-.. image:: startup.png
-
-LO phase of Q against I at tt, from bench startup: run a starts when en
-rises at 5 ns, with a noise seed, and run b is driven into the wrong sense
-and released.
+Lock time against final phase error of the 20 mismatch samples at ss_cold
+(bench startup). Run a starts from en and run b is released from the wrong
+sense. The dotted lines are the 200 ns and 5 degree limits.
 
 .. image:: lmv_core_layout.png
 

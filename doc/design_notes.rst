@@ -364,3 +364,57 @@ Two planted layout faults are built at once, and the PDK's PCell library
 writes and removes fixed file names in the temporary folder, so one build
 failed with a missing file. The Makefile now gives each build its own
 temporary folder under build/.
+
+Model gain from frozen states alone
+-----------------------------------
+
+The first model took the commutation factor from the frozen switching states
+alone (0.567 at tt, 16 states; 0.569 with 64, so the sampling is not the
+cause), M1's transconductance into a held tail (84.0 mS) and the IF load from
+the block runs (180.6 ohm and 6.41 pF a side). It read 18.20 dB against the
+transistors' 17.11 dB at tt, 1.1 dB high. A charge-sharing capacitance
+estimated as the tail's capacitance times the span of the tail's IF swing
+over the states (86 fF) brought it to 0.85 dB, but only by lowering the IF
+impedance below what the running receiver shows, so that estimate was
+dropped. Two runs of the receiver with an RF current injected into the tails
+located the error. With 10 uA into both tails in phase, as M1 delivers it,
+the differential IF is 84.8 ohm per unit tail current at tt, and the IF
+impedance at the same frequency is 173.7 ohm a side, so the running
+commutation is 0.488, 1.3 dB under the frozen states' figure. The frozen
+states are quasi-static, while the pair switches within a fraction of the RF
+period and its transfer at the LO carries a 36 degree lag. The model now takes
+the size of the commutation from a run of the receiver with the tail current
+injected, and only the shape of the time-variant transconductance from the
+frozen states. It then reads 17.34 dB at tt against 17.11 dB.
+
+Miller feedback in the transconductance
+---------------------------------------
+
+Loading M1 with the mean tail impedance of the switching states first gave
+62.6 mS against 84.0 mS into a held tail, which looked like Miller feedback
+through M1's gate-drain capacitance. The branch added to the tail had counted
+the tail's own shunt (M1's drain, the off pair and the wiring) a second
+time, and the current was read in the branch alone. With the branch made up
+to the mean impedance less the shunt, and M1's drain current taken as the
+branch's plus the shunt's, the figure is 84.04 mS: the feedback is
+negligible, and the model keeps the loaded figure.
+
+IF carried between the cells
+----------------------------
+
+IF currents injected into both cells in phase gave 132 ohm on cell I and
+221 ohm on cell Q at 20 MHz, and 10 uA into cell I's tail alone gave cell Q
+two thirds of cell I's IF. Each coupling pair's gate is tied to the other
+cell's tank through its rppd, so it carries that cell's IF into its own. In
+reception the two IFs are in quadrature, and with Q leading I by 90 degrees
+the two cells read alike (173.7 ohm at 20 MHz). The IF impedance run now
+drives the cells in quadrature, as the commutated IF does.
+
+A failed operating point read as a result
+-----------------------------------------
+
+A model block with two capacitors in series on the tail's AC load left a
+node with no DC path. ngspice gave up on gmin and source stepping, fell back
+to a transient operating point, and the block read 5 uA of M1 current
+without an error line. The model's runner now fails on "transient op
+started", and the load is a resistor to a single capacitor.

@@ -193,13 +193,16 @@ not used.
 What the model leaves out
 -------------------------
 
-* The frozen states are quasi-static. The tail node's own dynamics between
-  states and any delay of the pair at the LO are not in :math:`c`.
-* The IF feedback of the cross-coupled pair through its gate couplers and the
-  IF carried between the cells by the coupling pairs are not in the
-  equations; the charge-sharing fit to the running receiver's IF impedance
-  takes up whatever of them shows at the injection frequencies.
+* The frozen states are quasi-static. They are used for the shape of the
+  time-variant transconductance only, because their fundamental is 1.3 dB
+  above the running receiver's commutation at tt.
+* The IF feedback of the cross-coupled pair through its gate couplers, which
+  makes the measured IF impedance rise from 20 to 40 MHz, and the IF carried
+  between the cells by the coupling pairs are not in the equations. The
+  charge-sharing fit takes up what it can of them, and the bench prints the
+  largest misfit (``if_fit_error_i_db``, ``if_fit_error_q_db``).
 * The noise of the pair's gate-bias resistors is not in the noise estimate,
   because the frozen states hold the gates.
-* The mismatch draw moves the tank and core devices only; M1 and the
-  coupling currents are taken at their nominal values.
+* The mismatch draw gives each tank's resonance and resistance with every
+  device of its receiver drawn, but with the pairs off. The coupling factor
+  and lag stay at their nominal values.

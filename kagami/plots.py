@@ -109,30 +109,6 @@ def save(figure, out, source, top=1.0):
     plt.close(figure)
 
 
-def lo_tuning(run, out):
-    plt.figure(figsize=SIZE)
-    for corner in CORNERS:
-        codes = range(8)
-        values = figures(os.path.join(run, "spec", "lo", corner, "post.log"),
-                         [f"f_{end}_mhz_{code}" for code in codes for end in ("low", "high")])
-        low = [values[f"f_low_mhz_{code}"] for code in codes]
-        high = [values[f"f_high_mhz_{code}"] for code in codes]
-        plt.fill_between(codes, low, high, alpha=0.3, label=corner)
-    plt.axhspan(2400, 2483.5, color="k", alpha=0.1, label="band")
-    finish(out, describe(run), "bank code", "LO from vtune 0.1 to 1.1 V (MHz)")
-
-
-def startup_phase(run, out):
-    plt.figure(figsize=SIZE)
-    for name, label in (("a", "from en rising at 5 ns"), ("b", "released from the wrong sense")):
-        wave = read_wave(os.path.join(run, "spec", "startup", "tt", f"startup_{name}.dat"), TANKS)
-        time = wave["time"]
-        starts, _, phase = spectra.cycle_phases(time, wave["tip"] - wave["tin"], wave["tqp"] - wave["tqn"], 0, time[-1])
-        plt.plot(starts * 1e9, phase, label=label)
-    plt.axhline(-90, color="k", linewidth=0.5)
-    finish(out, describe(run), "time (ns)", "LO phase of Q against I (deg)")
-
-
 # conversion gain against IF
 
 def read_model_gain(path):
@@ -425,8 +401,6 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     plots = {
-        "lo_tuning": lambda out: lo_tuning(options.run, out),
-        "startup": lambda out: startup_phase(options.run, out),
         "gain_if": lambda out: gain_if(options.run, out, options.if5),
         "lo_vtune": lambda out: lo_vtune(options.run, out),
         "s11": lambda out: s11_plot(options.run, out, options.s11),
