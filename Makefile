@@ -3,7 +3,7 @@ CONFIG := signoff/kagami_quad.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
-BENCHES := rx s11 lo startup latch cmfb off p1db
+BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
 .PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES)

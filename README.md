@@ -76,11 +76,17 @@ make test    # the measurement tests, then signoff run on every configuration in
 ```
 
 `make BENCH CORNER=ss_cold` runs any bench (rx, s11, lo, startup, latch, cmfb,
-off, p1db) at one corner without mismatch samples, with the core drawn and
-extracted. `make layout` draws the core into `build/gds/lmv_core.gds`, and
-`make layout-png` redraws its picture. `make if5` runs bench rx with a 5 MHz
-IF at every corner, and `make convergence` repeats the integration study of
-the design notes. `.ci/run` installs the Python packages of
+off, p1db, model) at one corner without mismatch samples, with the core drawn
+and extracted. Bench model is the LTV model of
+[doc/model.rst](doc/model.rst). `make layout` draws the core into
+`build/gds/lmv_core.gds`, and `make layout-png` redraws its picture. `make
+if5` runs bench rx with a 5 MHz IF at every corner, `make s11-sweep` runs
+bench s11 with tones across 2.3 to 2.6 GHz for the datasheet (it exits 1,
+because the out-of-band tones miss the in-band limit), `make lock-loss` steps
+the RF level until the quadrature lock is lost, and `make convergence`
+repeats the integration study of the design notes. After a sign-off run,
+`make plots` redraws the datasheet's plots and `make datasheet` its results
+table. `.ci/run` installs the Python packages of
 `requirements.txt` and runs `make test`.
 
 ## Tools
@@ -127,8 +133,8 @@ took 93 minutes, sharing the cores with development runs.
 |---|---|
 | `cells/` | one subcircuit a file, and the top `kagami_quad.sp` that the benches include |
 | `benches/` | ngspice decks |
-| `kagami/` | measurement scripts that the benches run after ngspice, and the datasheet plots |
+| `kagami/` | measurement scripts that the benches run after ngspice, the LTV model (`ltv.py`, `model.py`), the datasheet plots and results table |
 | `layout/` | the KLayout script that draws lmv_core, and its picture |
-| `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the receiver's configuration (kind models), the core's (kind analog), their locked limits, the integration study and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
+| `doc/` | datasheet and its results table, the model, design review, design notes and plots |
