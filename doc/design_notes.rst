@@ -425,7 +425,7 @@ Phase-noise estimate at fast and hot
 The model's Leeson estimate at 1 MHz offset reads -105.7 dBc/Hz at tt and
 -107.2 dBc/Hz at ss_cold, but -104.7 dBc/Hz at ff_hot, 0.3 dB short of the
 stretch row (bench model on a7725bd at each corner). At ff_hot the tank swings
-0.571 V differential against 0.595 V at tt and 0.665 V at ss_cold, so the
-carrier power in the tank's parallel resistance is lower while the devices'
-noise is higher. The row is a stretch row and an estimate, so no circuit
+0.571 V differential against 0.595 V at tt and 0.665 V at ss_cold, and the
+tank's Q (7.1) and parallel resistance (535 ohm) barely differ, so the lower
+carrier power and the higher temperature set the figure. The row is a stretch row and an estimate, so no circuit
 change was made for it, and it stays on the pending list.
