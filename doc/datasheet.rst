@@ -343,7 +343,9 @@ s11-sweep``. A grey line under each plot names the run it was drawn from.
 
 Conversion gain against IF frequency from the LTV model at tt, ss_cold and
 ff_hot (bench model), with the transistor figure of each corner at the bench
-IF. The model is described in the model document of this folder.
+IF (the model's own receiver run) and at 5 MHz (``make if5``, whose run is
+named under the plot). The model is described in the model document of this
+folder.
 
 .. image:: lo_vtune.png
 

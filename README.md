@@ -47,8 +47,19 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | latch_start (project row) | at most 200 ns | 79.2 ns | 114.7 ns | 9.5 ns | latch | met |
 | wrong_sense_start (project row) | at most 200 ns | 35.8 ns | 41.6 ns | 41.2 ns | startup | met |
 | core_lock, lmv_core configuration | at most 200 ns | 77.5 ns | 136.1 ns | 89.3 ns | startup | met |
-| model_gain, if_pole, nf | | | | | model | not built, pending |
-| phase_noise, p1db (stretch) | | | | | model, p1db | not measured, pending |
+| model_gain, model less transistors at the bench IF | at most 1 dB | 0.24 dB | 0.09 dB | 0.14 dB | model | met |
+| if_pole (model) | at least 100 MHz | 136.8 MHz | 135.0 MHz | 139.9 MHz | model | met |
+| nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 5.61 dB | | | model | met |
+| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -105.7 dBc/Hz | -107.2 dBc/Hz | -104.7 dBc/Hz | model | unmet at ff_hot, pending |
+| p1db (stretch) | at least -30 dBm | not measured | | | p1db | pending |
+
+The LTV model (bench model, [doc/model.rst](doc/model.rst)) reads a
+conversion gain of 17.31, 17.88 and 16.22 dB at the bench IF against the
+transistors' 17.07, 17.79 and 16.08 dB, and 17.43, 18.00 and 16.34 dB at the
+1 MHz IF of the specification (tt, ss_cold, ff_hot). Its I/Q phase error
+estimate over the 20 drawn receivers is at most 1.90, 1.99 and 1.95 deg. The
+planted fault if_load_mim_tenfold (both IF-load MIMs at ten times their area)
+pulls the model's IF pole to 93.7 MHz at tt and is caught by if_pole.
 
 The operating-point offset between the IF nodes under mismatch is at most
 11.9 mV (op_offset_mv over the 20 samples), against the 63 mV that marks a
@@ -118,6 +129,14 @@ roughly two thirds of this.
 | cmfb | .ac, four runs | 4 s |
 | off | op and a 400 ns run with en low | 2 s |
 | p1db | 50 ns LO run, five 200 ns runs | 762 s |
+| model | the rx flow (720 ns), then block runs and a 360 ns injection run | about 1100 s (run alone beside three others) |
+
+The model bench takes about 1100 CPU seconds at each corner (bench model by
+`signoff sim` at each corner on a7725bd, four runs sharing the 8 cores): 630 s
+for its own run of the rx flow, about 400 s for the injection run and about
+70 s for its block runs. Its planted fault runs it again at every corner, so
+the model costs CI about 110 CPU minutes, against the 7 transients that the
+plan budgets.
 
 A 260 ns whole-receiver transient at 5 ps takes about 105 CPU seconds alone,
 35 percent over the 1.5 CPU minutes that the plan budgets for it. The whole
