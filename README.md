@@ -22,7 +22,8 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every transistor figure below is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 44042ee with an empty HOME. The core lmv_core is drawn, extracted
+on a clean clone of commit 6a501f7 with an empty HOME. Later commits change
+documents and plots only. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -67,15 +68,19 @@ latched pair. Bench p1db finds no 1 dB compression up to -20 dBm at tt
 (the gain moves by at most 0.06 dB). The drawn core has no DRC error and
 matches its schematic, with 190 fF of extracted wiring on 6345 um2.
 
-The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF OPEN: every
-failing item is on the pending list. The planted fault q_coupling_direct
-(cell Q's coupling gates wired direct, in the schematic and the layout) is
-caught by osc_start. The verdict of `signoff run signoff/lmv_core.toml` is
-SIGNOFF OPEN: DRC, LVS and extraction pass, core_lock is met at every corner,
-and the layout fault q_dummies_on_tank (cell Q's end dummies on its tank bus)
-is caught by core_lock. The layout fault dummies_on_tank (the same slip in
-both cells) is the one open item there, a listed miss: it passes LVS and
-detunes both tanks alike, so core_lock does not see it.
+The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF PASS: every
+row is met, and the two stretch rows are printed and gate nothing (phase_noise
+misses its limit at ff_hot, p1db is not measurable). Both planted circuit
+faults are caught: q_coupling_direct (cell Q's coupling gates wired direct,
+in the schematic and the layout) by osc_start, and if_load_mim_tenfold by
+if_pole (93.7, 88.3 and 92.1 MHz). The verdict of `signoff run
+signoff/lmv_core.toml` is SIGNOFF OPEN: DRC, LVS and extraction pass,
+core_lock is met at every corner, and the layout fault q_dummies_on_tank
+(cell Q's end dummies on its tank bus) is caught by core_lock. The layout
+fault dummies_on_tank (the same slip in both cells) is the one open item
+there, a listed miss: it passes LVS and detunes both tanks alike, so
+core_lock does not see it. The stretch rows and that miss stand in
+`signoff/pending`.
 
 ## Getting started
 
@@ -144,7 +149,8 @@ A 260 ns whole-receiver transient at 5 ps takes about 105 CPU seconds alone,
 planted faults) took 86 minutes of wall time and 454 CPU minutes on 8 cores
 for commit 56c7b90, against an aim of 30 minutes, with a 5 MHz IF run of
 bench rx sharing the cores for its first 25 minutes. The run of commit 44042ee
-took 93 minutes, sharing the cores with development runs.
+took 93 minutes, sharing the cores with development runs, and the run of
+commit 6a501f7, which adds the model bench and its fault, took 103 minutes.
 
 ## Layout of the repository
 
