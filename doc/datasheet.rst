@@ -223,7 +223,7 @@ The LO current of each tank closes through the IF network, so each IF pin
 carries about 84 mV peak at f_LO at tt (168 mV differential), 89 mV at
 ss_cold and 82 mV at ff_hot. These figures are the amplitude at f_LO of each
 IF pin over the analysed window of bench rx, read from that bench's records
-in the sign-off run of commit 44042ee. The IF pins sit at vcmref, about 1 V,
+in the sign-off runs of commits 44042ee and 6a501f7, which agree. The IF pins sit at vcmref, about 1 V,
 so the next stage must take an input common mode near vdd less 0.19 V, and
 its first pole or filter must reject about 180 mV differential at 2.4 GHz
 without rectifying it or letting it through as offset. An IF amplifier with a
@@ -238,7 +238,7 @@ compression point while it is locked and the stretch row p1db is not
 measured. You should keep the available input power at or below -19 dBm. The
 lock was studied at tt only.
 
-In the sign-off run of commit 44042ee, bench p1db steps the available power at
+In the sign-off runs of commits 44042ee and 6a501f7 (which agree), bench p1db steps the available power at
 tt with the tone 20 MHz above the LO measured with no RF. The conversion gain
 (the lesser of I and Q) never falls by 1 dB, so the bench finds no
 compression up to -20 dBm.
@@ -305,7 +305,7 @@ for the sg13_lv devices and a drain-source breakdown of at least 2.0 V, and
 the kit's device models flag any terminal pair above 1.6 V. Bench rx prints
 the largest gate-oxide, drain-source and junction voltage of each device
 class, and bench lo the varactor's over every tuning state. In the sign-off
-run of commit 44042ee at ff_hot (1.32 V, 85 C) the largest is 1.58 V in bench
+runs of commits 44042ee and 6a501f7 at ff_hot (1.32 V, 85 C) the largest is 1.58 V in bench
 rx, on an off bank bit whose MIM plate, held at vdd by its pull-up, swings
 against its gate at 0 V, and 1.56 V in bench lo, from a varactor gate to its
 bulk at the top of the tuning range. Both stay under both limits, with 0.02
