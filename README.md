@@ -20,7 +20,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every transistor figure below is from the run that `.ci/run` makes,
+Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
 on a clean clone of commit 6a501f7 with an empty HOME. Later commits change
 documents and plots only. The core lmv_core is drawn, extracted
@@ -60,7 +60,8 @@ transistors' 17.07, 17.79 and 16.08 dB, and 17.43, 18.00 and 16.34 dB at the
 1 MHz IF of the specification (tt, ss_cold, ff_hot). Its I/Q phase error
 estimate over the 20 drawn receivers is at most 1.90, 1.99 and 1.95 deg. The
 planted fault if_load_mim_tenfold (both IF-load MIMs at ten times their area)
-pulls the model's IF pole to 93.7 MHz at tt and is caught by if_pole.
+pulls the model's IF pole to 93.7, 88.3 and 92.1 MHz and is caught by
+if_pole.
 
 The operating-point offset between the IF nodes under mismatch is at most
 11.9 mV (op_offset_mv over the 20 samples), against the 63 mV that marks a
