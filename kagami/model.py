@@ -17,7 +17,6 @@ RX_DECK = os.path.join(ROOT, "benches", "rx.sp")
 
 STATES = 16
 CURVE_POINTS = 41
-LOW_FREQUENCY = 50e6
 HARMONICS = (1, 3, 5)
 F_SPEC_IF = 1e6
 LO_PERIODS = 20
@@ -101,14 +100,18 @@ def simulate(name, text, site):
 
 # receiver transient
 
-def receiver(site):
+def rx_body():
+    # The rx deck after its one include of the receiver top, without its .end
     with open(RX_DECK) as handle:
         lines = handle.read().split("\n")
     include = [index for index, line in enumerate(lines) if line.lower().startswith(".include")]
     if len(include) != 1:
         raise MeasurementError(f"{RX_DECK}: expected one .include line, found {len(include)}")
-    body = "\n".join(lines[include[0] + 1:]).replace(".end\n", "")
-    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    return re.sub(r"(?m)^\.end\s*$", "", "\n".join(lines[include[0] + 1:]))
+
+
+def receiver(site):
+    body = rx_body()
     folder = simulate("receiver", prelude("model receiver run", site) + body, site)
 
     scalars = read_scalars(os.path.join(folder, "rx_main.txt"),
@@ -129,11 +132,8 @@ def injection_run(site, scalars, f_lo):
     # Q leading I by 90 degrees as the commutated IF does, give the impedance that the
     # commutated current meets, with the coupling pairs carrying each cell's IF into the other.
     # The tones sit two bins apart in the last 200 ns, so each is read without the others.
-    with open(RX_DECK) as handle:
-        text = handle.read()
-    start = text.lower().index(".include")
-    start = text.index("\n", start) + 1
-    sources = text[start:text.index(".control")]
+    body = rx_body()
+    sources = body[:body.index(".control")]
     bits = [(int(scalars["code"]) >> bit) & 1 for bit in range(3)]
     sources, count = re.subn(r"(?m)^\.param srch=1 rfon=0 b0m=0 b1m=0 b2m=0",
                              f".param srch=0 rfon=0 b0m={bits[0]} b1m={bits[1]} b2m={bits[2]}", sources)
@@ -257,6 +257,11 @@ def echo(file, name, expression):
     return f"let value = {expression}\necho \"{name} = $&value\" >> {file}\n"
 
 
+def echo_complex(file, name, expression, index):
+    return echo(file, f"{name}_re_{index}", f"real{expression}") + \
+        echo(file, f"{name}_im_{index}", f"imag{expression}")
+
+
 # transconductor block
 
 def gm_block(site, point, scalars, f_lo, loading):
@@ -365,33 +370,13 @@ def states_block(site, point, scalars, f_lo, f_if):
             frequency = order * f_lo
             text += f"ac lin 1 {frequency:.9g} {frequency:.9g}\n"
             for cell, (positive_net, negative_net, tail, _) in CELLS.items():
-                difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
-                text += echo("states.txt", f"g{order}{cell.lower()}_re_{index}", f"real{difference}")
-                text += echo("states.txt", f"g{order}{cell.lower()}_im_{index}", f"imag{difference}")
+                key = cell.lower()
+                text += echo_complex("states.txt", f"g{order}{key}",
+                                     f"(i(vf{positive_net}) - i(vf{negative_net}))", index)
                 if order == 1:
                     # the injection draws 1 A out of the tail, so the tail's impedance is -v
-                    text += echo("states.txt", f"z{cell.lower()}_re_{index}", f"-real(v(xdut.{tail}))")
-                    text += echo("states.txt", f"z{cell.lower()}_im_{index}", f"-imag(v(xdut.{tail}))")
+                    text += echo_complex("states.txt", f"z{key}", f"(-v(xdut.{tail}))", index)
             text += "setplot const\n"
-
-        # the same at a low frequency, where the tail's capacitance draws nothing
-        text += f"ac lin 1 {LOW_FREQUENCY:.9g} {LOW_FREQUENCY:.9g}\n"
-        for cell, (positive_net, negative_net, tail, _) in CELLS.items():
-            difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
-            text += echo("states.txt", f"l{cell.lower()}_re_{index}", f"real{difference}")
-            text += echo("states.txt", f"l{cell.lower()}_im_{index}", f"imag{difference}")
-            text += echo("states.txt", f"w{cell.lower()}_re_{index}", f"-real(v(xdut.{tail}))")
-            text += echo("states.txt", f"w{cell.lower()}_im_{index}", f"-imag(v(xdut.{tail}))")
-        text += "setplot const\n"
-
-        # the whole path from the source, for comparison with G_m times commutation
-        text += "alter @iti[acmag] = 0\nalter @itq[acmag] = 0\nalter @vs[acmag] = 1\n"
-        text += f"ac lin 1 {f_lo:.9g} {f_lo:.9g}\n"
-        for cell, (positive_net, negative_net, _, _) in CELLS.items():
-            difference = f"(i(vf{positive_net}) - i(vf{negative_net}))"
-            text += echo("states.txt", f"h{cell.lower()}_re_{index}", f"real{difference}")
-            text += echo("states.txt", f"h{cell.lower()}_im_{index}", f"imag{difference}")
-        text += "setplot const\nalter @vs[acmag] = 0\n"
 
         # half a volt on each drain in antiphase, for the IF admittance
         text += "alter @iti[acmag] = 0\nalter @itq[acmag] = 0\n"
@@ -400,9 +385,8 @@ def states_block(site, point, scalars, f_lo, f_if):
             text += f"alter @vf{negative_net}[acmag] = 0.5\nalter @vf{negative_net}[acphase] = 180\n"
         text += f"ac lin 1 {f_if:.9g} {f_if:.9g}\n"
         for cell, (positive_net, negative_net, _, _) in CELLS.items():
-            admittance = f"(i(vf{negative_net}) - i(vf{positive_net}))"
-            text += echo("states.txt", f"y{cell.lower()}_re_{index}", f"real{admittance}")
-            text += echo("states.txt", f"y{cell.lower()}_im_{index}", f"imag{admittance}")
+            text += echo_complex("states.txt", f"y{cell.lower()}",
+                                 f"(i(vf{negative_net}) - i(vf{positive_net}))", index)
         text += "setplot const\n"
     text += ".endc\n"
     folder = simulate("states", text, site)
@@ -411,7 +395,7 @@ def states_block(site, point, scalars, f_lo, f_if):
              for part in ("re", "im") for index in range(count)]
     names += [f"y{cell.lower()}_{part}_{index}" for cell in CELLS for part in ("re", "im")
               for index in range(count)]
-    names += [f"{key}{cell.lower()}_{part}_{index}" for key in "hzlw" for cell in CELLS
+    names += [f"z{cell.lower()}_{part}_{index}" for cell in CELLS
               for part in ("re", "im") for index in range(count)]
     values = read_scalars(os.path.join(folder, "states.txt"), names)
 
@@ -424,11 +408,7 @@ def states_block(site, point, scalars, f_lo, f_if):
     for cell in CELLS:
         admittance = series(f"y{cell.lower()}")
         loading[cell] = {"admittance": np.mean(admittance[:STATES]) - admittance[STATES],
-                         "direct": series(f"h{cell.lower()}")[:STATES],
-                         "tail_impedance": complex(np.mean(series(f"z{cell.lower()}")[:STATES])),
-                         "tail": series(f"z{cell.lower()}")[:STATES],
-                         "steering_low": series(f"l{cell.lower()}")[:STATES],
-                         "tail_low": series(f"w{cell.lower()}")[:STATES]}
+                         "tail_impedance": complex(np.mean(series(f"z{cell.lower()}")[:STATES]))}
     return transfer, loading
 
 
