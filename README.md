@@ -23,7 +23,10 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
 on a clean clone of commit 6a501f7 with an empty HOME. Later commits change
-documents and plots only. The core lmv_core is drawn, extracted
+documents and plots, and commit 56a8e01 removes two unused analyses from the
+model bench's frozen-state deck. After that commit bench model at tt
+(`signoff sim`) printed every figure exactly as in the run of 6a501f7 and the
+tests passed. The whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
