@@ -126,6 +126,11 @@ Parameters
      - tank quality factor and parallel resistance
      - ``tank``: the receiver with the core's tails lifted to vdd (pairs
        off, gates free), differential current into the tank
+   * - :math:`S_{t,k}`
+     - noise current density across the tank at :math:`f_0 + 1` MHz
+     - ``tank_noise``: every core net held at state k, gates through 1 H
+       chokes, M1 at its running gate bias; ``tank_noise_off``: the same with
+       the tails lifted to vdd, for the scaling check
    * - :math:`K`, :math:`\varphi`
      - coupling factor (coupling tail current over pair tail current) and
        the coupling gate's lag at :math:`f_0`
@@ -175,20 +180,37 @@ resistor's own noise at :math:`f_0 \pm f_{IF}`,
 Phase noise estimate
 --------------------
 
-The phase noise at 1 MHz offset is Leeson's form,
+The phase noise at 1 MHz offset is Hajimiri and Lee's impulse-sensitivity
+form for the :math:`1/f^2` region, with cyclostationary noise, as reviewed in
+"Study of class-D radio-frequency oscillators" (chapter II):
 
 .. math::
 
-   \mathcal{L}(\Delta f) = 10 \log_{10}\left[\frac{2 F k T}{P_s}
-   \left(1 + \left(\frac{f_0}{2 Q \Delta f}\right)^2\right)\right],
-   \qquad P_s = \frac{V^2}{2 R_p},
-   \qquad F = 1 + \frac{\overline{S_k}}{4kT/R_p}
+   \mathcal{L}(\Delta f) = 10 \log_{10}\left[\frac{\frac{1}{N}\sum_k \Gamma_k^2 S_{t,k}}
+   {2 q_{max}^2 (2 \pi \Delta f)^2}\right],
+   \qquad \Gamma_k = -\sin\theta_k,
+   \qquad q_{max} = C V,
+   \qquad C = \frac{Q}{2 \pi f_r R_p}
 
-with :math:`V` the smaller differential tank amplitude of the transistor
-run, and :math:`F` the state-averaged noise of the active devices and loads
-over the tank's own noise. No flicker corner is included. The state-space
-treatment of "Study of class-D radio-frequency oscillators" (chapter II) is
-not used.
+:math:`S_{t,k}` is the differential noise current density across cell I's
+tank at :math:`f_0 + 1` MHz in state k (``tank_noise``), with the tank nodes
+held, so that it carries every source that reaches the tank: the tank's own
+losses (coil, varactors, bank, the IF network behind the coil), the pair and
+the coupling pair, M1 and the source resistor through the pair as the state
+splits the tail, and the gate-bias resistors, whose gates are held at DC only
+(through 1 H chokes). It is a quarter of the noise of
+:math:`i_{tip} - i_{tin}`, since the tank's differential current is half the
+difference. :math:`\theta_k` is the phase of the tank's fundamental at state
+k, :math:`V` the smaller differential tank amplitude of the transistor run,
+and :math:`R_p`, :math:`Q` and :math:`f_r` come from the tank run. With only
+the tank's own noise, :math:`4kT/R_p` at every state, the form gives
+Leeson's figure with :math:`F = 1`. The bench prints the excess noise factor
+:math:`F = 2 \overline{\Gamma^2 S_t} / (4kT/R_p)` (``pn_excess_factor``) and,
+as a check of the scaling, the noise across the held tank with the pairs off
+over :math:`4kT/R_p` (``pn_passive_ratio``), and fails when that ratio lies
+outside 0.8 to 1.25. No flicker corner is included, and the sensitivity is
+that of a sinusoidal tank voltage. The Floquet treatment of the same
+chapter is not used.
 
 What the model leaves out
 -------------------------
@@ -201,8 +223,13 @@ What the model leaves out
   between the cells by the coupling pairs are not in the equations. The
   charge-sharing fit takes up what it can of them, and the bench prints the
   largest misfit (``if_fit_error_i_db``, ``if_fit_error_q_db``).
-* The noise of the pair's gate-bias resistors is not in the noise estimate,
-  because the frozen states hold the gates.
+* The noise of the pair's gate-bias resistors is not in the noise figure
+  estimate, because its frozen states hold the gates. The phase-noise
+  estimate includes it.
+* The tail noise reaches the tank in the phase-noise estimate at the
+  frequency at which it is injected, split by each frozen state. Folding from
+  :math:`2 f_0` is counted as if the tail noise there were the same as at
+  :math:`f_0`.
 * The mismatch draw gives each tank's resonance and resistance with every
   device of its receiver drawn, but with the pairs off. The coupling factor
   and lag stay at their nominal values.

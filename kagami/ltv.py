@@ -123,6 +123,39 @@ def leeson(offset, f_lo, quality, amplitude, resistance, excess, temperature):
     return 10 * math.log10(density)
 
 
+def phase_sensitivity(voltages):
+    # Impulse sensitivity of the tank's phase at each frozen state
+    # The differential tank voltage is taken as its fundamental, V cos(theta), at the states'
+    # phases; a charge dq injected at theta moves the phase by -sin(theta) dq / q_max.
+    values = np.asarray(voltages, dtype=float)
+    count = len(values)
+    if count < 4:
+        raise ModelError(f"{count} switching states, at least 4 needed")
+    if not np.all(np.isfinite(values)):
+        raise ModelError("a tank voltage at a switching state is not finite")
+    index = np.arange(count)
+    fundamental = np.sum(values * np.exp(-2j * np.pi * index / count))
+    if abs(fundamental) <= 1e-9 * count * max(1.0, float(np.max(np.abs(values)))):
+        raise ModelError("the tank voltage has no fundamental over the switching states")
+    return -np.sin(2 * np.pi * index / count + np.angle(fundamental))
+
+
+def hajimiri(offset, sensitivity, state_noise, capacitance, amplitude):
+    # Single-sideband phase noise in the 1/f^2 region by Hajimiri and Lee's impulse sensitivity
+    # state_noise[k] is the noise current density across the tank at state k, so the noise is
+    # cyclostationary and each state weighs with its own sensitivity; q_max = C V.
+    weights = np.asarray(sensitivity, dtype=float)
+    noise = np.asarray(state_noise, dtype=float)
+    if len(weights) != len(noise) or len(noise) < 4:
+        raise ModelError(f"{len(weights)} sensitivities for {len(noise)} state noise densities")
+    if not np.all(np.isfinite(noise)) or np.any(noise < 0):
+        raise ModelError("a switching state noise is not a noise density")
+    effective = float(np.mean(weights ** 2 * noise))
+    positive("effective noise", effective)
+    charge = positive("capacitance", capacitance) * positive("amplitude", amplitude)
+    return 10 * math.log10(effective / (2 * charge ** 2 * (2 * math.pi * positive("offset", offset)) ** 2))
+
+
 def tank(frequency, resistance, resonance, quality):
     return resistance / (1 + 2j * quality * (frequency - resonance) / resonance)
 

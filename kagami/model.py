@@ -21,6 +21,7 @@ HARMONICS = (1, 3, 5)
 F_SPEC_IF = 1e6
 LO_PERIODS = 20
 OFFSET = 1e6
+PASSIVE_BAND = (0.8, 1.25)
 SAMPLES = 20
 SWEEP_POINTS = 401
 SWEEP_SPAN = 0.1
@@ -226,7 +227,8 @@ def supplies(site, code):
     return "\n".join(lines) + "\n"
 
 
-def receiver_instance(point, suffix="", rf_ac=False, gates=None, tanks=None, tails=None, gm_off=False):
+def receiver_instance(point, suffix="", rf_ac=False, gates=None, tanks=None, tails=None, gm_off=False,
+                      choked=False):
     # One open-loop receiver with its M1 gate bias held at the running value and chosen nets forced
     name = f"xdut{suffix}"
     lines = [
@@ -247,7 +249,12 @@ def receiver_instance(point, suffix="", rf_ac=False, gates=None, tanks=None, tai
     ]
     for group, prefix in ((gates, f"{name}.xcore."), (tanks, f"{name}."), (tails, f"{name}.")):
         for net, value in (group or {}).items():
-            lines.append(f"vf{net}{suffix} {prefix}{net} 0 dc {value:.6f}")
+            if choked and group is gates:
+                # hold the gate's DC only; at the LO it follows its own network
+                lines.append(f"vf{net}{suffix} x{net}{suffix} 0 dc {value:.6f}")
+                lines.append(f"lc{net}{suffix} {prefix}{net} x{net}{suffix} 1")
+            else:
+                lines.append(f"vf{net}{suffix} {prefix}{net} 0 dc {value:.6f}")
     if gm_off:
         lines += [f"vfgi{suffix} {name}.gi 0 dc 0", f"vfgq{suffix} {name}.gq 0 dc 0"]
     return "\n".join(lines) + "\n"
@@ -435,6 +442,45 @@ def noise_block(site, point, scalars, gm):
     return [values[f"state_noise_{index}"] ** 2 for index in range(STATES)]
 
 
+def tank_noise_block(site, point, scalars, f_lo):
+    # Noise current across cell I's held tank at f_LO + 1 MHz, at each state and with the pairs off
+    # M1 runs at its held gate bias, so its noise and the source's reach the tank through the
+    # pair as the state splits the tail. The gates are held at DC through 1 H chokes, so that
+    # the noise of their bias resistors reaches the pair and the tank as it does when running.
+    frequency = f_lo + OFFSET
+    first = point["states"][0]
+    sense = "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
+    text = prelude("model block: frozen switching states, noise across the tank", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, gates={net: first[net] for net in GATES},
+                              tanks={net: first[net] for net in TANK_NODES}, rf_ac=True, choked=True)
+    text += sense + CONTROL
+    for index, state in enumerate(point["states"]):
+        text += state_alters(state) + "op\n"
+        text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
+        text += echo("tank_noise.txt", f"tank_noise_{index}", "onoise_spectrum")
+        text += "setplot const\n"
+    text += ".endc\n"
+    folder = simulate("tank_noise", text, site)
+    values = read_scalars(os.path.join(folder, "tank_noise.txt"),
+                          tuple(f"tank_noise_{index}" for index in range(STATES)))
+
+    text = prelude("model block: noise across the tank, pairs off", site)
+    text += supplies(site, scalars["code"])
+    text += receiver_instance(point, gates={net: point["means"][net] for net in GATES},
+                              tanks={net: point["means"][net] for net in TANK_NODES},
+                              tails={net: site["vdd"] for net in TAILS}, rf_ac=True, choked=True)
+    text += sense + CONTROL + "op\n"
+    text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
+    text += echo("tank_noise_off.txt", "tank_noise_off", "onoise_spectrum") + ".endc\n"
+    folder = simulate("tank_noise_off", text, site)
+    off = read_scalars(os.path.join(folder, "tank_noise_off.txt"), ("tank_noise_off",))
+
+    # The tank's differential current is half of i(tip) - i(tin).
+    return [values[f"tank_noise_{index}"] ** 2 / 4 for index in range(STATES)], \
+        off["tank_noise_off"] ** 2 / 4
+
+
 # IF load and tank
 
 def load_block(site, point, scalars, f_lo):
@@ -552,6 +598,7 @@ def build(site):
     progress(f"model: LO {f_lo / 1e6:.3f} MHz, tank swing {point['swing']:.3f} V, "
              f"coupling lag {math.degrees(point['coupling_lag']):.1f} deg")
 
+    tank_noise, passive_noise = tank_noise_block(site, point, scalars, f_lo)
     transfer, loading = states_block(site, point, scalars, f_lo, f_if)
     gm = gm_block(site, point, scalars, f_lo, loading)
     injected = injection_run(site, scalars, f_lo)
@@ -622,8 +669,18 @@ def build(site):
     # phase noise of the tank
     peak, centre, quality = resonance(tank["frequency"], tank["zr"], tank["zi"])
     kelvin = site["temp"] + 273.15
-    excess = 1 + float(np.mean(state_noise)) * peak / (4 * ltv.BOLTZMANN * kelvin)
-    figures["pn_dbc_hz"] = ltv.leeson(OFFSET, f_lo, quality, point["swing"], peak, excess, kelvin)
+    thermal = 4 * ltv.BOLTZMANN * kelvin / peak
+    sensitivity = ltv.phase_sensitivity([state["tip"] - state["tin"] for state in point["states"]])
+    capacitance = quality / (2 * math.pi * centre * peak)
+    figures["pn_dbc_hz"] = ltv.hajimiri(OFFSET, sensitivity, tank_noise, capacitance, point["swing"])
+    figures["pn_excess_factor"] = 2 * float(np.mean(sensitivity ** 2 * np.asarray(tank_noise))) / thermal
+    figures["pn_passive_ratio"] = passive_noise / thermal
+    if not PASSIVE_BAND[0] <= figures["pn_passive_ratio"] <= PASSIVE_BAND[1]:
+        raise MeasurementError(f"tank noise with the pairs off is {figures['pn_passive_ratio']:.3f} "
+                               f"times 4kT/R_p, not the tank's own noise")
+    progress(f"model: tank Q {quality:.2f}, R_p {peak:.1f} ohm, C {capacitance * 1e12:.3f} pF, "
+             f"excess noise factor {figures['pn_excess_factor']:.2f}, pairs off "
+             f"{figures['pn_passive_ratio']:.3f} of 4kT/R_p")
     figures["tank_q"] = quality
     figures["tank_resistance_ohm"] = peak
 

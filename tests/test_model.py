@@ -235,3 +235,48 @@ def test_commutation_interpolates_the_impedance_in_log_log():
 def test_commutation_outside_the_measured_band_fails():
     with pytest.raises(ltv.ModelError):
         ltv.commutation_from_run(100.0, {20e6: 200 + 0j, 40e6: 200 + 0j}, 50e6)
+
+
+def test_phase_sensitivity_of_a_cosine_is_minus_sine():
+    count = 16
+    phases = 2 * math.pi * (np.arange(count) + 0.5) / count + 0.3
+    sensitivity = ltv.phase_sensitivity(0.6 * np.cos(phases))
+    assert sensitivity == pytest.approx(-np.sin(phases), abs=1e-12)
+
+
+def test_phase_sensitivity_fails_without_a_fundamental():
+    with pytest.raises(ltv.ModelError):
+        ltv.phase_sensitivity([0.2] * 16)
+    with pytest.raises(ltv.ModelError):
+        ltv.phase_sensitivity([0.1, float("nan"), 0.2, 0.3])
+
+
+def test_hajimiri_with_the_tank_noise_alone_gives_leeson():
+    # A tank of R 500 ohm, Q 10 at 2.4 GHz, 1 V, with only its own noise (F = 1)
+    kelvin, resistance, quality, f_lo = 300.0, 500.0, 10.0, 2.4e9
+    capacitance = quality / (2 * math.pi * f_lo * resistance)
+    sensitivity = ltv.phase_sensitivity(np.cos(2 * math.pi * np.arange(16) / 16))
+    noise = [4 * ltv.BOLTZMANN * kelvin / resistance] * 16
+    figure = ltv.hajimiri(1e6, sensitivity, noise, capacitance, 1.0)
+    assert figure == pytest.approx(ltv.leeson(1e6, f_lo, quality, 1.0, resistance, 1, kelvin), abs=1e-3)
+
+
+def test_hajimiri_weighs_noise_at_the_crossings():
+    # The same mean noise, all of it at the two crossings, reads 3 dB above stationary noise
+    count = 16
+    sensitivity = ltv.phase_sensitivity(np.cos(2 * math.pi * np.arange(count) / count))
+    stationary = [1e-22] * count
+    crossings = [8e-22 if index in (4, 12) else 0.0 for index in range(count)]
+    rise = ltv.hajimiri(1e6, sensitivity, crossings, 1e-12, 1.0) - \
+        ltv.hajimiri(1e6, sensitivity, stationary, 1e-12, 1.0)
+    assert rise == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_hajimiri_fails_on_garbled_noise():
+    sensitivity = ltv.phase_sensitivity(np.cos(2 * math.pi * np.arange(16) / 16))
+    with pytest.raises(ltv.ModelError):
+        ltv.hajimiri(1e6, sensitivity, [1e-22] * 15, 1e-12, 1.0)
+    with pytest.raises(ltv.ModelError):
+        ltv.hajimiri(1e6, sensitivity, [-1e-22] * 16, 1e-12, 1.0)
+    with pytest.raises(ltv.ModelError):
+        ltv.hajimiri(1e6, sensitivity, [1e-22] * 16, 0.0, 1.0)
