@@ -419,13 +419,25 @@ to a transient operating point, and the block read 5 uA of M1 current
 without an error line. The model's runner now fails on "transient op
 started", and the load is a resistor to a single capacitor.
 
-Phase-noise estimate at fast and hot
-------------------------------------
+Phase-noise estimate from the IF band
+-------------------------------------
 
-The model's Leeson estimate at 1 MHz offset reads -105.7 dBc/Hz at tt and
--107.2 dBc/Hz at ss_cold, but -104.7 dBc/Hz at ff_hot, 0.3 dB short of the
-stretch row (bench model on a7725bd at each corner). At ff_hot the tank swings
-0.571 V differential against 0.595 V at tt and 0.665 V at ss_cold, and the
-tank's Q (7.1) and parallel resistance (535 ohm) barely differ, so the lower
-carrier power and the higher temperature set the figure. The row is a stretch row and an estimate, so no circuit
-change was made for it, and it stays on the pending list.
+The first phase-noise estimate read -105.7, -107.2 and -104.7 dBc/Hz at tt,
+ss_cold and ff_hot (bench model on a7725bd), 0.3 dB short of the stretch row
+at ff_hot. Its excess noise factor came out near 35, which no LC oscillator
+of this kind shows. It took the frozen states' noise at 1 MHz, which is the
+IF band that the noise figure needs: there the coil is a short, so the IF
+loads' thermal noise and the pair's flicker noise reach the held tank in
+full. It also took the whole noise of i(tip) - i(tin) as the tank's
+current, four times the noise of the tank's differential current (half the
+difference). The estimate now takes the noise across the held tank at
+f_LO + 1 MHz at each state, with M1 running and the gates free at the LO, and
+weighs each state by its phase sensitivity (Hajimiri and Lee's form). With
+the pairs off, the same run reads 0.98, 0.91 and 1.01 times 4kT/R_p of the
+tank run, where the old scaling would read four times that, and the bench
+now fails outside 0.8 to 1.25. The estimate reads -111.0, -111.5 and
+-110.5 dBc/Hz with excess noise factors of 11.8, 15.3 and 9.9 (bench model by
+signoff sim at each corner on f1f614a). The thesis reports -112.6 dBc/Hz at
+1 MHz for its cell from periodic noise analysis with ideal passives
+("Design of a low-power LNA-mixer-VCO cell for 2.4 GHz wireless
+communications", section 4.2.1). No circuit change was made for the row.

@@ -54,7 +54,7 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | model_gain, model less transistors at the bench IF | at most 1 dB | 0.24 dB | 0.09 dB | 0.14 dB | model | met |
 | if_pole (model) | at least 100 MHz | 136.8 MHz | 135.0 MHz | 139.9 MHz | model | met |
 | nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 5.61 dB | | | model | met |
-| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -105.7 dBc/Hz | -107.2 dBc/Hz | -104.7 dBc/Hz | model | unmet at ff_hot, pending |
+| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.0 dBc/Hz | -111.5 dBc/Hz | -110.5 dBc/Hz | model | met |
 | p1db (stretch) | at least -30 dBm | not measured | | | p1db | pending |
 
 The LTV model (bench model, [doc/model.rst](doc/model.rst)) reads a
@@ -74,7 +74,7 @@ matches its schematic, with 190 fF of extracted wiring on 6345 um2.
 
 The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF PASS: every
 row is met, and the two stretch rows are printed and gate nothing (phase_noise
-misses its limit at ff_hot, p1db is not measurable). Both planted circuit
+meets its limit, p1db is not measurable). Both planted circuit
 faults are caught: q_coupling_direct (cell Q's coupling gates wired direct,
 in the schematic and the layout) by osc_start, and if_load_mim_tenfold by
 if_pole (93.7, 88.3 and 92.1 MHz). The verdict of `signoff run
