@@ -22,11 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 6a501f7 with an empty HOME. Later commits change
-documents and plots, and commit 56a8e01 removes two unused analyses from the
-model bench's frozen-state deck. After that commit bench model at tt
-(`signoff sim`) printed every figure exactly as in the run of 6a501f7 and the
-tests passed. The whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
+on a clean clone of commit 76ba9da with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -143,7 +139,9 @@ roughly two thirds of this.
 The model bench takes about 1100 CPU seconds at each corner (bench model by
 `signoff sim` at each corner on a7725bd, four runs sharing the 8 cores): 630 s
 for its own run of the rx flow, about 400 s for the injection run and about
-70 s for its block runs. Its planted fault runs it again at every corner, so
+70 s for its block runs. The tank-noise blocks that commit f1f614a adds are
+operating points and single-frequency noise analyses; three runs of the
+bench side by side on that commit took about 16 minutes of wall time. Its planted fault runs it again at every corner, so
 the model costs CI about 110 CPU minutes, against the 7 transients that the
 plan budgets.
 
@@ -155,6 +153,9 @@ for commit 56c7b90, against an aim of 30 minutes, with a 5 MHz IF run of
 bench rx sharing the cores for its first 25 minutes. The run of commit 44042ee
 took 93 minutes, sharing the cores with development runs, and the run of
 commit 6a501f7, which adds the model bench and its fault, took 103 minutes.
+The run of commit 76ba9da, alone on the machine, took 86 minutes: 66 s of
+tests, 50 minutes for the rows of kagami_quad and 14 minutes for its faults,
+then 20 minutes for lmv_core.
 
 ## Layout of the repository
 
