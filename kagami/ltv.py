@@ -128,16 +128,11 @@ def phase_sensitivity(voltages):
     # The differential tank voltage is taken as its fundamental, V cos(theta), at the states'
     # phases; a charge dq injected at theta moves the phase by -sin(theta) dq / q_max.
     values = np.asarray(voltages, dtype=float)
-    count = len(values)
-    if count < 4:
-        raise ModelError(f"{count} switching states, at least 4 needed")
-    if not np.all(np.isfinite(values)):
-        raise ModelError("a tank voltage at a switching state is not finite")
-    index = np.arange(count)
-    fundamental = np.sum(values * np.exp(-2j * np.pi * index / count))
-    if abs(fundamental) <= 1e-9 * count * max(1.0, float(np.max(np.abs(values)))):
+    fundamental = harmonic(values, 1)
+    if abs(fundamental) <= 1e-9 * max(1.0, float(np.max(np.abs(values)))):
         raise ModelError("the tank voltage has no fundamental over the switching states")
-    return -np.sin(2 * np.pi * index / count + np.angle(fundamental))
+    # State k is the middle of its interval.
+    return -np.sin(2 * np.pi * (np.arange(len(values)) + 0.5) / len(values) + np.angle(fundamental))
 
 
 def hajimiri(offset, sensitivity, state_noise, capacitance, amplitude):

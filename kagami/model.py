@@ -45,6 +45,7 @@ GATES = ("gia", "gib", "gqa", "gqb", "kia", "kib", "kqa", "kqb")
 TANK_NODES = ("tip", "tin", "tqp", "tqn")
 TAILS = ("taili", "tailq", "ctaili", "ctailq")
 BIAS = ("bi", "bq")
+SENSE = "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
 NGSPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
@@ -419,6 +420,21 @@ def states_block(site, point, scalars, f_lo, f_if):
     return transfer, loading
 
 
+def noise_over_states(name, text, site, point, source, frequency):
+    # Run a .noise of the differential current into the held tank at each state of a deck
+    text += SENSE + CONTROL
+    for index, state in enumerate(point["states"]):
+        text += state_alters(state) + "op\n"
+        text += f"noise v(np,nn) {source} lin 1 {frequency:.9g} {frequency:.9g}\n"
+        text += echo(f"{name}.txt", f"{name}_{index}", "onoise_spectrum")
+        text += "setplot const\n"
+    text += ".endc\n"
+    folder = simulate(name, text, site)
+    keys = tuple(f"{name}_{index}" for index in range(STATES))
+    values = read_scalars(os.path.join(folder, f"{name}.txt"), keys)
+    return [values[key] ** 2 for key in keys]
+
+
 def noise_block(site, point, scalars, gm):
     # IF noise of the pair, coupling pair and loads at each state; M1 off and its current ideal
     text = prelude("model block: frozen switching states, IF noise", site)
@@ -428,18 +444,7 @@ def noise_block(site, point, scalars, gm):
                               tanks={net: first[net] for net in TANK_NODES}, gm_off=True)
     text += f"iti xdut.taili 0 dc {gm['currents']['taili']:.6e} ac 1\n"
     text += f"itq xdut.tailq 0 dc {gm['currents']['tailq']:.6e}\n"
-    text += "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
-    text += CONTROL + ""
-    for index, state in enumerate(point["states"]):
-        text += state_alters(state) + "op\n"
-        text += f"noise v(np,nn) iti lin 1 {F_SPEC_IF:.9g} {F_SPEC_IF:.9g}\n"
-        text += echo("noise.txt", f"state_noise_{index}", "onoise_spectrum")
-        text += "setplot const\n"
-    text += ".endc\n"
-    folder = simulate("noise", text, site)
-    values = read_scalars(os.path.join(folder, "noise.txt"),
-                          tuple(f"state_noise_{index}" for index in range(STATES)))
-    return [values[f"state_noise_{index}"] ** 2 for index in range(STATES)]
+    return noise_over_states("noise", text, site, point, "iti", F_SPEC_IF)
 
 
 def tank_noise_block(site, point, scalars, f_lo):
@@ -449,36 +454,25 @@ def tank_noise_block(site, point, scalars, f_lo):
     # the noise of their bias resistors reaches the pair and the tank as it does when running.
     frequency = f_lo + OFFSET
     first = point["states"][0]
-    sense = "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
     text = prelude("model block: frozen switching states, noise across the tank", site)
     text += supplies(site, scalars["code"])
     text += receiver_instance(point, gates={net: first[net] for net in GATES},
                               tanks={net: first[net] for net in TANK_NODES}, rf_ac=True, choked=True)
-    text += sense + CONTROL
-    for index, state in enumerate(point["states"]):
-        text += state_alters(state) + "op\n"
-        text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
-        text += echo("tank_noise.txt", f"tank_noise_{index}", "onoise_spectrum")
-        text += "setplot const\n"
-    text += ".endc\n"
-    folder = simulate("tank_noise", text, site)
-    values = read_scalars(os.path.join(folder, "tank_noise.txt"),
-                          tuple(f"tank_noise_{index}" for index in range(STATES)))
+    states = noise_over_states("tank_noise", text, site, point, "vs", frequency)
 
     text = prelude("model block: noise across the tank, pairs off", site)
     text += supplies(site, scalars["code"])
     text += receiver_instance(point, gates={net: point["means"][net] for net in GATES},
                               tanks={net: point["means"][net] for net in TANK_NODES},
                               tails={net: site["vdd"] for net in TAILS}, rf_ac=True, choked=True)
-    text += sense + CONTROL + "op\n"
+    text += SENSE + CONTROL + "op\n"
     text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
     text += echo("tank_noise_off.txt", "tank_noise_off", "onoise_spectrum") + ".endc\n"
     folder = simulate("tank_noise_off", text, site)
     off = read_scalars(os.path.join(folder, "tank_noise_off.txt"), ("tank_noise_off",))
 
     # The tank's differential current is half of i(tip) - i(tin).
-    return [values[f"tank_noise_{index}"] ** 2 / 4 for index in range(STATES)], \
-        off["tank_noise_off"] ** 2 / 4
+    return [density / 4 for density in states], off["tank_noise_off"] ** 2 / 4
 
 
 # IF load and tank
