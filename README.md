@@ -22,7 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 76ba9da with an empty HOME. The core lmv_core is drawn, extracted
+on a clean clone of commit 76ba9da with an empty HOME. Commit 28d9ee1 then runs the model's per-state noise analyses through one helper; after it, bench model at tt (`signoff sim`) printed every figure exactly as before and the tests passed, but the whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
