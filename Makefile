@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES)
+.PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -74,3 +74,7 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# model predictions on two changed designs, each on its own copy, then bench rx on each copy
+model-predict:
+	python3 -m study.model_predict

@@ -23,94 +23,208 @@ def harmonic(states, order=1):
     # Fourier coefficient X_n of a quantity held at N frozen states over one LO period
     # State k stands for the interval [kT/N, (k+1)T/N), so each term carries the interval's
     # own integral of exp(-j n w0 t): a square wave then gives exactly 2/pi.
+    return complex(staircase(states, order))
+
+
+def staircase(states, order):
+    # Fourier coefficient of order p of a quantity held at N states, element by element
+    # States may be numbers or matrices (axis 0 is the state). Order 0 is the plain mean.
     values = np.asarray(states, dtype=complex)
-    count = len(values)
+    count = values.shape[0]
     if count < 4:
         raise ModelError(f"{count} switching states, at least 4 needed")
     if not np.all(np.isfinite(values)):
         raise ModelError("a switching state holds a value that is not finite")
+    if order == 0:
+        return values.mean(axis=0)
     index = np.arange(count)
     interval = (1 - np.exp(-2j * np.pi * order / count)) / (2j * np.pi * order)
-    return complex(np.sum(values * np.exp(-2j * np.pi * order * index / count)) * interval)
+    weights = np.exp(-2j * np.pi * order * index / count) * interval
+    return np.tensordot(weights, values, axes=(0, 0))
 
 
-def commutation(states):
-    # Share of the tail's RF current that reaches the IF as differential current
-    # With RF above the LO, the IF is the product of the RF phasor and X_-1.
-    return abs(harmonic(states, -1))
+def sidebands(f_rf, f_lo, highest):
+    # Angular frequencies of the sidebands w_RF + m w_LO, m = -M ... M
+    orders = np.arange(-highest, highest + 1)
+    return orders, 2 * np.pi * (f_rf + orders * f_lo)
 
 
-def if_phase(states_i, states_q):
-    # Phase of cell Q's IF against cell I's, for RF above the LO
-    phase = math.degrees(cmath.phase(harmonic(states_q, -1) / harmonic(states_i, -1)))
-    if not 0 < phase < 180:
-        raise ModelError(f"IF of Q against I at {phase:+.2f} deg: the cells commutate in the wrong sense")
-    return phase
+def conversion_solve(linear, conductance, capacitance, omegas, sources):
+    # Sideband voltages of a linear periodically time-variant network (conversion matrix)
+    # linear[s] is the time-invariant admittance matrix of the K held nodes at sideband s,
+    # conductance[k] and capacitance[k] the time-variant part at frozen state k, and sources[s]
+    # the currents driven into the nodes. Current into a node from the time-variant part is
+    # G(t) v + d/dt (C(t) v), so block (m, n) holds G[m-n] + j w_m C[m-n].
+    linear = np.asarray(linear, dtype=complex)
+    conductance = np.asarray(conductance, dtype=complex)
+    capacitance = np.asarray(capacitance, dtype=complex)
+    sources = np.asarray(sources, dtype=complex)
+    omegas = np.asarray(omegas, dtype=float)
+    count = len(omegas)
+    if count < 3 or count % 2 != 1:
+        raise ModelError(f"{count} sidebands: the conversion matrix needs an odd count of at least 3")
+    highest = count // 2
+    states = conductance.shape[0]
+    if states <= 4 * highest:
+        raise ModelError(f"{states} states cannot carry harmonics up to {2 * highest}: "
+                         f"give more than {4 * highest} states or fewer sidebands")
+    nodes = linear.shape[-1]
+    if linear.shape != (count, nodes, nodes) or conductance.shape[1:] != (nodes, nodes) \
+            or capacitance.shape != conductance.shape or sources.shape != (count, nodes):
+        raise ModelError("conversion matrix parts disagree in sideband, state or node count")
+    coefficients_g = {order: staircase(conductance, order) for order in range(-2 * highest, 2 * highest + 1)}
+    coefficients_c = {order: staircase(capacitance, order) for order in range(-2 * highest, 2 * highest + 1)}
+    matrix = np.zeros((count * nodes, count * nodes), dtype=complex)
+    for row in range(count):
+        for column in range(count):
+            order = row - column
+            block = coefficients_g[order] + 1j * omegas[row] * coefficients_c[order]
+            if row == column:
+                block = block + linear[row]
+            matrix[row * nodes:(row + 1) * nodes, column * nodes:(column + 1) * nodes] = block
+    condition = np.linalg.cond(matrix)
+    if not math.isfinite(condition) or condition > 1e13:
+        raise ModelError(f"conversion matrix is singular (condition number {condition:.3g})")
+    solution = np.linalg.solve(matrix, sources.reshape(-1))
+    return solution.reshape(count, nodes)
 
 
-def if_impedance(frequency, resistance, capacitance, shared, f_lo):
-    # IF load per side seen by the commutated current, from the LTV analysis of the cell
-    # H is the charge-sharing transfer of the thesis; pi/2 H turns it into an impedance that
-    # reads R at low frequency once the switching pair shares no charge.
-    resistance = positive("resistance", resistance)
-    capacitance = positive("capacitance", capacitance)
-    f_lo = positive("f_lo", f_lo)
-    if not (math.isfinite(shared) and shared >= 0):
-        raise ModelError(f"parameter shared is {shared!r}, not a capacitance")
-    period = 1 / f_lo
-    alpha = capacitance / (capacitance + shared)
-    alpha_r = alpha * math.exp(-period / (2 * resistance * capacitance))
-    omega_m = 2 * np.pi * np.asarray(frequency, dtype=float)
-    omega_0 = 2 * np.pi * f_lo
-    transfer = (2 * alpha_r / (np.exp(1j * omega_m * period / 2) - alpha_r) + 1 - 2j / np.pi) \
-        / ((omega_0 + omega_m) * (capacitance + shared))
-    return np.pi / 2 * transfer
+def at_frequency(grid, values, frequency):
+    # A swept quantity at any frequency, interpolated in log frequency; a negative frequency
+    # gives the conjugate of its mirror, as for every real network
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    magnitude = abs(frequency)
+    if not grid[0] <= magnitude <= grid[-1]:
+        raise ModelError(f"{magnitude / 1e6:.3f} MHz lies outside the sweep "
+                         f"({grid[0] / 1e6:.3f} to {grid[-1] / 1e6:.3f} MHz)")
+    flat = values.reshape(len(grid), -1)
+    position = np.log(magnitude)
+    logs = np.log(grid)
+    value = np.array([np.interp(position, logs, column.real) + 1j * np.interp(position, logs, column.imag)
+                      for column in flat.T]).reshape(values.shape[1:])
+    return value if frequency >= 0 else np.conj(value)
 
 
-def conversion_gain(frequency, transconductance, commutation_factor, load):
-    # Gain from the available source voltage to the differential IF, G_m c |Z_IF|
-    positive("transconductance", transconductance)
-    positive("commutation", commutation_factor)
-    return transconductance * commutation_factor * np.abs(if_impedance(frequency, **load))
+def time_variant(states, off, f_a):
+    # Conductance and capacitance of each frozen state less the off state, from admittances at f_a
+    difference = np.asarray(states, dtype=complex) - np.asarray(off, dtype=complex)[None]
+    return difference.real, difference.imag / (2 * np.pi * positive("f_a", f_a))
+
+
+def sideband_response(network, f_rf, highest, drive):
+    # Node voltages at every sideband of f_rf for currents drive(order, frequency) into the held nodes
+    orders, omegas = sidebands(f_rf, network["f_lo"], highest)
+    frequencies = omegas / (2 * np.pi)
+    linear = np.array([at_frequency(network["grid"], network["admittance"], f) for f in frequencies])
+    sources = np.array([drive(order, f) for order, f in zip(orders, frequencies)])
+    voltages = conversion_solve(linear, network["conductance"], network["capacitance"], omegas, sources)
+    return dict(zip(orders.tolist(), voltages)), dict(zip(orders.tolist(), frequencies))
+
+
+def if_output(network, voltages, frequencies):
+    # Differential IF voltage of each cell at the IF sideband (order -1) from the held-node voltages
+    transfer = at_frequency(network["grid"], network["transfer"], frequencies[-1])
+    return transfer @ voltages[-1]
+
+
+def receiver_gain(network, f_if, highest):
+    # IF voltage of each cell per available source volt for a tone f_if above the LO
+    f_rf = network["f_lo"] + positive("f_if", f_if)
+
+    def drive(order, frequency):
+        if order == 0:
+            return at_frequency(network["grid"], network["rf"], frequency)
+        return np.zeros(network["admittance"].shape[-1], dtype=complex)
+
+    voltages, frequencies = sideband_response(network, f_rf, highest, drive)
+    # the RF run drives 1 V of EMF, which makes 0.5 V available
+    return if_output(network, voltages, frequencies) * 2
+
+
+def tail_gain(network, f_if, highest, currents):
+    # IF voltage of each cell for fixed RF tail currents, for the IF response alone
+    f_rf = network["f_lo"] + positive("f_if", f_if)
+    currents = np.asarray(currents, dtype=complex)
+
+    def drive(order, frequency):
+        return currents if order == 0 else np.zeros_like(currents)
+
+    voltages, frequencies = sideband_response(network, f_rf, highest, drive)
+    return if_output(network, voltages, frequencies)
+
+
+def if_pole(network, highest, currents, cell=0, floor=POLE_FLOOR, points=60):
+    # Frequency at which the IF response to fixed tail currents falls 3 dB below its value at 100 kHz
+    reference = abs(tail_gain(network, floor, highest, currents)[cell])
+    ceiling = network["f_lo"] / 2
+
+    def fall(frequency):
+        return abs(tail_gain(network, frequency, highest, currents)[cell]) - reference / math.sqrt(2)
+
+    grid = np.logspace(math.log10(floor), math.log10(ceiling), points)
+    values = [fall(frequency) for frequency in grid]
+    below = [index for index, value in enumerate(values) if value <= 0]
+    if not below:
+        raise ModelError(f"IF response falls less than 3 dB up to {ceiling / 1e6:.1f} MHz")
+    index = below[0]
+    if index == 0:
+        raise ModelError("IF response is already 3 dB down at 100 kHz")
+    return optimize.brentq(fall, grid[index - 1], grid[index], xtol=1e3, maxiter=100)
+
+
+def noise_figure_conversion(network, f_if, highest, tail_node, tail_noise, state_pair, state_noise,
+                            source_noise, cell=0):
+    # DSB noise figure of one cell from the conversion matrix
+    # tail_noise[n] is M1's short-circuit noise current density into its tail at n f_LO (source
+    # resistor included), folded from n f_LO + f_IF (order n - 1) and n f_LO - f_IF (order -n - 1);
+    # state_noise holds the short-circuit IF noise of i(p) - i(n) at each frozen state, equal weights;
+    # source_noise is the source's EMF noise density, which reaches the IF from f_LO +- f_IF.
+    f_rf = network["f_lo"] + positive("f_if", f_if)
+    nodes = network["admittance"].shape[-1]
+    if not state_noise:
+        raise ModelError("no switching state noise")
+    for value in list(tail_noise.values()) + list(state_noise):
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"noise density {value!r} is not a noise density")
+    if 1 not in tail_noise:
+        raise ModelError("no fundamental in the folding of the tail noise")
+
+    def unit(order_wanted, vector):
+        def drive(order, frequency):
+            return vector if order == order_wanted else np.zeros(nodes, dtype=complex)
+        voltages, frequencies = sideband_response(network, f_rf, highest, drive)
+        return if_output(network, voltages, frequencies)[cell]
+
+    tail = np.zeros(nodes, dtype=complex)
+    tail[tail_node] = 1
+    folded = 0.0
+    for order, density in tail_noise.items():
+        if order + 1 > highest:
+            raise ModelError(f"tail noise at harmonic {order} needs {order + 1} sidebands, the matrix has {highest}")
+        folded += density * (abs(unit(order - 1, tail)) ** 2 + abs(unit(-order - 1, tail)) ** 2)
+    differential = np.zeros(nodes, dtype=complex)
+    differential[state_pair[0]], differential[state_pair[1]] = 1, -1
+    # the held pair reads i(p) - i(n), twice a differential current
+    direct = float(np.mean(state_noise)) / 4 * abs(unit(-1, differential)) ** 2
+
+    def source(order_wanted):
+        def drive(order, frequency):
+            if order == order_wanted:
+                return at_frequency(network["grid"], network["rf"], frequency)
+            return np.zeros(nodes, dtype=complex)
+        voltages, frequencies = sideband_response(network, f_rf, highest, drive)
+        return if_output(network, voltages, frequencies)[cell]
+
+    reference = positive("source noise", source_noise) * (abs(source(0)) ** 2 + abs(source(-2)) ** 2)
+    return 10 * math.log10((folded + direct) / reference)
+
 
 
 def decibels(ratio):
     return 20 * math.log10(positive("ratio", ratio))
 
 
-def if_pole(load):
-    # Frequency at which |Z_IF| falls 3 dB below its value at 100 kHz
-    reference = abs(if_impedance(POLE_FLOOR, **load))
-    half_lo = load["f_lo"] / 2
-
-    def fall(frequency):
-        return abs(if_impedance(frequency, **load)) - reference / math.sqrt(2)
-
-    if fall(half_lo) > 0:
-        raise ModelError(f"IF load falls less than 3 dB up to {half_lo / 1e6:.1f} MHz")
-    return optimize.brentq(fall, POLE_FLOOR, half_lo, xtol=1.0, maxiter=200)
-
-
-def noise_figure_dsb(tail_noise, harmonics, source_noise, state_noise):
-    # DSB noise figure of one cell from its differential IF current noise
-    # tail_noise[n] is the tail's RF noise current density at n f_LO, folded from both sidebands
-    # with |X_n|^2 each; state_noise holds the IF noise of the pair and loads at each frozen
-    # state, taken with equal weights; the reference is the source's own noise at f_LO +- f_IF.
-    if 1 not in harmonics or 1 not in tail_noise:
-        raise ModelError("no fundamental in the folding of the tail noise")
-    if not state_noise:
-        raise ModelError("no switching state noise")
-    for order in harmonics:
-        if order not in tail_noise:
-            raise ModelError(f"no tail noise at harmonic {order}")
-        positive(f"tail noise at harmonic {order}", tail_noise[order])
-    for value in state_noise:
-        if not (math.isfinite(value) and value >= 0):
-            raise ModelError(f"switching state noise {value!r} is not a noise density")
-    folded = sum(2 * abs(harmonics[order]) ** 2 * tail_noise[order] for order in harmonics)
-    direct = float(np.mean(state_noise))
-    reference = 2 * abs(harmonics[1]) ** 2 * positive("source noise", source_noise)
-    return 10 * math.log10((folded + direct) / reference)
 
 
 def leeson(offset, f_lo, quality, amplitude, resistance, excess, temperature):
@@ -193,34 +307,3 @@ def gain_error(model_db, transistor_db):
     return abs(model_db - transistor_db)
 
 
-def fit_sharing(measured, resistance, capacitance, f_lo):
-    # Charge-sharing capacitance that brings |Z_IF| onto the impedances measured in the running
-    # receiver, given R and C from the block runs; returns the load and the largest misfit in dB
-    if len(measured) < 2:
-        raise ModelError(f"{len(measured)} measured IF impedances, at least 2 needed")
-    frequencies = np.array(sorted(measured))
-    target = np.array([20 * math.log10(positive("measured impedance", abs(measured[f]))) for f in frequencies])
-
-    def misfit(shared):
-        load = {"resistance": resistance, "capacitance": capacitance, "shared": shared, "f_lo": f_lo}
-        return 20 * np.log10(np.abs(if_impedance(frequencies, **load))) - target
-
-    best = optimize.minimize_scalar(lambda shared: float(np.sum(misfit(shared) ** 2)),
-                                    bounds=(0.0, capacitance), method="bounded",
-                                    options={"xatol": 1e-18, "maxiter": 200})
-    if not best.success:
-        raise ModelError(f"charge-sharing fit failed: {best.message}")
-    load = {"resistance": resistance, "capacitance": capacitance, "shared": float(best.x), "f_lo": f_lo}
-    return load, float(np.max(np.abs(misfit(best.x))))
-
-
-def commutation_from_run(transimpedance, measured, f_mixed):
-    # Commutation factor from a running receiver: the IF voltage per unit RF tail current over the
-    # IF impedance at the same frequency, interpolated in log-log between the measured points
-    frequencies = np.array(sorted(measured))
-    if len(frequencies) < 2 or not frequencies[0] <= f_mixed <= frequencies[-1]:
-        raise ModelError(f"tail tone at {f_mixed / 1e6:.3f} MHz lies outside the measured IF impedances")
-    magnitudes = np.log([positive("measured impedance", abs(measured[f])) for f in frequencies])
-    impedance = math.exp(np.interp(math.log(f_mixed), np.log(frequencies), magnitudes))
-    # The differential IF voltage is the per-side impedance times the differential current.
-    return positive("transimpedance", transimpedance) / impedance

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from kagami import ltv, model
+from kagami import blocks, ltv, model
 from kagami.records import MeasurementError
 
 F_LO = 2.44e9
@@ -17,62 +17,194 @@ def square(count, shift=0):
 
 
 @pytest.mark.parametrize("count", [16, 64])
-def test_square_wave_commutation_is_two_over_pi(count):
-    assert ltv.commutation(square(count)) == pytest.approx(2 / math.pi, rel=1e-12)
+def test_square_wave_harmonic_is_two_over_pi(count):
+    assert abs(ltv.harmonic(square(count), -1)) == pytest.approx(2 / math.pi, rel=1e-12)
 
 
-def test_commutation_scales_with_the_steered_share():
-    assert ltv.commutation(0.5 * square(16)) == pytest.approx(1 / math.pi, rel=1e-12)
+def test_staircase_order_zero_is_the_mean_of_matrices():
+    states = np.arange(32, dtype=float).reshape(8, 2, 2)
+    assert ltv.staircase(states, 0) == pytest.approx(states.mean(axis=0))
 
 
 def test_too_few_states_fail():
     with pytest.raises(ltv.ModelError):
-        ltv.commutation([1, -1])
+        ltv.harmonic([1, -1])
 
 
-def test_quadrature_cells_give_ninety_degrees():
-    cell_i = square(16)
-    cell_q = square(16, shift=4)
-    assert ltv.if_phase(cell_i, cell_q) == pytest.approx(90, abs=1e-9)
+def switching_network(count, conductance, tail_capacitance, load, share=None):
+    # A tail node t feeding drains p and n through a pair whose transconductance steers between them
+    # Each device draws g (v_gate - v_tail) from its drain, gates held, so row t holds g_a + g_b
+    # and rows p and n hold -g_a and -g_b. Each drain returns to ground through its load.
+    share = square(count) if share is None else share
+    g_a = conductance * (1 + share) / 2
+    g_b = conductance * (1 - share) / 2
+    varying = np.zeros((count, 3, 3))
+    varying[:, 0, 0] = g_a + g_b
+    varying[:, 1, 0] = -g_a
+    varying[:, 2, 0] = -g_b
+
+    def linear(frequency):
+        omega = 2 * math.pi * frequency
+        return np.diag([1j * omega * tail_capacitance, load(omega), load(omega)])
+    return varying, linear
 
 
-def test_swapped_cells_fail():
-    cell_i = square(16)
-    cell_q = square(16, shift=4)
-    with pytest.raises(ltv.ModelError, match="wrong sense"):
-        ltv.if_phase(cell_q, cell_i)
+def solve(varying, linear, f_rf, f_lo, highest, capacitance=None):
+    orders, omegas = ltv.sidebands(f_rf, f_lo, highest)
+    matrices = np.array([linear(omega / (2 * math.pi)) for omega in omegas])
+    sources = np.zeros((len(omegas), 3), dtype=complex)
+    sources[highest, 0] = 1
+    capacitance = np.zeros_like(varying) if capacitance is None else capacitance
+    return ltv.conversion_solve(matrices, varying, capacitance, omegas, sources)
 
 
-def test_single_pole_load_gives_its_pole_and_three_db_there():
-    # R C far above the LO period: charge sharing and sampling leave a plain RC
-    load = {"resistance": 200.0, "capacitance": 50e-12, "shared": 0.0, "f_lo": F_LO}
-    pole = ltv.if_pole(load)
-    assert pole == pytest.approx(1 / (2 * math.pi * 200 * 50e-12), rel=0.01)
-    fall = abs(ltv.if_impedance(pole, **load)) / abs(ltv.if_impedance(ltv.POLE_FLOOR, **load))
-    assert 20 * math.log10(fall) == pytest.approx(-3.0103, abs=1e-3)
-    assert abs(ltv.if_impedance(ltv.POLE_FLOOR, **load)) == pytest.approx(200, rel=0.01)
+def test_ideal_switching_without_tail_capacitance_gives_two_over_pi():
+    # A 1 A tail current commutated into 1 S loads gives 2/pi of IF voltage
+    varying, linear = switching_network(32, 10e-3, 0.0, lambda omega: 1.0)
+    voltages = solve(varying, linear, F_LO + 20e6, F_LO, 5)
+    assert abs(voltages[4, 1] - voltages[4, 2]) == pytest.approx(2 / math.pi, rel=1e-9)
 
 
-def test_charge_sharing_lowers_gain_and_raises_the_pole():
-    plain = {"resistance": 200.0, "capacitance": 5e-12, "shared": 0.0, "f_lo": F_LO}
-    shared = dict(plain, shared=0.2e-12)
-    assert abs(ltv.if_impedance(1e6, **shared)) < abs(ltv.if_impedance(1e6, **plain))
-    assert ltv.if_pole(shared) > ltv.if_pole(plain)
+def test_tail_capacitance_loss_has_its_closed_form():
+    # With the pair's conductance constant the tail voltage holds only the RF, so the IF falls
+    # by |1 + j w_RF C_t / g|
+    conductance, capacitance, f_rf = 10e-3, 600e-15, F_LO + 20e6
+    varying, linear = switching_network(32, conductance, capacitance, lambda omega: 1.0)
+    voltages = solve(varying, linear, f_rf, F_LO, 5)
+    expected = 2 / math.pi / abs(1 + 2j * math.pi * f_rf * capacitance / conductance)
+    assert abs(voltages[4, 1] - voltages[4, 2]) == pytest.approx(expected, rel=1e-9)
+    assert expected < 0.9 * 2 / math.pi
 
 
-def test_thesis_pole_for_small_charge_sharing():
-    # f_3dB = f0 (1 - alpha_R) / pi of the thesis, for alpha_R near 1
-    load = {"resistance": 1000.0, "capacitance": 20e-12, "shared": 0.1e-12, "f_lo": F_LO}
-    alpha_r = 20 / 20.1 * math.exp(-1 / F_LO / (2 * 1000 * 20e-12))
-    assert ltv.if_pole(load) == pytest.approx(F_LO * (1 - alpha_r) / math.pi, rel=0.02)
+def test_time_invariant_network_reduces_to_its_plain_transfer():
+    # A balanced pair that never switches: the RF goes straight to both drains
+    count, conductance, capacitance, f_rf = 32, 10e-3, 200e-15, F_LO + 20e6
+    varying, linear = switching_network(count, conductance, capacitance, lambda omega: 0.02 + 1j * omega * 1e-12,
+                                        share=np.zeros(count))
+    voltages = solve(varying, linear, f_rf, F_LO, 3)
+    omega = 2 * math.pi * f_rf
+    tail = 1 / (conductance + 1j * omega * capacitance)
+    drain = conductance / 2 * tail / (0.02 + 1j * omega * 1e-12)
+    assert voltages[3, 0] == pytest.approx(tail, rel=1e-9)
+    assert voltages[3, 1] == pytest.approx(drain, rel=1e-9)
+    assert np.max(np.abs(np.delete(voltages, 3, axis=0))) < 1e-12
+
+
+def test_time_variant_capacitance_charges_at_the_output_sideband():
+    # A steering capacitance from tail to drain p carries d/dt (C(t) v): at the IF its current is
+    # j w_IF C_-1 V_RF, not j w_RF, so the change of the IF voltage is w_IF (2/pi) C / g
+    count, conductance, charge_step, f_if = 32, 10e-3, 1e-15, 20e6
+    varying, linear = switching_network(count, conductance, 0.0, lambda omega: 1.0)
+    charge = np.zeros_like(varying)
+    charge[:, 1, 0] = -charge_step * square(count)
+    plain = solve(varying, linear, F_LO + f_if, F_LO, 5)
+    loaded = solve(varying, linear, F_LO + f_if, F_LO, 5, capacitance=charge)
+    expected = 2 * math.pi * f_if * charge_step * (2 / math.pi) / conductance
+    assert abs(loaded[4, 1] - plain[4, 1]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_wrong_harmonic_count_fails():
+    varying, linear = switching_network(16, 10e-3, 0.0, lambda omega: 1.0)
+    with pytest.raises(ltv.ModelError, match="harmonics"):
+        solve(varying, linear, F_LO + 20e6, F_LO, 5)
+    omegas = ltv.sidebands(F_LO + 20e6, F_LO, 2)[1][:4]
+    with pytest.raises(ltv.ModelError, match="odd count"):
+        ltv.conversion_solve(np.zeros((4, 3, 3)), varying, np.zeros_like(varying), omegas, np.zeros((4, 3)))
+
+
+def test_singular_matrix_fails():
+    # No conductance anywhere: nothing sets the node voltages
+    varying = np.zeros((32, 3, 3))
+    with pytest.raises(ltv.ModelError, match="singular"):
+        solve(varying, lambda frequency: np.zeros((3, 3)), F_LO + 20e6, F_LO, 3)
+
+
+def synthetic_network(count=32, transconductance=20e-3, resistance=200.0, capacitance=5e-12, grid=None):
+    # Swept form of the switching network, with R C loads on the drains and an RF source that
+    # drives transconductance amperes into the tail per volt of EMF
+    varying, linear = switching_network(count, 10e-3, 0.0,
+                                        lambda omega: 1 / resistance + 1j * omega * capacitance)
+    grid = np.logspace(4, 10.5, 4001) if grid is None else grid
+    admittance = np.array([linear(frequency) for frequency in grid])
+    transfer = np.zeros((len(grid), 2, 3), dtype=complex)
+    transfer[:, 0, 1], transfer[:, 0, 2] = 1, -1
+    transfer[:, 1, 1], transfer[:, 1, 2] = 1, -1
+    rf = np.zeros((len(grid), 3), dtype=complex)
+    rf[:, 0] = transconductance
+    return {"f_lo": F_LO, "grid": grid, "admittance": admittance, "rf": rf, "transfer": transfer,
+            "conductance": varying, "capacitance": np.zeros_like(varying)}
+
+
+def test_receiver_gain_is_two_over_pi_gm_r_at_low_if():
+    network = synthetic_network()
+    gain = ltv.receiver_gain(network, 1e6, 5)
+    # 20 mA per EMF volt is 40 mA per available volt
+    assert abs(gain[0]) == pytest.approx(2 / math.pi * 40e-3 * 200, rel=1e-3)
 
 
 def test_factor_of_two_in_transconductance_is_caught():
-    load = {"resistance": 180.0, "capacitance": 6e-12, "shared": 0.02e-12, "f_lo": F_LO}
-    right = ltv.decibels(ltv.conversion_gain(20e6, 40e-3, 0.57, load))
-    wrong = ltv.decibels(ltv.conversion_gain(20e6, 80e-3, 0.57, load))
+    right = ltv.decibels(abs(ltv.receiver_gain(synthetic_network(), 20e6, 5)[0]))
+    wrong = ltv.decibels(abs(ltv.receiver_gain(synthetic_network(transconductance=40e-3), 20e6, 5)[0]))
     assert wrong - right == pytest.approx(6.0206, abs=1e-4)
     assert ltv.gain_error(wrong, right) > 1
+
+
+def test_if_pole_of_an_rc_load():
+    network = synthetic_network(resistance=200.0, capacitance=5e-12)
+    pole = ltv.if_pole(network, 5, np.array([1, 0, 0], dtype=complex))
+    assert pole == pytest.approx(1 / (2 * math.pi * 200 * 5e-12), rel=0.01)
+
+
+def test_if_pole_beyond_half_the_lo_fails():
+    network = synthetic_network(resistance=200.0, capacitance=1e-15)
+    with pytest.raises(ltv.ModelError, match="less than 3 dB"):
+        ltv.if_pole(network, 5, np.array([1, 0, 0], dtype=complex))
+
+
+def test_sweep_outside_its_range_fails():
+    network = synthetic_network(grid=np.logspace(6, 10, 400))
+    with pytest.raises(ltv.ModelError, match="outside the sweep"):
+        ltv.receiver_gain(network, 1e5, 3)
+
+
+def test_negative_frequency_is_the_conjugate():
+    grid = np.array([1.0, 10.0])
+    values = np.array([1 + 2j, 3 + 4j])
+    assert ltv.at_frequency(grid, values, -1.0) == pytest.approx(1 - 2j)
+    assert ltv.at_frequency(grid, values, math.sqrt(10)) == pytest.approx(2 + 3j)
+
+
+def source_noise_only(network, factor=1.0, states=(0.0,)):
+    # Tail noise that is the source's own EMF noise carried by the transconductance
+    source = 1e-18
+    tail = {1: factor * source * 20e-3 ** 2}
+    return ltv.noise_figure_conversion(network, 1e6, 5, 0, tail, (1, 2), list(states), source)
+
+
+def test_noiseless_mixer_has_zero_noise_figure():
+    assert source_noise_only(synthetic_network()) == pytest.approx(0, abs=1e-6)
+
+
+def test_doubled_tail_noise_adds_three_db():
+    assert source_noise_only(synthetic_network(), factor=2) == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_state_noise_is_averaged_with_equal_weights():
+    # At 1 MHz the IF voltage per unit differential current is 2 R; the pair reads twice the current
+    network = synthetic_network()
+    reference = 1e-18 * 20e-3 ** 2 * 2 * (2 / math.pi * 200) ** 2
+    state = 2 * reference / (2 * 200) ** 2 * 4
+    assert source_noise_only(network, states=(0.0, state)) == pytest.approx(10 * math.log10(2), abs=0.01)
+
+
+def test_noise_without_a_fundamental_or_a_state_fails():
+    network = synthetic_network()
+    with pytest.raises(ltv.ModelError):
+        ltv.noise_figure_conversion(network, 1e6, 5, 0, {3: 1e-22}, (1, 2), [0.0], 1e-18)
+    with pytest.raises(ltv.ModelError):
+        ltv.noise_figure_conversion(network, 1e6, 5, 0, {1: 1e-22}, (1, 2), [], 1e-18)
+    with pytest.raises(ltv.ModelError, match="sidebands"):
+        ltv.noise_figure_conversion(network, 1e6, 3, 0, {1: 1e-22, 5: 1e-22}, (1, 2), [0.0], 1e-18)
 
 
 def test_gain_error_is_a_magnitude_in_both_orders():
@@ -80,12 +212,6 @@ def test_gain_error_is_a_magnitude_in_both_orders():
     assert ltv.gain_error(17.0, 16.2) == pytest.approx(0.8)
 
 
-def test_missing_parameter_fails():
-    with pytest.raises(ltv.ModelError):
-        ltv.if_impedance(1e6, resistance=200.0, capacitance=None, shared=0.0, f_lo=F_LO)
-    with pytest.raises(ltv.ModelError):
-        ltv.conversion_gain(1e6, 0.0, 0.6, {"resistance": 200.0, "capacitance": 5e-12,
-                                             "shared": 0.0, "f_lo": F_LO})
 
 
 def test_leeson_figure():
@@ -101,33 +227,12 @@ def test_leeson_gains_six_db_for_twice_the_quality():
     assert low - high == pytest.approx(6.02, abs=0.01)
 
 
-def test_noiseless_mixer_has_zero_noise_figure():
-    source = 1e-22
-    harmonics = {1: 2 / math.pi}
-    assert ltv.noise_figure_dsb({1: source}, harmonics, source, [0.0]) == pytest.approx(0, abs=1e-12)
 
 
-def test_doubled_tail_noise_adds_three_db():
-    source = 1e-22
-    harmonics = {1: 2 / math.pi}
-    assert ltv.noise_figure_dsb({1: 2 * source}, harmonics, source, [0.0]) == \
-        pytest.approx(10 * math.log10(2), abs=1e-12)
 
 
-def test_state_noise_is_averaged_with_equal_weights():
-    source = 1e-22
-    harmonics = {1: 2 / math.pi}
-    reference = 2 * (2 / math.pi) ** 2 * source
-    states = [0.0, 2 * reference]
-    assert ltv.noise_figure_dsb({1: source}, harmonics, source, states) == \
-        pytest.approx(10 * math.log10(2), abs=1e-12)
 
 
-def test_noise_without_a_harmonic_fails():
-    with pytest.raises(ltv.ModelError):
-        ltv.noise_figure_dsb({1: 1e-22}, {1: 0.6, 3: 0.2}, 1e-22, [0.0])
-    with pytest.raises(ltv.ModelError):
-        ltv.noise_figure_dsb({1: 1e-22}, {1: 0.6}, 1e-22, [])
 
 
 def test_matched_tanks_lock_in_quadrature():
@@ -175,7 +280,7 @@ def test_mismatch_header_draws_three_sections(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerMOShv.lib mos_ss\n"
                       ".lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_wcs\n.temp -20\n")
-    path = model.mismatch_header({"header": str(header), "folder": str(tmp_path)})
+    path = blocks.mismatch_header({"header": str(header), "folder": str(tmp_path)})
     text = open(path).read()
     assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs_mismatch" in text
     assert "cornerMOShv.lib mos_ss\n" in text
@@ -185,18 +290,18 @@ def test_mismatch_header_without_its_sections_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n")
     with pytest.raises(MeasurementError):
-        model.mismatch_header({"header": str(header), "folder": str(tmp_path)})
+        blocks.mismatch_header({"header": str(header), "folder": str(tmp_path)})
 
 
 def test_failed_block_run_fails(tmp_path):
     site = {"folder": str(tmp_path)}
     with pytest.raises(MeasurementError, match="failed"):
-        model.simulate("broken", "* broken block\nr1 a 0 1k\n.control\nnosuchcommand\n.endc\n", site)
+        blocks.simulate("broken", "* broken block\nr1 a 0 1k\n.control\nnosuchcommand\n.endc\n", site)
 
 
 def test_block_run_that_works_passes(tmp_path):
     site = {"folder": str(tmp_path)}
-    folder = model.simulate("divider", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n"
+    folder = blocks.simulate("divider", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n"
                             ".control\nop\necho \"half = $&v(b)\" > half.txt\n.endc\n", site)
     assert open(f"{folder}/half.txt").read().split("=")[1].strip().startswith("0.5")
 
@@ -205,36 +310,17 @@ def test_missing_corner_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasurementError, match="not set"):
-        model.corner()
+        blocks.corner()
 
 
-def test_charge_sharing_fit_recovers_a_known_capacitance():
-    truth = {"resistance": 190.0, "capacitance": 6e-12, "shared": 0.15e-12, "f_lo": F_LO}
-    measured = {f: complex(ltv.if_impedance(f, **truth)) for f in (20e6, 50e6, 100e6)}
-    load, misfit = ltv.fit_sharing(measured, 190.0, 6e-12, F_LO)
-    assert load["shared"] == pytest.approx(0.15e-12, rel=1e-3)
-    assert misfit < 1e-3
 
 
-def test_charge_sharing_fit_needs_two_points():
-    with pytest.raises(ltv.ModelError):
-        ltv.fit_sharing({20e6: 150 + 0j}, 190.0, 6e-12, F_LO)
 
 
-def test_commutation_from_a_running_receiver():
-    # 100 ohm of differential IF per unit tail current over 200 ohm a side is a half
-    measured = {20e6: 200 + 0j, 40e6: 200 + 0j}
-    assert ltv.commutation_from_run(100.0, measured, 30e6) == pytest.approx(0.5)
 
 
-def test_commutation_interpolates_the_impedance_in_log_log():
-    measured = {20e6: 100 + 0j, 80e6: 400 + 0j}
-    assert ltv.commutation_from_run(200.0, measured, 40e6) == pytest.approx(1.0)
 
 
-def test_commutation_outside_the_measured_band_fails():
-    with pytest.raises(ltv.ModelError):
-        ltv.commutation_from_run(100.0, {20e6: 200 + 0j, 40e6: 200 + 0j}, 50e6)
 
 
 def test_phase_sensitivity_of_a_cosine_is_minus_sine():
