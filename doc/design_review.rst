@@ -226,3 +226,103 @@ was fixed at its cause, and no limit was eased.
        trimmed into the 2454 to 2460 MHz range where every image is at least
        3 bins from every tone. The measurement fails otherwise.
      - ``tests/test_s11.py`` (``test_image_near_a_tone_fails``); bench s11.
+
+Review of the whole receiver
+----------------------------
+
+The landed receiver, with every row met and the core drawn, was reviewed by
+reading its netlists, decks, model, layout script and documents, by hand
+calculation, and by runs of altered copies at tt. Rows marked open are
+planned work, and each names the part that will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - The varactor gates sit on the tank, whose DC is the IF common mode,
+       while vtune is referred to ground. +10 mV on vdd and vcmref moved the
+       LO at tt (code 3, vtune 0.6 V) from 2422.8 to 2419.3 MHz, about
+       -365 MHz/V, and the IF common mode's 75 nV/rtHz at 1 MHz alone would
+       give about -94 dBc/Hz.
+     - Open. The varactor gates are to be AC-coupled and biased from a level
+       that follows neither vdd nor vcmref, with the coupling MIM sized for
+       the fine range.
+     - Open: a pushing bench with its rows, and the common-mode and bias
+       terms in the model's phase-noise estimate.
+   * - E2
+     - The model's commutation and charge-sharing capacitance came from a
+       360 ns injection run of the whole running receiver, so model_gain
+       compared the transistors with a fit to themselves, and the frozen
+       states themselves were read from the rx flow's waveforms.
+     - The gain is a conversion-matrix solution over 32 frozen states of a
+       block transient of the oscillator alone, with the admittances of every
+       net on a switching device and the swept time-invariant network (see
+       the model's document). No parameter comes from a whole-receiver
+       transient; the bench's one such run is the comparison.
+     - Row model_gain of bench model at every corner; the solver's tests in
+       ``tests/test_model.py`` (2/pi, the plain transfer, the tail
+       capacitance's closed form, a wrong harmonic count and a singular
+       matrix); ``make model-predict`` on two changed designs, recorded in
+       the README.
+   * - E3
+     - The mismatch rows are judged on the extracted core, whose 16 finger
+       devices average the kit's unscaled length mismatch, while the
+       specification states the rows on the schematic.
+     - Open. The mismatch rows' bench is to run on the schematic core with
+       the sign-off's seeds and count, and each view's coupling strength is
+       to be measured from an imposed tank detuning.
+     - Open: ``make mc-schematic``, recorded in the README.
+   * - E4
+     - Start-up, latch, cmfb, off and s11 all run code 3 at vtune 0.6 V.
+     - Open. The start from en under mismatch is to run at the bank codes and
+       vtune ends that cover the band's edges at ss_cold and ff_hot, and the
+       CI rows at the slowest of them.
+     - Open: ``make start-band``, recorded in the README.
+   * - E5
+     - A broken common centroid or an asymmetric tank crossing passes LVS,
+       the capacitance extraction and core_lock, and dummies_on_tank stands
+       as a listed miss.
+     - Open. A balance row on the extracted core's tank and coupling-gate
+       capacitances, with a limit from the I/Q phase budget, and a planted
+       slip that moves capacitance.
+     - Open: the balance row of the lmv_core configuration.
+   * - E6
+     - CI took 86 minutes and 454 CPU minutes against a 30-minute aim: the
+       model bench repeated rx's 720 ns flow and ran an injection run, rx's
+       260 ns settle run only placed the tone, startup's wrong-sense run
+       recorded 250 ns for locks near 40 ns, and p1db ran levels past what
+       decides its row. A record that never locked read its own length as
+       the lock time, which a shorter record would pass.
+     - Every transient has the length that its measurement needs, stated
+       beside it. A record that never locks prints a lock time of 1 ms,
+       which fails every row that judges it, whatever the record's length.
+     - The README's run-time table from the ``.ci/run`` of the commit it
+       names; ``tests/test_startup.py`` (a record that never locks, cut
+       short too, fails).
+   * - E7
+     - No 1 dB compression up to -19 dBm, and the quadrature lock is lost at
+       -18 dBm, so the p1db row read "not measured".
+     - Bench p1db prints the highest input level at which the gain is within
+       1 dB of its small-signal figure and the lock holds, as a lower bound
+       of the input P1dB, and the level at which the lock is lost.
+     - Stretch row p1db; ``tests/test_p1db.py``.
+   * - E8
+     - The datasheet left out the bank code that covers the band at each
+       corner, the LO pushing, the LO at the RF port and the enable timing.
+     - Open. Each figure is to be stated in the datasheet with the run that
+       made it.
+     - Open: the datasheet, with the pushing bench.
+   * - E9
+     - At ss_cold the start from en waits on the common-mode loop, which
+       starts about 80 ns after en, and the lock time follows the held IF
+       common mode set by one minimum-size hold device (about 18 mV sigma
+       across samples).
+     - Open. The hold is to be set by matched devices sized for the spread,
+       and the loop started with the hold's release.
+     - Open: the start from en under 100 ns at ss_cold under mismatch, on the
+       schematic and the extraction.
