@@ -5,10 +5,13 @@
 * -50 dBm available from 50 ohm
 .param vemf=2m
 .param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
-* IF of the main run, two IF periods analysed after 160 ns
-.param fif=20e6
+* IF of the main run, and the settling time before its last two IF periods
+.param fif=20e6 tsettle=60n
 .csparam fif={fif}
-.csparam tmain={2/fif+160n}
+.csparam tsettle={tsettle}
+* The main run holds two periods of an IF 1 MHz under fif, because its LO can sit a few
+* tenths of a MHz above the search's reading of the chosen code.
+.csparam tmain={tsettle+2/(fif-1e6)}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -20,13 +23,13 @@ ren ens en 1k
 vtn vts 0 0.6
 rtn vts vtune 1k
 
-* bank code: every code in turn while searching, 25 ns each, the chosen one after
+* bank code: every code in turn while searching, 15 ns each, the chosen one after
 .param lo0={(1-srch)*b0m*vdd} hi0={(srch+(1-srch)*b0m)*vdd}
 .param lo1={(1-srch)*b1m*vdd} hi1={(srch+(1-srch)*b1m)*vdd}
 .param lo2={(1-srch)*b2m*vdd} hi2={(srch+(1-srch)*b2m)*vdd}
-vb0 bs0 0 pulse({lo0} {hi0} 25n 0.1n 0.1n 24.9n 50n)
-vb1 bs1 0 pulse({lo1} {hi1} 50n 0.1n 0.1n 49.9n 100n)
-vb2 bs2 0 pulse({lo2} {hi2} 100n 0.1n 0.1n 99.9n 200n)
+vb0 bs0 0 pulse({lo0} {hi0} 15n 0.1n 0.1n 14.9n 30n)
+vb1 bs1 0 pulse({lo1} {hi1} 30n 0.1n 0.1n 29.9n 60n)
+vb2 bs2 0 pulse({lo2} {hi2} 60n 0.1n 0.1n 59.9n 120n)
 rb0 bs0 b0 1k
 rb1 bs1 b1 1k
 rb2 bs2 b2 1k
@@ -55,16 +58,18 @@ set wr_vecnames
 option numdgt=10
 
 * search every code at vtune 0.6 V
-tran 5p 200n
+* A code step settles within 0.4 MHz in 4 ns, so each code is read over 10 cycles from 8 ns
+* after its step, which ends by 13 ns at the lowest LO.
+tran 5p 120n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0
 let best = 0
 let k = 0
 while k < 8
-  let tstart = k * 25n + 12n
+  let tstart = k * 15n + 8n
   meas tran ta when vlo=0 rise=1 td=$&tstart
-  meas tran tb when vlo=0 rise=21 td=$&tstart
-  let fk = 20 / (tb - ta)
+  meas tran tb when vlo=0 rise=11 td=$&tstart
+  let fk = 10 / (tb - ta)
   echo "f_code$&k = $&fk" >> rx_search.txt
   if abs(fk - 2.442e9) < abs(fbest - 2.442e9)
     let fbest = fk
@@ -77,32 +82,24 @@ let bit0 = best - 2 * floor(best / 2)
 let bit1 = floor(best / 2) - 2 * floor(best / 4)
 let bit2 = floor(best / 4)
 set code_chosen = "$&best"
+let frf = fbest + fif
+set f_rf_chosen = "$&frf"
 alterparam srch=0
 alterparam b0m=$&bit0
 alterparam b1m=$&bit1
 alterparam b2m=$&bit2
-reset
-
-* settle at the chosen code with no RF and measure the LO where the main run is analysed
-* The search reads each code 12 to 22 ns after its step and the LO still falls by about
-* 2 MHz over the first 200 ns, so the tone is placed from this run instead.
-tran 5p 260n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=200n
-meas tran tb when vlo=0 rise=101 td=200n
-let frf = 100 / (tb - ta) + fif
-set f_rf_chosen = "$&frf"
 alterparam rfon=1
 alterparam frf=$&frf
 reset
 
-* main run with the RF tone fif above the chosen LO
+* main run at the chosen code, the RF tone fif above the search's reading of it
+* Its length is the settle, which the settling study in the design notes sets, and two IF periods.
 tran 5p $&tmain
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
-meas tran prefw avg pref from=100n to=$&tmain
-meas tran emf max v(s0) from=100n to=$&tmain
-meas tran vddm avg v(vdd) from=100n to=$&tmain
+meas tran prefw avg pref from=$&tsettle to=$&tmain
+meas tran emf max v(s0) from=$&tsettle to=$&tmain
+meas tran vddm avg v(vdd) from=$&tsettle to=$&tmain
 let vavail = emf / 2
 let tstop = tmain
 echo "f_rf = $f_rf_chosen" > rx_main.txt
@@ -110,6 +107,7 @@ echo "v_avail = $&vavail" >> rx_main.txt
 echo "vdd = $&vddm" >> rx_main.txt
 echo "p_ref_w = $&prefw" >> rx_main.txt
 echo "code = $code_chosen" >> rx_main.txt
+echo "t_settle = $&tsettle" >> rx_main.txt
 echo "t_stop = $&tstop" >> rx_main.txt
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)

@@ -221,17 +221,31 @@ def measure(folder):
     wave_path = os.path.join(folder, "rx_main.dat")
     scalar_path = os.path.join(folder, "rx_main.txt")
     search_path = os.path.join(folder, "rx_search.txt")
-    scalars = read_scalars(scalar_path, ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "t_stop"))
+    scalars = read_scalars(scalar_path, ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "t_settle", "t_stop"))
     search = read_scalars(search_path, ("code",) + tuple(f"f_code{index}" for index in range(CODES)))
     check_search(search, scalars["code"], search_path)
     progress(f"rx: reading {wave_path}")
     wave = read_wave(wave_path, WAVE)
     check_span(wave, wave_path, scalars["t_stop"])
     check_operating_point(wave, wave_path)
+    figures = main_figures(wave, scalars, "rx")
 
-    result = conversion(wave, scalars["f_rf"], scalars["v_avail"], "rx")
+    # Take the device voltages over the whole main run
+    stress_path = os.path.join(folder, STRESS_FILE)
+    progress(f"rx: reading {stress_path}")
+    stress = read_wave(stress_path, ("time",) + tuple(stress_nodes()))
+    check_span(stress, stress_path, scalars["t_stop"])
+    return {**figures, **device_voltages(stress)}
+
+
+def main_figures(wave, scalars, label):
+    result = conversion(wave, scalars["f_rf"], scalars["v_avail"], label)
     time = wave["time"]
     start, stop = result["start"], result["stop"]
+    if start < scalars["t_settle"]:
+        raise MeasurementError(
+            f"{label}: the last two IF periods at {result['f_if'] / 1e6:.3f} MHz start at {start * 1e9:.2f} ns, "
+            f"before the settling time of {scalars['t_settle'] * 1e9:.2f} ns")
 
     # Take supply figures over the analysed window
     vdd = scalars["vdd"]
@@ -241,15 +255,7 @@ def measure(folder):
     supply = spectra.mean(time, wave["idd"], start, stop)
     if supply <= 0:
         raise MeasurementError(
-            f"{wave_path}: mean idd is {supply * 1e3:.3f} mA, not a current drawn from the supply")
-
-    # Take the device voltages over the whole main run
-    stress_path = os.path.join(folder, STRESS_FILE)
-    progress(f"rx: reading {stress_path}")
-    stress = read_wave(stress_path, ("time",) + tuple(stress_nodes()))
-    check_span(stress, stress_path, scalars["t_stop"])
-    voltages = device_voltages(stress)
-
+            f"{label}: mean idd is {supply * 1e3:.3f} mA, not a current drawn from the supply")
     return {
         "conv_gain_db": result["gain"],
         "iq_phase_err_deg": abs(result["if_phase"] - 90),
@@ -259,7 +265,6 @@ def measure(folder):
         "lo_mhz": result["f_lo"] / 1e6,
         "lo_phase_deg": result["lo_phase"],
         "if_mhz": result["f_if"] / 1e6,
-        **voltages,
     }
 
 

@@ -84,8 +84,9 @@ def receiver(time, f_lo=F_LO, f_rf=F_RF, v_avail=V_AVAIL, gain_i=1.0, gain_q=1.0
     return columns
 
 
-def rx_scalars(f_rf=F_RF, v_avail=V_AVAIL, t_stop=160e-9, code=3):
-    return {"f_rf": f_rf, "v_avail": v_avail, "vdd": VDD, "p_ref_w": 0.2e-3, "code": code, "t_stop": t_stop}
+def rx_scalars(f_rf=F_RF, v_avail=V_AVAIL, t_stop=160e-9, code=3, t_settle=50e-9):
+    return {"f_rf": f_rf, "v_avail": v_avail, "vdd": VDD, "p_ref_w": 0.2e-3, "code": code, "t_settle": t_settle,
+            "t_stop": t_stop}
 
 
 def search_scalars(code=3):

@@ -158,6 +158,23 @@ def test_record_shorter_than_two_if_periods_fails(tmp_path):
         rx.measure(str(tmp_path))
 
 
+def test_window_before_settling_time_fails(tmp_path):
+    # Two periods of the 19.7 MHz IF reach back to 58.5 ns of the 160 ns record
+    rx_case(tmp_path, scalars=rx_scalars(t_settle=60e-9))
+    with pytest.raises(MeasurementError, match="before the settling time of 60.00 ns"):
+        rx.measure(str(tmp_path))
+    rx_case(tmp_path, scalars=rx_scalars(t_settle=58e-9))
+    rx.measure(str(tmp_path))
+
+
+def test_missing_settling_time_fails(tmp_path):
+    scalars = rx_scalars()
+    del scalars["t_settle"]
+    rx_case(tmp_path, scalars=scalars)
+    with pytest.raises(MeasurementError, match="no t_settle"):
+        rx.measure(str(tmp_path))
+
+
 def test_non_coherent_record_fails(tmp_path):
     # The bench claims an RF 1 MHz above the tone that was applied, so the window misses the IF period
     rx_case(tmp_path, scalars=rx_scalars(f_rf=F_RF + 1e6))
