@@ -387,6 +387,29 @@ the size of the commutation from a run of the receiver with the tail current
 injected, and only the shape of the time-variant transconductance from the
 frozen states. It then reads 17.34 dB at tt against 17.11 dB.
 
+Model fitted to the receiver it was compared with
+-------------------------------------------------
+
+The model above still took the commutation and the charge-sharing
+capacitance from a 360 ns injection run of the whole running receiver, and
+its frozen states from the waveforms of the rx flow. The product of the two
+fitted terms is the measured tail-to-IF transimpedance, so the 1 dB
+comparison tested M1's transconductance alone, and a changed design needed a
+new whole-receiver run before the model could say anything. The quasi-static
+sum of the frozen states (18.20 dB at tt) missed the tail capacitance and the
+pair's finite switching. The model now solves the conversion matrix of every
+net on a switching device over 32 states of a block transient of the
+oscillator alone, with the admittances at each state from AC runs and the
+time-invariant network swept over every sideband (see the model's document).
+At tt it reads 17.23 and 17.20 dB for cells I and Q at a 21.9 MHz IF against
+the transistors' 17.11 and 17.08 dB in the same bench, an error of 0.13 dB
+(bench model by signoff sim at tt on 21d4a73). The oscillator block reads
+the LO 1.9 MHz above the whole receiver, because it holds M1's gate bias at
+the DC operating point and its IF common mode sits 4 mV under the closed
+loops' level. At ff_hot one of the 20 drawn receivers, with its tanks only
+0.3e-4 apart, stopped the quadrature solver on slow progress although it sat
+on the solution; the solver now judges its result by the residual.
+
 Miller feedback in the transconductance
 ---------------------------------------
 

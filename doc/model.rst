@@ -55,7 +55,7 @@ start-up, latch and compression benches.
      - the admittance matrix of the held nets at each state
    * - ``sweep``
      - the off state, each held net and then the RF source driven in turn,
-       100 kHz to 8.5 f_LO
+       100 kHz to 9 f_LO
      - the time-invariant network at every sideband, the RF source's
        short-circuit currents into the held nets, and the IF voltage that
        each held net's voltage gives

@@ -319,7 +319,7 @@ def admittances(site, op, oscillator_run):
 def linear_sweep(site, op, oscillator_run, highest):
     # Off-state admittances of the held nodes and the IF transfers, and the RF source's currents,
     # over every sideband from 100 kHz to above the highest one
-    stop = (highest + 1.5) * oscillator_run["f_lo"]
+    stop = (highest + 2) * oscillator_run["f_lo"]
     text = prelude("model block: time-invariant network of the held nodes", site) + supplies()
     text += receiver_instance(op, held=off_state(oscillator_run), rf_ac=True)
     columns, names = current_columns()

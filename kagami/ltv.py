@@ -290,10 +290,12 @@ def quadrature(tank_i, tank_q, coupling, coupling_phase):
         voltage_q = tank(frequency, *tank_q) * current_q
         return [cmath.phase(voltage_i / switch_i), cmath.phase(voltage_q / switch_q)]
 
-    solution, info, status, message = optimize.fsolve(mismatch, [1.0, 0.0], full_output=True,
-                                                      xtol=1e-12, maxfev=400)
-    if status != 1 or max(abs(value) for value in info["fvec"]) > 1e-9:
-        raise ModelError(f"quadrature lock not found: {message.strip()}")
+    # Judge the solution by its residual: fsolve reports slow progress once it sits within
+    # rounding of an exact solution, which a small detuning reaches in a step or two.
+    solution, _, _, message = optimize.fsolve(mismatch, [1.0, 0.0], full_output=True,
+                                              xtol=1e-12, maxfev=400)
+    if max(abs(value) for value in mismatch(solution)) > 1e-9:
+        raise ModelError(f"quadrature lock not found: {' '.join(message.split())}")
     frequency, error = solution[0] * tank_i[1], solution[1]
     if abs(error) > math.pi / 4:
         raise ModelError(f"quadrature solution {math.degrees(error):+.1f} deg off, not a lock")

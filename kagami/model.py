@@ -133,7 +133,7 @@ def measure(folder):
         transistors = blocks.comparison(site, figures["f_lo_mhz"] * 1e6)
         model = ltv.receiver_gain(network, transistors["f_if"], HIGHEST)
     except ltv.ModelError as error:
-        raise MeasurementError(f"model: {error}") from None
+        raise MeasurementError(str(error)) from None
     errors = []
     for index, cell in enumerate("IQ"):
         model_db = ltv.decibels(abs(model[index]))

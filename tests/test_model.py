@@ -252,6 +252,15 @@ def test_detuning_moves_the_phase_both_ways():
     assert abs(up) > 0.5
 
 
+def test_small_detuning_is_solved():
+    # A drawn receiver at fast and hot whose tanks lie 0.3e-4 apart stopped the solver on slow progress
+    tank_i = (534.8390914636362, 2379924426.986131, 7.118126480942875)
+    tank_q = (534.6409495191674, 2379996022.282542, 7.118126480942875)
+    error, ratio = ltv.quadrature(tank_i, tank_q, 0.13487979014301957, 1.0569657115468374)
+    assert error == pytest.approx(-0.1134, abs=0.001)
+    assert ratio == pytest.approx(1, abs=1e-3)
+
+
 def test_stronger_coupling_holds_the_phase_closer():
     tank = (500.0, F_LO, 7.0)
     detuned = (500.0, F_LO * (1 + 4e-4), 7.0)
