@@ -42,9 +42,9 @@ start-up, latch and compression benches.
      - transient of the oscillator alone: core, tanks, coils, loads, bias
        and both M1 held at their operating-point gate bias (so the tails are
        fed at their operating-point current and the IF common mode stays
-       where the loops put it), no RF and no common-mode amplifiers; 100 ns
-       from a 0.2 ns kick, read over the last 20 LO periods (about 60 CPU s
-       alone at tt)
+       where the loops put it), no RF and no common-mode amplifiers; 60 ns
+       from a 0.2 ns kick, read over the last 20 LO periods. Its amplitude
+       and LO have settled 30 ns after the kick at every corner.
      - the LO frequency, the 32 frozen states (every net on a switching
        device at 32 instants of the last LO period), the tank swing, the
        coupling gates' lag, and the tail and coupling-tail currents
@@ -76,7 +76,7 @@ start-up, latch and compression benches.
      - each tank's resonance and resistance
    * - ``comparison``
      - the whole receiver with a -50 dBm tone 20 MHz above the oscillator
-       block's LO, 100 ns to settle and two IF periods
+       block's LO, 60 ns to settle and two IF periods
      - the transistors' gain, against which the model is compared
 
 Conversion gain

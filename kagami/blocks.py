@@ -29,13 +29,15 @@ LO_PERIODS = 20
 SWEEP_POINTS_PER_DECADE = 200
 SWEEP_LOW = 1e5
 TANK_POINTS = 401
+# The drawn tanks are compared by their phase zero, which a 5 MHz grid places within a few kHz.
+MISMATCH_POINTS = 101
 TANK_SPAN = 0.1
 SAMPLES = 20
 
 # The oscillator starts from its operating point with a kick and is read over its last 20 LO
-# periods (8 ns). At ss_cold its amplitude settles within 1 percent by about 60 ns after the
-# kick, so 100 ns leaves 30 ns of margin before the read window.
-OSCILLATOR_STOP = 100e-9
+# periods (8 ns). At every corner its amplitude holds within 1 percent, and its LO within
+# 0.01 MHz, from 30 ns after the kick, so 60 ns leaves 20 ns of margin before the read window.
+OSCILLATOR_STOP = 60e-9
 SETTLE_CHECK = 0.02
 
 # The comparison run places the tone 20 MHz above the oscillator block's LO and analyses the last
@@ -53,6 +55,10 @@ GATES = ("gia", "gib", "gqa", "gqb", "kia", "kib", "kqa", "kqb")
 # every net on a switching device is held in the frozen states and is a node of the conversion matrix
 HELD = TANK_NODES + TAILS + GATES
 IF_PAIRS = (("ifip", "ifin"), ("ifqp", "ifqn"))
+CELL_NETS = {"I": ("tip", "tin", "taili", "ctaili", "gia", "gib", "kia", "kib"),
+             "Q": ("tqp", "tqn", "tailq", "ctailq", "gqa", "gqb", "kqa", "kqb")}
+EXCITATIONS = (("tip", "tqp"), ("tin", "tqn"), ("taili",), ("tailq",), ("ctaili", "ctailq"),
+               ("gia", "gqa"), ("gib", "gqb"), ("kia", "kqa"), ("kib", "kqb"))
 CONTROL = ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
 NGSPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
@@ -267,6 +273,10 @@ def receiver_instance(op, suffix="", rf_ac=False, held=None, choked=False, gm_of
     return text
 
 
+def cell_of(net):
+    return "I" if net in CELL_NETS["I"] else "Q"
+
+
 def state_alters(state, nets=HELD):
     return "".join(f"alter @vf{net}[dc] = {state[net]:.6f}\n" for net in nets)
 
@@ -291,29 +301,38 @@ def current_columns(nets=HELD):
 
 
 def admittances(site, op, oscillator_run):
-    # Small-signal admittance matrix of the held nodes at each frozen state and in the off state, at f_LO
+    # Time-variant part of the held-net admittance matrix at each frozen state, at f_LO
+    # No switching device joins the two cells' nets, so each AC run drives one net of each cell
+    # and each cell's rows read their own net's column. The shared M1 source joins the two tails,
+    # which are driven alone. The op before each AC run skips its first Newton attempt, which
+    # always fell back to gmin stepping here; the solution is the same.
     f_a = oscillator_run["f_lo"]
     states = oscillator_run["states"] + [off_state(oscillator_run)]
     text = prelude("model block: frozen switching states, admittance matrices", site) + supplies()
     text += receiver_instance(op, held=states[0])
     columns, names = current_columns()
-    text += CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\n"
+    text += CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
     for state in states:
-        text += state_alters(state) + "op\n"
-        for excited in HELD:
-            text += "".join(f"alter @vf{net}[acmag] = {1 if net == excited else 0}\n" for net in HELD)
+        text += state_alters(state)
+        for group in EXCITATIONS:
+            text += "".join(f"alter @vf{net}[acmag] = {1 if net in group else 0}\n" for net in HELD)
             text += f"ac lin 1 {f_a:.9g} {f_a:.9g}\n" + columns + f"wrdata states.dat {' '.join(names)}\n"
             text += "destroy all\n"
     text += ".endc\n"
     folder = simulate("states", text, site)
     count = len(HELD)
     data = read_rows(os.path.join(folder, "states.dat"), 1 + 2 * count)
-    if data.shape[0] != len(states) * count:
-        raise MeasurementError(f"{folder}/states.dat: {data.shape[0]} rows, expected {len(states) * count}")
-    values = data[:, 1::2] + 1j * data[:, 2::2]
-    # row (state, excited node) holds the column of the excited node
-    matrices = values.reshape(len(states), count, count).transpose(0, 2, 1)
-    return {"f": f_a, "states": matrices[:-1], "off": matrices[-1]}
+    if data.shape[0] != len(states) * len(EXCITATIONS):
+        raise MeasurementError(f"{folder}/states.dat: {data.shape[0]} rows, "
+                               f"expected {len(states) * len(EXCITATIONS)}")
+    values = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(len(states), len(EXCITATIONS), count)
+    difference = values[:-1] - values[-1][None]
+    matrices = np.zeros((len(states) - 1, count, count), dtype=complex)
+    for run, group in enumerate(EXCITATIONS):
+        for net in group:
+            rows = [HELD.index(other) for other in (CELL_NETS[cell_of(net)] if len(group) > 1 else HELD)]
+            matrices[:, rows, HELD.index(net)] = difference[:, run, rows]
+    return {"f": f_a, "time_variant": matrices}
 
 
 def linear_sweep(site, op, oscillator_run, highest):
@@ -327,7 +346,7 @@ def linear_sweep(site, op, oscillator_run, highest):
         columns += f"let vr_{cell} = real(v({positive_net}) - v({negative_net}))\n" \
                    f"let vi_{cell} = imag(v({positive_net}) - v({negative_net}))\n"
         names += [f"vr_{cell}", f"vi_{cell}"]
-    text += CONTROL + "op\n"
+    text += CONTROL + "option noopiter\n"
     for excited in HELD + ("rf",):
         text += "".join(f"alter @vf{net}[acmag] = {1 if net == excited else 0}\n" for net in HELD)
         text += f"alter @vs[acmag] = {1 if excited == 'rf' else 0}\n"
@@ -360,7 +379,7 @@ def tail_noise(site, op, oscillator_run):
     held.update({gate: 0.0 for gate in GATES})
     text = prelude("model block: transconductors into held tails", site) + supplies()
     text += receiver_instance(op, rf_ac=True, held=held)
-    text += "hsense nsense 0 vftaili 1\n" + CONTROL + "op\n"
+    text += "hsense nsense 0 vftaili 1\n" + CONTROL
     f_lo = oscillator_run["f_lo"]
     for order in HARMONICS:
         frequency = order * f_lo
@@ -377,9 +396,10 @@ SENSE = "hp np 0 vftip 1\nhn nn 0 vftin 1\n"
 
 def noise_over_states(name, text, site, states, source, frequency, nets=HELD):
     # Run a .noise of the differential current into the held tank at each state of a deck
-    text += SENSE + CONTROL
+    # The noise analysis finds its own operating point, starting at gmin stepping as the states need.
+    text += SENSE + CONTROL + "option noopiter\n"
     for index, state in enumerate(states):
-        text += state_alters(state, nets) + "op\n"
+        text += state_alters(state, nets)
         text += f"noise v(np,nn) {source} lin 1 {frequency:.9g} {frequency:.9g}\n"
         text += echo(f"{name}.txt", f"{name}_{index}", "onoise_spectrum") + "setplot const\n"
     text += ".endc\n"
@@ -417,7 +437,7 @@ def tank_noise(site, op, oscillator_run, offset):
     held.update({net: site["vdd"] for net in TAILS})
     text = prelude("model block: noise across the tank, pairs off", site) + supplies()
     text += receiver_instance(op, held=held, rf_ac=True, choked=True)
-    text += SENSE + CONTROL + "op\n"
+    text += SENSE + CONTROL
     text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
     text += echo("tank_noise_off.txt", "tank_noise_off", "onoise_spectrum") + ".endc\n"
     folder = simulate("tank_noise_off", text, site)
@@ -433,7 +453,7 @@ def tank(site, op, oscillator_run):
     # Differential impedance of cell I's tank with the core's tails lifted to vdd (pairs off, gates free)
     text = prelude("model block: tank", site) + supplies()
     text += receiver_instance(op, held={net: site["vdd"] for net in TAILS})
-    text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL + "op\n"
+    text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL
     f_lo = oscillator_run["f_lo"]
     text += f"ac lin {TANK_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
     text += "let zr = real(v(xdut.tip) - v(xdut.tin))\nlet zi = imag(v(xdut.tip) - v(xdut.tin))\n"
@@ -465,7 +485,7 @@ def mismatch(site, op, oscillator_run):
         text += f"iti{suffix} xdut{suffix}.tin xdut{suffix}.tip dc 0 ac 1\n"
         text += f"itq{suffix} xdut{suffix}.tqn xdut{suffix}.tqp dc 0 ac 1\n"
     f_lo = oscillator_run["f_lo"]
-    text += CONTROL + f"op\nac lin {TANK_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
+    text += CONTROL + "option noopiter\n" + f"ac lin {MISMATCH_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
     columns = []
     for sample in range(SAMPLES):
         for cell, (positive_net, negative_net) in (("i", ("tip", "tin")), ("q", ("tqp", "tqn"))):

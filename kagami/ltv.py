@@ -106,10 +106,10 @@ def at_frequency(grid, values, frequency):
     return value if frequency >= 0 else np.conj(value)
 
 
-def time_variant(states, off, f_a):
-    # Conductance and capacitance of each frozen state less the off state, from admittances at f_a
-    difference = np.asarray(states, dtype=complex) - np.asarray(off, dtype=complex)[None]
-    return difference.real, difference.imag / (2 * np.pi * positive("f_a", f_a))
+def time_variant(admittances, f_a):
+    # Conductance and capacitance of each frozen state's time-variant admittance taken at f_a
+    admittances = np.asarray(admittances, dtype=complex)
+    return admittances.real, admittances.imag / (2 * np.pi * positive("f_a", f_a))
 
 
 def sideband_response(network, f_rf, highest, drive):

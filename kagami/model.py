@@ -19,7 +19,7 @@ BOLTZMANN = ltv.BOLTZMANN
 
 
 def network_of(oscillator_run, matrices, sweep):
-    conductance, capacitance = ltv.time_variant(matrices["states"], matrices["off"], matrices["f"])
+    conductance, capacitance = ltv.time_variant(matrices["time_variant"], matrices["f"])
     return {"f_lo": oscillator_run["f_lo"], "grid": sweep["frequency"], "admittance": sweep["admittance"],
             "rf": sweep["rf"], "transfer": sweep["transfer"], "conductance": conductance,
             "capacitance": capacitance}
