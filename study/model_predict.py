@@ -1,5 +1,6 @@
 # Model predictions on changed designs, against the transistors
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import shutil
@@ -86,8 +87,10 @@ def main():
     os.makedirs(arguments.out, exist_ok=True)
     rows = []
     status = 0
-    for name in arguments.changes:
-        model, receiver = run_change(name, arguments.out)
+    # Each change runs its two benches in turn, one core each; the changes run side by side.
+    with ThreadPoolExecutor(max_workers=len(arguments.changes)) as pool:
+        results = list(pool.map(lambda name: run_change(name, arguments.out), arguments.changes))
+    for name, (model, receiver) in zip(arguments.changes, results):
         predicted, measured = model["gain_bench_if_db"], receiver["conv_gain_db"]
         difference = predicted - measured
         verdict = "within the goal" if abs(difference) <= GOAL_DB else \
@@ -99,7 +102,13 @@ def main():
                     f"| {difference:+.2f} dB | {verdict} |")
         print(f"model-predict: {name}: model {predicted:.3f} dB, transistors {measured:.3f} dB, "
               f"difference {difference:+.3f} dB, {verdict}", flush=True)
-    table = ["| change | model, 20 MHz IF, code 3 | transistors, bench rx | model less transistors | verdict |",
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    print(f"model-predict: copies of {commit}{' with uncommitted changes' if dirty else ''}")
+    table = [f"Copies of {commit}{' with uncommitted changes' if dirty else ''}, bench model then bench rx at tt.", "",
+             "| change | model, 20 MHz IF, code 3 | transistors, bench rx | model less transistors | verdict |",
              "|---|---|---|---|---|"] + rows
     with open(os.path.join(arguments.out, "results.md"), "w") as handle:
         handle.write("\n".join(table) + "\n")
