@@ -61,9 +61,10 @@ set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
 
 * run a: from the off state, en rising at ten, noise seed only
+* It records en + 200 ns, the lock limit, and the 20 ns final window that the lock is judged against.
 alterparam enoff=1
 reset
-tran 5p 250n
+tran 5p 225n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=41 td=200n
@@ -76,11 +77,13 @@ let tqn = v(xdut.xrx.tqn)
 wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
 
 * run b: from the operating point with en high, driven into the wrong sense at the LO of run a, then released
+* It records 80 ns after the release, room for a lock 60 ns after the release and the 20 ns final
+* window, where the corners lock 36 to 42 ns after the release.
 alterparam enoff=0
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-tran 5p 250n
+tran 5p 100n
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
@@ -88,9 +91,11 @@ let tqn = v(xdut.xrx.tqn)
 wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
 let ten = 5n
 let trel = 20n
-let tstop = 250n
+let tstopa = 225n
+let tstopb = 100n
 echo "t_enable_a = $&ten" > startup.txt
 echo "t_release_b = $&trel" >> startup.txt
-echo "t_stop = $&tstop" >> startup.txt
+echo "t_stop_a = $&tstopa" >> startup.txt
+echo "t_stop_b = $&tstopb" >> startup.txt
 .endc
 .end

@@ -298,7 +298,7 @@ def cycle_means(time, values, starts, stops):
 
 def startup_run(folder, name, begin_key):
     # Measure one startup record as kagami.startup does, and check it against the printed figure
-    scalars = read_scalars(os.path.join(folder, "startup.txt"), ("t_enable_a", "t_release_b", "t_stop"))
+    scalars = read_scalars(os.path.join(folder, "startup.txt"), ("t_enable_a", "t_release_b"))
     wave = read_wave(os.path.join(folder, f"startup_{name}.dat"), startup.WAVE)
     begin = scalars[begin_key]
     result = startup.lock(wave, begin, f"{os.path.basename(folder)} run {name}")

@@ -14,6 +14,9 @@ AMPLITUDE_BAND = 0.2
 PHASE_BAND = 5.0
 TARGET_PHASE = -90.0
 MIN_FINAL_CYCLES = 5
+# A record that never locks reads 1 ms, thousands of times longer than any record, so that every row
+# judging it fails by its figure however short the record was
+NEVER_LOCKED = 1e-3
 
 
 def lock(wave, begin, label):
@@ -47,17 +50,24 @@ def lock(wave, begin, label):
     good = ((np.abs(amp_i - final_i) <= AMPLITUDE_BAND * final_i)
             & (np.abs(amp_q - final_q) <= AMPLITUDE_BAND * final_q)
             & (np.abs(spectra.wrap_degrees(phase - TARGET_PHASE)) <= PHASE_BAND))
-    if wrong_sense or not good[-1]:
-        settled = end
-        progress(f"{label}: never locks, lock time set to the whole {(end - begin) * 1e9:.1f} ns")
-    elif np.all(good):
-        settled = starts[0]
+    if np.all(good):
+        locked = starts[0] - begin
     else:
-        settled = stops[np.nonzero(~good)[0][-1]]
-    progress(f"{label}: lock after {(settled - begin) * 1e9:.2f} ns, final I {final_i * 1e3:.1f} mV, "
+        locked = stops[np.nonzero(~good)[0][-1]] - begin
+
+    # Count a lock inside the final 20 ns as none, because the final values then hold unsettled cycles
+    settled = not wrong_sense and bool(good[-1])
+    if settled and begin + locked > end - FINAL:
+        progress(f"{label}: lock at {locked * 1e9:.2f} ns falls inside the final 20 ns of the record")
+        settled = False
+    if not settled:
+        locked = NEVER_LOCKED
+        progress(f"{label}: never locks in {(end - begin) * 1e9:.1f} ns, lock time set to "
+                 f"{NEVER_LOCKED * 1e9:.0f} ns, which stands for no lock")
+    progress(f"{label}: lock after {locked * 1e9:.2f} ns, final I {final_i * 1e3:.1f} mV, "
              f"Q {final_q * 1e3:.1f} mV, phase {final_phase:+.2f} deg")
     return {
-        "lock": settled - begin,
+        "lock": locked,
         "phase_error": abs(final_phase - TARGET_PHASE),
         "amplitude": min(final_i, final_q),
     }
@@ -65,10 +75,10 @@ def lock(wave, begin, label):
 
 def measure_startup(folder):
     scalar_path = os.path.join(folder, "startup.txt")
-    scalars = read_scalars(scalar_path, ("t_enable_a", "t_release_b", "t_stop"))
+    scalars = read_scalars(scalar_path, ("t_enable_a", "t_release_b", "t_stop_a", "t_stop_b"))
     begins = {"a": scalars["t_enable_a"], "b": scalars["t_release_b"]}
     for run_name, name in (("a", "t_enable_a"), ("b", "t_release_b")):
-        if not 0 <= begins[run_name] < scalars["t_stop"] - FINAL:
+        if not 0 <= begins[run_name] < scalars[f"t_stop_{run_name}"] - FINAL:
             raise MeasurementError(f"{scalar_path}: {name} {begins[run_name]:g} s leaves no record to judge")
     runs = {}
     offsets = {}
@@ -76,7 +86,7 @@ def measure_startup(folder):
         wave_path = os.path.join(folder, f"startup_{run_name}.dat")
         progress(f"startup: reading {wave_path}")
         wave = read_wave(wave_path, WAVE)
-        check_span(wave, wave_path, scalars["t_stop"])
+        check_span(wave, wave_path, scalars[f"t_stop_{run_name}"])
         # Run a starts with en low, where both IF nodes sit near vdd, so its first sample only shows
         # that the receiver was off. Run b starts from the operating point with en high, which is
         # where a latched pair would show.

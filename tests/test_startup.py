@@ -17,6 +17,8 @@ FINAL_I = 0.5
 FINAL_Q = 0.45
 KICK = 1e-3
 CYCLE = 1 / F_LO
+NEVER_LOCKED_NS = 1e6
+FINAL_WINDOW = 20e-9
 
 
 def growth(time, final, tau):
@@ -54,7 +56,7 @@ def write_case(folder, tau_a=8e-9, phase_tau_a=15e-9, phase_tau_b=10e-9, final_p
     write_run(os.path.join(folder, "startup_b.dat"), time, np.full_like(time, final_i),
               np.full_like(time, final_q_b), phase_b, offset, offset_q)
     write_scalars(os.path.join(folder, "startup.txt"),
-                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop": STOP})
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": STOP})
     lock_a = max(growth_lock(final_i, tau_a), growth_lock(FINAL_Q, tau_a), phase_tau_a * math.log(60 / 5))
     lock_b = phase_tau_b * math.log(180 / 5)
     return lock_a, lock_b
@@ -86,13 +88,86 @@ def test_worse_lock_in_both_orders(tmp_path, phase_tau_b, slower):
 
 
 @pytest.mark.parametrize("final_phase", [-84.0, -96.0])
-def test_never_locks_is_a_result(tmp_path, final_phase):
-    # Six degrees off at the end: the runs never lock, which is printed rather than failed
+def test_never_locks_is_a_result(tmp_path, capsys, final_phase):
+    # Six degrees off at the end: the runs never lock, which is printed as the no-lock time rather than failed
     write_case(str(tmp_path), final_phase=final_phase)
     figures = startup.measure(str(tmp_path), "startup")
-    assert figures["lock_a_ns"] == pytest.approx((STOP - ENABLE) * 1e9, abs=1e-6)
-    assert figures["lock_b_ns"] == pytest.approx((STOP - RELEASE) * 1e9, abs=1e-6)
+    assert figures["lock_a_ns"] == NEVER_LOCKED_NS
+    assert figures["lock_b_ns"] == NEVER_LOCKED_NS
+    assert figures["lock_ns"] == NEVER_LOCKED_NS
     assert figures["phase_err_deg"] == pytest.approx(6.0, abs=0.1)
+    assert capsys.readouterr().err.count("never locks") == 2
+
+
+def cut_record(path, stop):
+    # Keep the samples of a written record up to stop, as a shorter run would have left them
+    with open(path) as handle:
+        header = handle.readline()
+        rows = [line for line in handle if float(line.split()[0]) <= stop]
+    with open(path, "w") as handle:
+        handle.write(header)
+        handle.writelines(rows)
+    return float(rows[-1].split()[0])
+
+
+@pytest.mark.parametrize("stop", [150e-9, 120e-9, 100e-9])
+def test_never_locked_record_cut_shorter_reads_the_same(tmp_path, stop):
+    write_case(str(tmp_path), final_phase=-84.0)
+    whole = startup.measure(str(tmp_path), "startup")
+    ends = [cut_record(os.path.join(tmp_path, f"startup_{name}.dat"), stop) for name in "ab"]
+    write_scalars(os.path.join(tmp_path, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": ends[0], "t_stop_b": ends[1]})
+    cut = startup.measure(str(tmp_path), "startup")
+    print(stop, whole["lock_ns"], cut["lock_ns"])
+    for name in ("lock_ns", "lock_a_ns", "lock_b_ns"):
+        assert cut[name] == whole[name] == NEVER_LOCKED_NS, name
+
+
+def test_lock_inside_final_window_reads_no_lock(tmp_path, capsys):
+    # Run b locks 35.8 ns after its release at 60 ns; a record cut at 105 ns leaves it inside the last 20 ns
+    _, lock_b = write_case(str(tmp_path))
+    end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 105e-9)
+    assert end - FINAL_WINDOW < RELEASE + lock_b < end
+    write_scalars(os.path.join(tmp_path, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": end})
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_b_ns"] == NEVER_LOCKED_NS
+    assert "inside the final 20 ns" in capsys.readouterr().err
+
+
+def test_lock_before_final_window_is_read(tmp_path):
+    # Run b recorded for 120 ns beside a 200 ns run a, as the bench sizes each record to its own lock
+    lock_a, lock_b = write_case(str(tmp_path))
+    end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 120e-9)
+    assert RELEASE + lock_b < end - FINAL_WINDOW
+    write_scalars(os.path.join(tmp_path, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": end})
+    figures = startup.measure(str(tmp_path), "startup")
+    assert abs(figures["lock_a_ns"] * 1e-9 - lock_a) <= CYCLE
+    assert abs(figures["lock_b_ns"] * 1e-9 - lock_b) <= CYCLE
+
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_truncated_run_fails(tmp_path, name):
+    write_case(str(tmp_path))
+    cut_record(os.path.join(tmp_path, f"startup_{name}.dat"), 150e-9)
+    with pytest.raises(MeasurementError, match=f"startup_{name}.dat: truncated"):
+        startup.measure(str(tmp_path), "startup")
+
+
+def write_latch(folder, final_phase=-90.0, stop=STOP):
+    time = time_grid(stop, step=6e-12)
+    write_run(os.path.join(folder, "latch.dat"), time, growth(time, FINAL_I, 8e-9),
+              growth(time, FINAL_Q, 8e-9), np.full_like(time, final_phase), offset=0.2)
+    write_scalars(os.path.join(folder, "latch.txt"), {"t_stop": stop})
+
+
+@pytest.mark.parametrize("stop", [STOP, 60e-9])
+def test_never_locked_latch_reads_no_lock(tmp_path, capsys, stop):
+    write_latch(str(tmp_path), final_phase=-84.0, stop=stop)
+    figures = startup.measure(str(tmp_path), "latch")
+    assert figures["latch_lock_ns"] == NEVER_LOCKED_NS
+    assert "never locks" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("final_phase, final_phase_b", [(-88.0, -93.0), (-93.0, -88.0)])
@@ -112,8 +187,7 @@ def test_wrong_final_sense_never_locks(tmp_path, final_phase):
     # A wrong sense or an in-phase lock gives figures that fail both rows
     write_case(str(tmp_path), final_phase=final_phase)
     figures = startup.measure(str(tmp_path), "startup")
-    assert figures["lock_a_ns"] == pytest.approx(figures["lock_ns"])
-    assert figures["lock_ns"] == pytest.approx((STOP - ENABLE) * 1e9)
+    assert figures["lock_a_ns"] == figures["lock_b_ns"] == figures["lock_ns"] == NEVER_LOCKED_NS
     assert figures["phase_err_deg"] == pytest.approx(abs(final_phase + 90) if final_phase < 180 else 90.0, abs=0.1)
 
 
@@ -147,14 +221,14 @@ def test_mismatch_offset_passes_and_is_printed(tmp_path, offset, offset_q):
 def test_enable_after_record_fails(tmp_path):
     write_case(str(tmp_path))
     write_scalars(os.path.join(tmp_path, "startup.txt"),
-                  {"t_enable_a": STOP - 10e-9, "t_release_b": RELEASE, "t_stop": STOP})
+                  {"t_enable_a": STOP - 10e-9, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": STOP})
     with pytest.raises(MeasurementError, match="t_enable_a"):
         startup.measure(str(tmp_path), "startup")
 
 
 def test_missing_enable_time_fails(tmp_path):
     write_case(str(tmp_path))
-    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_release_b": RELEASE, "t_stop": STOP})
+    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": STOP})
     with pytest.raises(MeasurementError, match="no t_enable_a"):
         startup.measure(str(tmp_path), "startup")
 
@@ -173,7 +247,7 @@ def test_late_start_counts_from_enable(tmp_path):
 
 def test_release_after_record_fails(tmp_path):
     write_case(str(tmp_path))
-    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_enable_a": ENABLE, "t_release_b": STOP, "t_stop": STOP})
+    write_scalars(os.path.join(tmp_path, "startup.txt"), {"t_enable_a": ENABLE, "t_release_b": STOP, "t_stop_a": STOP, "t_stop_b": STOP})
     with pytest.raises(MeasurementError, match="t_release_b"):
         startup.measure(str(tmp_path), "startup")
 
@@ -216,6 +290,7 @@ def test_module_run_never_locked_exits_zero(tmp_path):
     result = run_module("kagami.startup", tmp_path, "startup")
     assert result.returncode == 0, result.stderr
     assert "never locks" in result.stderr
+    assert parse_figures(result.stdout)["lock_ns"] == NEVER_LOCKED_NS
 
 
 def test_module_run_needs_mode(tmp_path):
