@@ -2,8 +2,40 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-* RF EMF, off while the LO is measured
-.param vemf=0 frf=2.462e9
+* RF tone, off while the LO is measured
+.param rfon=0 frf=2.462e9
+* available power of each level in dBm, the small-signal reference first
+.param p0=-50 p1=-30 p2=-24 p3=-20 p4=-19 p5=-18
+* Each level holds its settle and two periods of an IF 1 MHz under fif. The first settles
+* from power-up as in bench rx. The later settles come from the level-step study in the design
+* notes; the LO pull of the strong tone settles slowest at -20 and -19 dBm.
+.param fif=20e6 tramp=1n
+.param settle0=60n settle1=20n settle2=20n settle3=80n settle4=60n settle5=20n
+.param ifwindow={2/(fif-1e6)}
+.param t1={settle0+ifwindow} t2={t1+settle1+ifwindow} t3={t2+settle2+ifwindow}
+.param t4={t3+settle3+ifwindow} t5={t4+settle4+ifwindow} tstop={t5+settle5+ifwindow}
+.func emf(p) {2*sqrt(2*50*1e-3*pow(10, p/10))}
+.csparam fif={fif}
+.csparam ifwindow={ifwindow}
+.csparam tstop={tstop}
+.csparam p0={p0}
+.csparam p1={p1}
+.csparam p2={p2}
+.csparam p3={p3}
+.csparam p4={p4}
+.csparam p5={p5}
+.csparam t0=0
+.csparam t1={t1}
+.csparam t2={t2}
+.csparam t3={t3}
+.csparam t4={t4}
+.csparam t5={t5}
+.csparam settle0={settle0}
+.csparam settle1={settle1}
+.csparam settle2={settle2}
+.csparam settle3={settle3}
+.csparam settle4={settle4}
+.csparam settle5={settle5}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -23,8 +55,10 @@ rb0 bs0 b0 1k
 rb1 bs1 b1 1k
 rb2 bs2 b2 1k
 
-* RF source, 50 ohm and bond wire
-vs s0 0 dc 0 sin(0 {vemf} {frf})
+* RF source, its EMF stepped level by level, 50 ohm and bond wire
+venv env 0 pwl(0 {emf(p0)} {t1} {emf(p0)} {t1+tramp} {emf(p1)} {t2} {emf(p1)} {t2+tramp} {emf(p2)}
++ {t3} {emf(p2)} {t3+tramp} {emf(p3)} {t4} {emf(p3)} {t4+tramp} {emf(p4)} {t5} {emf(p4)} {t5+tramp} {emf(p5)})
+bs s0 0 v = {rfon} * v(env) * sin(2 * pi * {frf} * time)
 rs s0 sp 50
 lb sp rfin {lbond}
 
@@ -44,6 +78,7 @@ ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option numdgt=10
 
 * measure the LO with no RF, 50 cycles after 25 ns
 save xdut.xrx.tip xdut.xrx.tin
@@ -51,38 +86,40 @@ tran 5p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
-let frf = 50 / (tb - ta) + 20e6
+let frf = 50 / (tb - ta) + fif
 set f_rf = "$&frf"
 echo "lo: RF set to $f_rf Hz"
 alterparam frf=$f_rf
+alterparam rfon=1
+reset
 
-* step the available power in dBm, 200 ns a run
+* step the levels in one run, each analysed over the last two IF periods of its hold
 save s0 xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn xdut.xrx.taili xdut.xrx.tailq xdut.xrx.src vvdd#branch
-let tstop = 200n
-echo "t_stop = $&tstop" > p1db.txt
-set index = 0
-foreach level -50 -34 -28 -24 -20
-  let vemf = 2 * sqrt(2 * 50 * 1e-3 * exp($level * ln(10) / 10))
-  alterparam vemf=$&vemf
-  reset
-  tran 5p 200n
-  meas tran emf max v(s0) from=100n to=200n
+tran 5p $&tstop
+echo "f_rf = $f_rf" > p1db.txt
+echo "levels = 6" >> p1db.txt
+echo "t_stop = $&tstop" >> p1db.txt
+foreach index 0 1 2 3 4 5
+  let level = p{$index}
+  let tstep = t{$index}
+  let tsettled = tstep + settle{$index}
+  let tend = tsettled + ifwindow
+  meas tran emf max v(s0) from=$&tsettled to=$&tend
   let vavail = emf / 2
-  echo "p_dbm_$index = $level" >> p1db.txt
-  echo "f_rf_$index = $f_rf" >> p1db.txt
+  echo "p_dbm_$index = $&level" >> p1db.txt
   echo "v_avail_$index = $&vavail" >> p1db.txt
-  let idd = -i(vvdd)
-  let tip = v(xdut.xrx.tip)
-  let tin = v(xdut.xrx.tin)
-  let tqp = v(xdut.xrx.tqp)
-  let tqn = v(xdut.xrx.tqn)
-  let taili = v(xdut.xrx.taili)
-  let tailq = v(xdut.xrx.tailq)
-  let src = v(xdut.xrx.src)
-  wrdata p1db_{$index}.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
-  let next = $index + 1
-  set index = "$&next"
+  echo "t_step_$index = $&tstep" >> p1db.txt
+  echo "t_settled_$index = $&tsettled" >> p1db.txt
+  echo "t_end_$index = $&tend" >> p1db.txt
 end
-echo "runs = $index" >> p1db.txt
+let idd = -i(vvdd)
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
+let taili = v(xdut.xrx.taili)
+let tailq = v(xdut.xrx.tailq)
+let src = v(xdut.xrx.src)
+wrdata p1db.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
 .endc
 .end
