@@ -8,7 +8,7 @@
 .param p0=-50 p1=-30 p2=-24 p3=-20 p4=-19 p5=-18
 * Each level holds its settle and two periods of an IF 1 MHz under fif. The first settles
 * from power-up as in bench rx. The later settles come from the level-step study in the design
-* notes; the LO pull of the strong tone settles slowest at -20 and -19 dBm.
+* notes, where the LO pull of the strong tone settles slowest at -20 and -19 dBm.
 .param fif=20e6 tramp=1n
 .param settle0=60n settle1=20n settle2=20n settle3=80n settle4=60n settle5=20n
 .param ifwindow={2/(fif-1e6)}

@@ -58,8 +58,8 @@ set wr_vecnames
 option numdgt=10
 
 * search every code at vtune 0.6 V
-* A code step settles within 0.4 MHz in 4 ns, so each code is read over 10 cycles from 8 ns
-* after its step, which ends by 13 ns at the lowest LO.
+* From 8 ns after its step a code reads within 0.45 MHz of its settled LO, so each code is
+* read over 10 cycles from there, which ends by 13 ns at the lowest LO.
 tran 5p 120n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0

@@ -232,16 +232,19 @@ capacitive input and a pole below 100 MHz does both.
 Input level and compression
 ---------------------------
 
-The receiver stays within 0.4 dB of its small-signal gain until the RF input
+The receiver stays within 0.5 dB of its small-signal gain until the RF input
 pulls the two oscillators out of quadrature lock, so it has no 1 dB
-compression point while it is locked and the stretch row p1db is not
-measured. You should keep the available input power at or below -19 dBm. The
-lock was studied at tt only.
+compression point while it is locked. Bench p1db therefore prints, as the
+figure of the stretch row p1db, the highest input level at which the gain is
+within 1 dB of its small-signal figure and the lock holds. That figure is a
+lower bound of the input P1dB, -19 dBm at tt. The bench also prints the level
+at which the lock is lost, -18 dBm. You should keep the available input power
+at or below -19 dBm. The lock was studied at tt only.
 
-In the sign-off runs of commits 44042ee and 6a501f7 (which agree), bench p1db steps the available power at
-tt with the tone 20 MHz above the LO measured with no RF. The conversion gain
-(the lesser of I and Q) never falls by 1 dB, so the bench finds no
-compression up to -20 dBm.
+In its run by ``signoff sim`` at tt on commit 26d5bac, bench p1db steps the
+available power within one run, with the tone placed 20 MHz above the LO
+measured with no RF. Each level is analysed over the last two IF periods of
+its hold. The conversion gain is the lesser of I and Q.
 
 .. list-table::
    :header-rows: 1
@@ -252,46 +255,52 @@ compression up to -20 dBm.
      - LO phase of Q against I, mean
      - LO phase of Q against I, cycle by cycle
    * - -50 dBm
-     - 17.08 dB
-     - 2422.9 MHz
+     - 17.09 dB
+     - 2423.1 MHz
      - -90.4 deg
      - -91.4 to -89.5 deg
-   * - -34 dBm
-     - 17.13 dB
-     - 2422.1 MHz
+   * - -30 dBm
+     - 17.24 dB
+     - 2421.5 MHz
      - -90.4 deg
-     - -98.9 to -85.8 deg
-   * - -28 dBm
-     - 17.28 dB
-     - 2419.5 MHz
-     - -90.7 deg
-     - -113.3 to -79.2 deg
+     - -106.5 to -82.4 deg
    * - -24 dBm
-     - 17.43 dB
-     - 2415.1 MHz
-     - -90.0 deg
-     - -136.2 to -66.4 deg
+     - 17.53 dB
+     - 2416.8 MHz
+     - -89.8 deg
+     - -136.2 to -66.5 deg
    * - -20 dBm
-     - 17.01 dB
-     - 2411.4 MHz
-     - -88.8 deg
+     - 17.03 dB
+     - 2411.9 MHz
+     - -88.4 deg
      - -168.5 to -47.0 deg
+   * - -19 dBm
+     - 16.71 dB
+     - 2412.1 MHz
+     - -86.7 deg
+     - -176.3 to -42.6 deg
+   * - -18 dBm
+     - lock lost
+     - 2414.8 MHz (I tank)
+     - -85.5 deg
+     - -178.9 to +179.4 deg
 
-The gain and LO columns are printed by the bench. The phase figures were
-computed from the same records, over the window that the gain is taken on,
-with the measurement of the lock study below and that of bench rx. Note that a strong tone pulls both
+Every column is from the bench's progress output, over the window that the
+gain is taken on. Note that a strong tone pulls both
 LOs toward it and swings the LO phase of Q against I within every IF period,
-although the mean stays within 1.3 degrees of -90 and the IF phase of Q
-against I stays within 0.7 degrees of 90.
+although the mean stays within 1.6 degrees of -90 up to -20 dBm (3.3 degrees
+at -19 dBm). The IF phase of Q against I, taken from the same record by the
+bench's conversion measurement, stays within 0.8 degrees of 90 at every
+locked level.
 The quadrature of the LO that a large signal sees is therefore far worse than
 row iq_phase, which is measured at -50 dBm.
 
-``make lock-loss`` continues the same steps from -20 to -15 dBm in 1 dB
-steps at tt. A level counts as locked when both tanks keep one frequency over
+``make lock-loss`` runs the levels from -20 to -15 dBm in 1 dB steps at tt,
+each in a separate 200 ns run. A level counts as locked when both tanks keep one frequency over
 the last two IF periods (within 0.1 percent, as bench rx asks) and Q lags I
 in every LO cycle. In its run at commit 3147cbe, whose circuits and benches
-equal those of commit 44042ee, the lock holds at -20 dBm (17.01 dB, the
-figure of bench p1db) and at -19 dBm (16.71 dB, cycles from -176.2 to
+equal those of commit 44042ee, the lock holds at -20 dBm (17.01 dB)
+and at -19 dBm (16.71 dB, cycles from -176.2 to
 -42.6 degrees). From -18 dBm on, Q slips cycles against I and the two tanks
 run up to 6.5 MHz apart (at -17 dBm). The gain taken on the unlocked records
 is 15.83 dB at -17 dBm and 14.89 dB at -15 dBm, and the records at -18 and

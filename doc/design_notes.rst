@@ -77,8 +77,9 @@ by gear at 10 ps, which reads the LO about 0.6 percent low and takes longer
 steps with the tone on. With the trapezoidal rule at 5 ps and no RF, the LO
 at code 3 falls by 2.1 MHz over the first 260 ns (2444.9 MHz from 25 to
 50 ns, 2442.8 MHz from 200 to 260 ns), 0.7 MHz of it after 100 ns, and the
--50 dBm tone pulls it by 0.02 MHz. Bench rx keeps its settle run, because
-the search reads each code 12 to 22 ns after its step.
+-50 dBm tone pulls it by 0.02 MHz. Bench rx kept a settle run for that
+reason, because the search read each code 12 to 22 ns after its step, until
+the study under "Length of the bench runs" removed it.
 
 Integration method and step
 ---------------------------
@@ -109,6 +110,74 @@ whole-receiver transient then takes about 105 CPU seconds, about 35 percent
 over the 1.5 CPU minutes budgeted for it. Note that ngspice keeps options as
 variables of the same name, so a control variable called method is
 overwritten by every reset.
+
+Length of the bench runs
+------------------------
+
+Bench rx ran a 200 ns code search, a 260 ns run at the chosen code that
+only placed the RF tone, and a 260 ns main run analysed over its last two IF
+periods after 160 ns. The main run measures its own LO over the analysed
+window and analyses the IF that it shows, so the tone is now placed 20 MHz
+above the search's reading of the chosen code and the run that placed it is
+gone.
+
+To size the main run, bench rx was run once at each corner with a 260 ns
+settle (``signoff sim`` with ``tsettle`` at 260 ns, on the deck of 98e2778
+with its settle run removed and the tone placed from its 25 ns search). ``python3 -m study.settle rx FOLDER``
+cuts each main run where a run with a shorter settle would end (the settle
+plus 100 ns) and measures the cut record as bench rx does. The table gives
+the change of each figure against the 260 ns settle. The tolerance is a tenth
+of each row's margin at that corner, at least 0.108 dB of gain, 0.26 deg,
+0.94 mV of drop, 17.8 mV of headroom and 0.68 mW.
+
+========  =========  ========  ========  =======  ========  ========  ========
+settle    corner     gain      I/Q       drop     headroom  power     LO
+========  =========  ========  ========  =======  ========  ========  ========
+60 ns     tt         +0.010    -0.012    +0.68    -0.47     +0.016    +0.27
+60 ns     ss_cold    +0.008    +0.006    +0.79    -0.17     +0.018    +0.03
+60 ns     ff_hot     +0.016    +0.016    +0.68    -0.63     +0.017    +0.34
+80 ns     tt         -0.003    +0.020    +0.12    +0.35     +0.002    +0.03
+80 ns     ss_cold    -0.004    +0.002    +0.12    +0.27     +0.001    -0.01
+80 ns     ff_hot     -0.001    +0.024    +0.18    +0.27     +0.004    +0.09
+========  =========  ========  ========  =======  ========  ========  ========
+
+Units are dB, deg, mV, mV, mW and MHz. Every longer settle stays within the
+tolerance as well, while a 40 ns settle leaves a record shorter than the
+analysis accepts (two IF periods and 50 ns). The main run therefore settles
+for 60 ns. After 60 ns every figure errs on the pessimistic side except the
+gain, which reads at most 0.016 dB high, and the I/Q phase error at tt,
+which reads 0.012 deg low. The device voltages of the records
+cut at 165 ns equal those of the whole 360 ns runs at tt and ss_cold.
+
+The search only has to find the code nearest 2.442 GHz, and the codes lie
+about 50 MHz apart. In the same runs a reading of 10 cycles from 8 ns after
+a step of the code lay within 0.45 MHz of the reading from 12 ns, while
+code 0, which is read as the oscillator starts, read up to 2.4 MHz high.
+Each code is now held
+15 ns and read over 10 cycles from 8 ns after its step, 120 ns in all. Because
+the earlier reading can sit on either side of the main run's LO, the main run
+records two periods of a 19 MHz IF after its settle, and bench rx fails when
+the analysed window would start before the settle.
+
+Bench rx as committed in 5d081e6 (the tt run made before one comment of the
+deck was reworded) then read a gain of 17.08, 17.80 and 16.09 dB, an I/Q
+phase error of 0.40, 0.34 and 0.43 deg and a drop of 188.7, 187.5 and
+191.0 mV at tt, ss_cold and ff_hot, 378.0 mV of headroom at ss_cold and
+4.74 mW at tt, each within the tolerance of the 260 ns settle's figure. The
+IF came out at 20.9, 19.9 and 20.7 MHz. The runs took 305, 217 and 202 CPU s
+while other runs shared the machine.
+
+Bench startup recorded 250 ns in both runs. Run a, the start from en at 5 ns,
+now records 225 ns, which is en plus the 200 ns limit plus the 20 ns final
+window that the lock is judged against, so a lock at the limit can still be
+read. Run b is released at 20 ns and locked 36 to 42 ns later at the corners,
+so it records 100 ns, room for a lock 60 ns after the release. A lock inside
+the last 20 ns of a record is judged against values that have not settled,
+so it counts as no lock, as does a record whose last cycle is out of its
+band or whose final sense is wrong. Such a record prints a lock time of 1 ms,
+which fails every row that judges it whatever the record's length. A record
+that stops while the tanks still run at two frequencies in its last 20 ns
+still fails the measurement, and its rows read "not measured".
 
 Stepped LO readings
 -------------------
@@ -171,6 +240,44 @@ the stretch row p1db is not measured. A strong tone also swings the LO phase
 of Q against I within each IF period, by 1 deg at -50 dBm, 17 deg at
 -28 dBm and from -168 to -47 deg at -20 dBm, while the mean stays within
 1.3 deg of quadrature.
+
+The row is now decided as a lower bound. Bench p1db steps the available
+power through -50, -30, -24, -20, -19 and -18 dBm within one run and prints
+the highest level at which the gain is within 1 dB of the -50 dBm figure and
+the lock holds (ip1db_dbm), with the lowest level at which the lock is lost
+(lock_lost_dbm). When no level loses the lock, the bench says so and prints
+no lock_lost_dbm. The lock is judged as in the lock study, which now takes
+the judgement from the bench.
+
+To size the holds, the bench of 26d5bac was run once at tt with a 260 ns
+first settle and 100 ns after each step, and ``python3 -m study.settle p1db FOLDER`` cut
+each level where a shorter settle would end. After a step the tone's pull on
+the LO settles slowly, by 3.9 MHz over 100 ns at -20 dBm, and while the LO
+moves the two IF periods of the window are not whole, so the crossing
+frequencies of I and Q can part by more than 0.1 percent without a slipped
+cycle (at -20 dBm 60 ns after the step). Each later level therefore settles
+for the shortest time, and at least 20 ns, after which the lock verdict stays
+as after 100 ns and the gain stays within a tenth of its margin to the 1 dB
+line. The first level settles for 60 ns, as in bench rx.
+
+======  ======  ==================================
+level   settle  gain against the 100 ns settle
+======  ======  ==================================
+-30     20 ns   +0.037 dB
+-24     20 ns   +0.099 dB
+-20     80 ns   +0.024 dB
+-19     60 ns   +0.032 dB
+-18     20 ns   lock lost at every settle, 0 to 100 ns
+======  ======  ==================================
+
+In bench p1db at tt (``signoff sim`` on 26d5bac) the small-signal gain is
+17.09 dB, the gain is 17.24, 17.53, 17.03 and 16.71 dB at -30, -24, -20 and
+-19 dBm with the lock held, and the lock is lost at -18 dBm, so the bench
+prints -19 dBm. The stepped levels agree with the separate runs of the lock
+study at -20 and -19 dBm within 0.03 dB. The run took 737 CPU s for 942 ns
+of transients while other runs shared the machine, well over the 4 CPU
+minutes budgeted, because the holds at -20 and -19 dBm need 80 and 60 ns of
+settling.
 
 Gain margin at fast and hot
 ---------------------------

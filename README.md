@@ -126,14 +126,14 @@ roughly two thirds of this.
 
 | bench | transients | wall time at tt |
 |---|---|---|
-| rx | 200 ns code search, 260 ns settle, 260 ns main run | 823 s |
+| rx | 120 ns code search, 165 ns main run (60 ns settle and two IF periods) | 823 s, for the former transients |
 | s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 515 s and 543 s |
 | lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 620 s |
-| startup | .noise, then a 250 ns start from en and a 250 ns wrong-sense start | 852 s |
+| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 852 s, for the former transients |
 | latch | .noise, then one 250 ns run | 315 s |
 | cmfb | .ac, four runs | 4 s |
 | off | op and a 400 ns run with en low | 2 s |
-| p1db | 50 ns LO run, five 200 ns runs | 762 s |
+| p1db | 50 ns LO run, then one 892 ns run through six levels | 762 s, for the former transients |
 | model | the rx flow (720 ns), then block runs and a 360 ns injection run | about 1100 s (run alone beside three others) |
 
 The model bench takes about 1100 CPU seconds at each corner (bench model by
