@@ -1,0 +1,143 @@
+* kagami-quad bench rx at a given transient step
+.include ../cells/kagami_quad.sp
+
+.param cif=2p rif=50k lbond=1.5n
+* transient step
+.param tstep=5p
+.csparam tstep={tstep}
+* -50 dBm available from 50 ohm
+.param vemf=2m
+.param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
+* IF of the main run, and the settling time before its last two IF periods
+.param fif=20e6 tsettle=60n
+.csparam fif={fif}
+.csparam tsettle={tsettle}
+* The main run holds two periods of an IF 1 MHz under fif, because its LO can sit a few
+* tenths of a MHz above the search's reading of the chosen code.
+.csparam tmain={tsettle+2/(fif-1e6)}
+
+* supply and references
+vvdd vdd 0 {vdd}
+iiref vdd iref 50u
+vcm vcmr 0 {vdd-0.19}
+rcm vcmr vcmref 50
+ven ens 0 {vdd}
+ren ens en 1k
+vtn vts 0 0.6
+rtn vts vtune 1k
+
+* bank code: every code in turn while searching, 15 ns each, the chosen one after
+.param lo0={(1-srch)*b0m*vdd} hi0={(srch+(1-srch)*b0m)*vdd}
+.param lo1={(1-srch)*b1m*vdd} hi1={(srch+(1-srch)*b1m)*vdd}
+.param lo2={(1-srch)*b2m*vdd} hi2={(srch+(1-srch)*b2m)*vdd}
+vb0 bs0 0 pulse({lo0} {hi0} 15n 0.1n 0.1n 14.9n 30n)
+vb1 bs1 0 pulse({lo1} {hi1} 30n 0.1n 0.1n 29.9n 60n)
+vb2 bs2 0 pulse({lo2} {hi2} 60n 0.1n 0.1n 59.9n 120n)
+rb0 bs0 b0 1k
+rb1 bs1 b1 1k
+rb2 bs2 b2 1k
+
+* RF source, 50 ohm and bond wire
+vs s0 0 dc 0 sin(0 {rfon*vemf} {frf})
+rs s0 sp 50
+lb sp rfin {lbond}
+
+xdut vdd 0 rfin ifip ifin ifqp ifqn vtune b0 b1 b2 en iref vcmref kagami_quad
+
+* IF loads
+cli ifip ifin {cif}
+rli ifip ifin {rif}
+clq ifqp ifqn {cif}
+rlq ifqp ifqn {rif}
+
+* start-up kick into both tanks, gone after 0.2 ns
+ikick xdut.xrx.tip xdut.xrx.tin pwl(0 0 0.1n 100u 0.2n 0)
+ikickq xdut.xrx.tqp xdut.xrx.tqn pwl(0 0 0.1n 100u 0.2n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* search every code at vtune 0.6 V
+* A code step settles within 0.4 MHz in 4 ns, so each code is read over 10 cycles from 8 ns
+* after its step, which ends by 13 ns at the lowest LO.
+tran $&tstep 120n
+rusage time tranpoints accept rejected
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let fbest = 0
+let best = 0
+let k = 0
+while k < 8
+  let tstart = k * 15n + 8n
+  meas tran ta when vlo=0 rise=1 td=$&tstart
+  meas tran tb when vlo=0 rise=11 td=$&tstart
+  let fk = 10 / (tb - ta)
+  echo "f_code$&k = $&fk" >> rx_search.txt
+  if abs(fk - 2.442e9) < abs(fbest - 2.442e9)
+    let fbest = fk
+    let best = k
+  end
+  let k = k + 1
+end
+echo "code = $&best" >> rx_search.txt
+let bit0 = best - 2 * floor(best / 2)
+let bit1 = floor(best / 2) - 2 * floor(best / 4)
+let bit2 = floor(best / 4)
+set code_chosen = "$&best"
+let frf = fbest + fif
+set f_rf_chosen = "$&frf"
+alterparam srch=0
+alterparam b0m=$&bit0
+alterparam b1m=$&bit1
+alterparam b2m=$&bit2
+alterparam rfon=1
+alterparam frf=$&frf
+reset
+
+* main run at the chosen code, the RF tone fif above the search's reading of it
+* Its length is the settle, which the settling study in the design notes sets, and two IF periods.
+tran $&tstep $&tmain
+rusage time tranpoints accept rejected
+echo "step = $&tstep" > step.txt
+let idd = -i(vvdd)
+let pref = -v(vcmr) * i(vcm)
+meas tran prefw avg pref from=$&tsettle to=$&tmain
+meas tran emf max v(s0) from=$&tsettle to=$&tmain
+meas tran vddm avg v(vdd) from=$&tsettle to=$&tmain
+let vavail = emf / 2
+let tstop = tmain
+echo "f_rf = $f_rf_chosen" > rx_main.txt
+echo "v_avail = $&vavail" >> rx_main.txt
+echo "vdd = $&vddm" >> rx_main.txt
+echo "p_ref_w = $&prefw" >> rx_main.txt
+echo "code = $code_chosen" >> rx_main.txt
+echo "t_settle = $&tsettle" >> rx_main.txt
+echo "t_stop = $&tstop" >> rx_main.txt
+let tip = v(xdut.xrx.tip)
+let tin = v(xdut.xrx.tin)
+let tqp = v(xdut.xrx.tqp)
+let tqn = v(xdut.xrx.tqn)
+let taili = v(xdut.xrx.taili)
+let tailq = v(xdut.xrx.tailq)
+let src = v(xdut.xrx.src)
+wrdata rx_main.dat tip tin tqp tqn ifip ifin ifqp ifqn taili tailq src idd
+
+* write every device terminal for the device voltages
+wrdata rx_stress.dat v(b0) v(b1) v(b2) v(en) v(iref)
++ v(vdd) v(vtune) v(xdut.bi) v(xdut.bq) v(xdut.xrx.ctaili)
++ v(xdut.xrx.ctailq) v(xdut.xrx.en_late) v(xdut.xrx.gi) v(xdut.xrx.gq) v(xdut.xrx.src)
++ v(xdut.xrx.taili) v(xdut.xrx.tailq) v(xdut.xrx.tin) v(xdut.xrx.tip) v(xdut.xrx.tqn)
++ v(xdut.xrx.tqp) v(xdut.xrx.vbp) v(xdut.xrx.vgp) v(xdut.xrx.xbias.delay) v(xdut.xrx.xbias.en_late_b)
++ v(xdut.xrx.xbias.enb) v(xdut.xrx.xbias.hold) v(xdut.xrx.xbias.hold_feed) v(xdut.xrx.xbias.hold_foot) v(xdut.xrx.xbias.mirror_foot)
++ v(xdut.xrx.xbias.pulse) v(xdut.xrx.xbias.rs) v(xdut.xrx.xcmi.da) v(xdut.xrx.xcmi.en_late_b) v(xdut.xrx.xcmi.ref)
++ v(xdut.xrx.xcmi.ref_foot) v(xdut.xrx.xcmi.sen) v(xdut.xrx.xcmi.sense_foot) v(xdut.xrx.xcmi.tail) v(xdut.xrx.xcmi.tail_switch)
++ v(xdut.xrx.xcmq.da) v(xdut.xrx.xcmq.en_late_b) v(xdut.xrx.xcmq.ref) v(xdut.xrx.xcmq.ref_foot) v(xdut.xrx.xcmq.sen)
++ v(xdut.xrx.xcmq.sense_foot) v(xdut.xrx.xcmq.tail) v(xdut.xrx.xcmq.tail_switch) v(xdut.xrx.xcore.gia) v(xdut.xrx.xcore.gib)
++ v(xdut.xrx.xcore.gqa) v(xdut.xrx.xcore.gqb) v(xdut.xrx.xcore.kia) v(xdut.xrx.xcore.kib) v(xdut.xrx.xcore.kqa)
++ v(xdut.xrx.xcore.kqb) v(xdut.xrx.xtanki.a0) v(xdut.xrx.xtanki.a1) v(xdut.xrx.xtanki.a2) v(xdut.xrx.xtanki.n0)
++ v(xdut.xrx.xtanki.n1) v(xdut.xrx.xtanki.n2) v(xdut.xrx.xtankq.a0) v(xdut.xrx.xtankq.a1) v(xdut.xrx.xtankq.a2)
++ v(xdut.xrx.xtankq.n0) v(xdut.xrx.xtankq.n1) v(xdut.xrx.xtankq.n2)
+.endc
+.end
