@@ -2,7 +2,7 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-.param sig=1u tsn=20p
+.param sig=1u tsn=50p
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -35,6 +35,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * tank noise seeds, fixed-seed random currents sized from .noise
+* A new value every 50 ps keeps the seed white over the tank's band (0.2 dB down at 2.44 GHz)
+* and sets 20 breakpoints a nanosecond in place of 50, which cost a third of the run at 20 ps.
 ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
 inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
@@ -52,19 +54,20 @@ option numdgt=10
 noise v(xdut.xrx.tip,xdut.xrx.tin) ini lin 1 2.44e9 2.44e9
 setplot noise1
 let density = mean(inoise_spectrum)
-let sigma = density * sqrt(1 / (2 * 20e-12))
+let sigma = density * sqrt(1 / (2 * 50e-12))
 set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
 reset
 
 * release the latched state
-tran 5p 250n
+* The record holds the 200 ns of the row's limit and the 20 ns final window of the lock judgement.
+tran 10p 225n
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata latch.dat tip tin tqp tqn ifip ifin ifqp ifqn
-let tstop = 250n
+let tstop = 225n
 echo "t_stop = $&tstop" > latch.txt
 .endc
 .end
