@@ -82,7 +82,7 @@ option numdgt=10
 
 * measure the LO with no RF, 50 cycles after 25 ns
 save xdut.xrx.tip xdut.xrx.tin
-tran 5p 50n
+tran 10p 50n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=25n
 meas tran tb when vlo=0 rise=51 td=25n
@@ -95,7 +95,7 @@ reset
 
 * step the levels in one run, each analysed over the last two IF periods of its hold
 save s0 xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn xdut.xrx.taili xdut.xrx.tailq xdut.xrx.src vvdd#branch
-tran 5p $&tstop
+tran 10p $&tstop
 echo "f_rf = $f_rf" > p1db.txt
 echo "levels = 6" >> p1db.txt
 echo "t_stop = $&tstop" >> p1db.txt

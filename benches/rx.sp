@@ -60,7 +60,7 @@ option numdgt=10
 * search every code at vtune 0.6 V
 * From 8 ns after its step a code reads within 0.45 MHz of its settled LO, so each code is
 * read over 10 cycles from there, which ends by 13 ns at the lowest LO.
-tran 5p 120n
+tran 10p 120n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fbest = 0
 let best = 0
@@ -94,7 +94,7 @@ reset
 
 * main run at the chosen code, the RF tone fif above the search's reading of it
 * Its length is the settle, which the settling study in the design notes sets, and two IF periods.
-tran 5p $&tmain
+tran 10p $&tmain
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
 meas tran prefw avg pref from=$&tsettle to=$&tmain

@@ -2,7 +2,7 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-.param sig=1u tsn=20p idrv=0 fdrv=2.44e9 trel=20n
+.param sig=1u tsn=50p idrv=0 fdrv=2.44e9 trel=20n
 * en: held high with enoff=0, low until ten with enoff=1
 .param enoff=0 ten=5n
 
@@ -37,6 +37,8 @@ clq ifqp ifqn {cif}
 rlq ifqp ifqn {rif}
 
 * tank noise seeds, fixed-seed random currents sized from .noise
+* A new value every 50 ps keeps the seed white over the tank's band (0.2 dB down at 2.44 GHz)
+* and sets 20 breakpoints a nanosecond in place of 50, which cost a third of the run at 20 ps.
 ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
 inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
@@ -55,7 +57,7 @@ option numdgt=10
 noise v(xdut.xrx.tip,xdut.xrx.tin) ini lin 1 2.44e9 2.44e9
 setplot noise1
 let density = mean(inoise_spectrum)
-let sigma = density * sqrt(1 / (2 * 20e-12))
+let sigma = density * sqrt(1 / (2 * 50e-12))
 echo "seed density $&density A/rtHz, sigma $&sigma A"
 set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
@@ -64,7 +66,7 @@ alterparam sig=$sigma_seed
 * It records en + 200 ns, the lock limit, and the 20 ns final window that the lock is judged against.
 alterparam enoff=1
 reset
-tran 5p 225n
+tran 10p 225n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 meas tran ta when vlo=0 rise=1 td=200n
 meas tran tb when vlo=0 rise=41 td=200n
@@ -83,7 +85,7 @@ alterparam enoff=0
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-tran 5p 100n
+tran 10p 100n
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)

@@ -111,6 +111,44 @@ over the 1.5 CPU minutes budgeted for it. Note that ngspice keeps options as
 variables of the same name, so a control variable called method is
 overwritten by every reset.
 
+Step of the start-up, receiver and compression benches
+-------------------------------------------------------
+
+A second study (``study/step.sp`` and copies of benches rx, startup and lo,
+run by ``signoff sim signoff/dev_step.toml`` on 60ad577's parent) compared
+5 ps with 10 ps by the trapezoidal rule. Each figure's change is given
+against its row's margin at that corner.
+
+=============================  =========  ========  =========  ===============
+figure                         corner     5 ps      10 ps      share of margin
+=============================  =========  ========  =========  ===============
+conv gain (dB)                 tt         17.069    17.071     0.06 percent
+I/Q phase error (deg)          tt         0.375     0.358      0.66 percent
+drop (mV)                      tt         188.17    188.20     0.23 percent
+headroom (mV)                  ss_cold    378.16    377.28     0.49 percent
+lock from en, run a (ns)       ss_cold    136.1     136.6      0.73 percent
+wrong-sense lock, run b (ns)   ss_cold    41.6      37.4       2.6 percent
+lo_high (MHz)                  ss_cold    2522.2    2518.3     10.1 percent
+=============================  =========  ========  =========  ===============
+
+The trapezoidal rule reads an oscillator low by f (2 pi f h)^2 / 12, 0.14
+percent at 10 ps, which the study's LO readings follow within 0.1 MHz. Every
+figure of bench rx moves by under 0.7 percent of its margin, and the start-up
+figures by under 3 percent, for 0.5 to 0.7 of the CPU time. Benches rx,
+startup, latch, p1db and the core's start deck now step at 10 ps. Bench lo
+stays at 5 ps, because lo_high moves by just over a tenth of its margin, and
+so do bench s11, whose tone placement was not studied, and the model's
+block runs.
+
+The start-up decks seed both tanks with fixed-seed random currents. At a new
+value every 20 ps each value is a breakpoint, and the start-up runs took
+about three extra points per breakpoint at either step. A 60 ns start from
+the operating point at ss_cold took 75 CPU s with a value every 20 ps, 61 s
+every 50 ps and 49 s with a single kick in place of the seed (run at the same
+time on the shared machine). A value every 50 ps is still white over the
+tank's band (its hold shapes the seed 0.2 dB down at 2.44 GHz), so the decks
+now use 50 ps, with the seed's size taken from ``.noise`` as before.
+
 Length of the bench runs
 ------------------------
 
