@@ -136,9 +136,11 @@ percent at 10 ps, which the study's LO readings follow within 0.1 MHz. Every
 figure of bench rx moves by under 0.7 percent of its margin, and the start-up
 figures by under 3 percent, for 0.5 to 0.7 of the CPU time. Benches rx,
 startup, latch, p1db and the core's start deck now step at 10 ps. Bench lo
-stays at 5 ps, because lo_high moves by just over a tenth of its margin, and
-so do bench s11, whose tone placement was not studied, and the model's
-block runs.
+stays at 5 ps, because lo_high moves by just over a tenth of its margin. A
+copy of bench s11 at 10 ps read -11.10 and -11.02 dB at tt for the 0.5 and
+2.5 nH bond wires against -10.84 dB for the worse one at 5 ps, 9 percent of
+the margin at tt and more than a tenth of the smaller margin at ss_cold, so
+bench s11 stays at 5 ps too, as do the model's block runs.
 
 The start-up decks seed both tanks with fixed-seed random currents. At a new
 value every 20 ps each value is a breakpoint, and the start-up runs took
@@ -147,7 +149,12 @@ the operating point at ss_cold took 75 CPU s with a value every 20 ps, 61 s
 every 50 ps and 49 s with a single kick in place of the seed (run at the same
 time on the shared machine). A value every 50 ps is still white over the
 tank's band (its hold shapes the seed 0.2 dB down at 2.44 GHz), so the decks
-now use 50 ps, with the seed's size taken from ``.noise`` as before.
+now use 50 ps, with the seed's size taken from ``.noise`` as before. With
+both changes the 20 mismatch samples at ss_cold (``signoff sim ... startup
+--corner ss_cold --samples 20`` with the benches of 6b16dad) locked within 96.0 to
+172.4 ns, against a worst of 178.5 ns at 5 ps and a seed every 20 ps, with a
+worst phase error of 2.84 deg against 2.85 deg. The runs took 210 CPU s
+each against about 630 s.
 
 Length of the bench runs
 ------------------------
