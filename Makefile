@@ -63,10 +63,19 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# Run every configuration at once, so that the drawn core's short runs fill the cores that the
+# receiver's last long runs leave idle; each log is printed whole when all have ended.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff_$$name.log"; \
+	  signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/signoff_$$name.log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
