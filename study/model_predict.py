@@ -13,11 +13,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 GOAL_DB = 0.5
 LIMIT_DB = 1.0
 
-# Each change is one exact text replacement in one cell file of the copy.
+# Each change is an exact text replacement in one cell file of the copy, made as often as given.
 CHANGES = {
-    "load_half": ("cells/lmv_load.sp", "rsil w=4u l=113.6u", "rsil w=4u l=56.8u",
-                  "IF load resistor halved (rsil 113.6 to 56.8 um, about 100 ohm)"),
-    "lg_15n": ("cells/kagami_quad.sp", "ind_q10 l=20.5n", "ind_q10 l=15n",
+    "load_half": ("cells/lmv_load.sp", "rsil w=4u l=113.6u", "rsil w=4u l=56.8u", 2,
+                  "IF load resistors halved (rsil 113.6 to 56.8 um, about 100 ohm)"),
+    "lg_15n": ("cells/kagami_quad.sp", "ind_q10 l=20.5n", "ind_q10 l=15n", 1,
                "gate inductor Lg 20.5 to 15 nH"),
 }
 
@@ -27,13 +27,13 @@ def copy_project(name, folder):
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
-    path, old, new, _ = CHANGES[name]
+    path, old, new, expected, _ = CHANGES[name]
     target = os.path.join(folder, path)
     with open(target) as handle:
         text = handle.read()
     count = text.count(old)
-    if count != 1:
-        raise SystemExit(f"{name}: {path} holds {count} copies of {old!r}, expected one")
+    if count != expected:
+        raise SystemExit(f"{name}: {path} holds {count} copies of {old!r}, expected {expected}")
     with open(target, "w") as handle:
         handle.write(text.replace(old, new))
 
@@ -97,7 +97,7 @@ def main():
             "within the row's limit, past the goal" if abs(difference) <= LIMIT_DB else "miss"
         if abs(difference) > LIMIT_DB:
             status = 1
-        rows.append(f"| {CHANGES[name][3]} | {predicted:.2f} dB | {measured:.2f} dB "
+        rows.append(f"| {CHANGES[name][4]} | {predicted:.2f} dB | {measured:.2f} dB "
                     f"(code {receiver['code']:.0f}, IF {receiver['if_mhz']:.2f} MHz) "
                     f"| {difference:+.2f} dB | {verdict} |")
         print(f"model-predict: {name}: model {predicted:.3f} dB, transistors {measured:.3f} dB, "
