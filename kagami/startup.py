@@ -68,7 +68,7 @@ def lock(wave, begin, label):
              f"Q {final_q * 1e3:.1f} mV, phase {final_phase:+.2f} deg")
     return {
         "lock": locked,
-        "phase_error": abs(final_phase - TARGET_PHASE),
+        "phase_error": abs(float(spectra.wrap_degrees(final_phase - TARGET_PHASE))),
         "amplitude": min(final_i, final_q),
     }
 

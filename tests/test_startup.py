@@ -191,6 +191,15 @@ def test_wrong_final_sense_never_locks(tmp_path, final_phase):
     assert figures["phase_err_deg"] == pytest.approx(abs(final_phase + 90) if final_phase < 180 else 90.0, abs=0.1)
 
 
+@pytest.mark.parametrize("final_phase, error", [(170.0, 100.0), (-170.0, 80.0), (135.0, 135.0)])
+def test_phase_error_is_wrapped(tmp_path, final_phase, error):
+    # An antiphase lock near +180 degrees is 90 degrees from quadrature, never 270
+    write_case(str(tmp_path), final_phase=final_phase)
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["phase_err_deg"] == pytest.approx(error, abs=0.1)
+    assert figures["lock_ns"] == NEVER_LOCKED_NS
+
+
 def test_no_oscillation_fails(tmp_path):
     write_case(str(tmp_path), final_i=0.02)
     with pytest.raises(MeasurementError, match="nothing oscillates"):
