@@ -224,6 +224,23 @@ which fails every row that judges it whatever the record's length. A record
 that stops while the tanks still run at two frequencies in its last 20 ns
 still fails the measurement, and its rows read "not measured".
 
+Bench startup as committed in a4b2fd5, with its 20 mismatch samples at
+ss_cold (``signoff sim`` with ``--samples 20``), locked run b 29.9 to 44.9 ns
+after the release and read a worst lock of 172.3 ns from en (sample 17) and a
+worst phase error of 2.86 deg. The nominal runs read 78.4 and 35.8 ns at tt
+and 136.1 and 41.6 ns at ss_cold for runs a and b. Sample 17 starts late and
+its amplitude overshoots its final value by about 5 percent near 260 ns, so
+its lock time follows the record's length. One run a of that sample recorded
+for 400 ns and cut at 205, 225, 250, 275, 300 and 400 ns reads 163.1, 172.3,
+178.5, 180.2, 179.4 and 174.8 ns, where 178.5 ns is also the worst figure
+of the sign-off run of 76ba9da with the former 250 ns record. The 225 ns
+record thus reads this sample up to 8 ns earlier than a longer one. A sample that a longer record reads up to about
+8 ns over the limit could therefore pass on the 225 ns record.
+
+The planted fault q_coupling_direct, applied to a copy of 26d5bac with its
+layout rebuilt, locks the cells in antiphase at tt (+178.7 deg in run a), and
+bench startup prints 1 ms for both runs, so osc_start fails by its figure.
+
 Stepped LO readings
 -------------------
 
