@@ -20,6 +20,13 @@ VCM_DROP = 0.19
 VTUNE = 0.6
 IREF = 50e-6
 CODE = 3
+# The code search holds each code 15 ns and reads 10 LO cycles from 8 ns after its step, as
+# bench rx does, and keeps the code nearest its target.
+CODES = 8
+SEARCH_HOLD = 15e-9
+SEARCH_READ = 8e-9
+SEARCH_CYCLES = 10
+SEARCH_TARGET = 2.442e9
 KICK = 100e-6
 
 # frozen states of one LO period, and the sidebands of the conversion matrix
@@ -189,9 +196,40 @@ def oscillator_fixture(op):
             f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n")
 
 
-def oscillator(site, op):
+def code_search(site, op):
+    # Step the oscillator block through every bank code and pick the one nearest 2.442 GHz
+    text = prelude("model block: oscillator through every bank code", site)
+    text += "vvdd vdd 0 {vdd}\n" f"vcm vcmref 0 {{vdd-{VCM_DROP}}}\nven en 0 {{vdd}}\nvtn vtune 0 {VTUNE}\n"
+    for bit in range(3):
+        width = SEARCH_HOLD * 2 ** bit
+        text += (f"vb{bit} b{bit} 0 pulse(0 {{vdd}} {width:.6g} 0.1n 0.1n {width - 0.1e-9:.6g} "
+                 f"{2 * width:.6g})\n")
+    text += oscillator_fixture(op)
+    text += CONTROL + f"tran 5p {CODES * SEARCH_HOLD:.6g}\n"
+    text += "let vlo = v(tip) - v(tin)\nwrdata search.dat vlo\n.endc\n"
+    folder = simulate("code_search", text, site)
+    wave = read_wave(os.path.join(folder, "search.dat"), ("time", "vlo"))
+    check_span(wave, folder, CODES * SEARCH_HOLD)
+    frequencies = []
+    for code in range(CODES):
+        start = code * SEARCH_HOLD + SEARCH_READ
+        crossings = spectra.rising_crossings(wave["time"], wave["vlo"], start, (code + 1) * SEARCH_HOLD)
+        if len(crossings) < SEARCH_CYCLES + 1:
+            raise MeasurementError(f"{folder}: code {code} shows {len(crossings)} LO crossings, "
+                                   f"{SEARCH_CYCLES + 1} needed")
+        frequencies.append(SEARCH_CYCLES / (crossings[SEARCH_CYCLES] - crossings[0]))
+    return choose_code(frequencies), frequencies
+
+
+def choose_code(frequencies):
+    if len(frequencies) != CODES or not all(f > 0 for f in frequencies):
+        raise MeasurementError(f"code search gave {len(frequencies)} frequencies, expected {CODES} positive ones")
+    return int(np.argmin(np.abs(np.asarray(frequencies) - SEARCH_TARGET)))
+
+
+def oscillator(site, op, code=CODE):
     # Start the oscillator block, then take the frozen states, means and currents from its last periods
-    text = prelude("model block: oscillator transient", site) + supplies() + oscillator_fixture(op)
+    text = prelude("model block: oscillator transient", site) + supplies(code) + oscillator_fixture(op)
     nets = HELD + ("ifip", "ifin", "ifqp", "ifqn")
     text += CONTROL + f"tran 5p {OSCILLATOR_STOP:.6g}\n"
     text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in nets)
@@ -200,7 +238,7 @@ def oscillator(site, op):
     folder = simulate("oscillator", text, site)
     wave = read_wave(os.path.join(folder, "oscillator.dat"), ("time",) + nets + ("ami", "amq", "aci", "acq"))
     check_span(wave, folder, OSCILLATOR_STOP)
-    return oscillator_states(wave, f"{folder}/oscillator.dat")
+    return dict(oscillator_states(wave, f"{folder}/oscillator.dat"), code=code)
 
 
 def oscillator_states(wave, label):
@@ -308,7 +346,8 @@ def admittances(site, op, oscillator_run):
     # always fell back to gmin stepping here; the solution is the same.
     f_a = oscillator_run["f_lo"]
     states = oscillator_run["states"] + [off_state(oscillator_run)]
-    text = prelude("model block: frozen switching states, admittance matrices", site) + supplies()
+    text = prelude("model block: frozen switching states, admittance matrices", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=states[0])
     columns, names = current_columns()
     text += CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
@@ -339,7 +378,8 @@ def linear_sweep(site, op, oscillator_run, highest):
     # Off-state admittances of the held nodes and the IF transfers, and the RF source's currents,
     # over every sideband from 100 kHz to above the highest one
     stop = (highest + 2) * oscillator_run["f_lo"]
-    text = prelude("model block: time-invariant network of the held nodes", site) + supplies()
+    text = prelude("model block: time-invariant network of the held nodes", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=off_state(oscillator_run), rf_ac=True)
     columns, names = current_columns()
     for cell, (positive_net, negative_net) in zip("iq", IF_PAIRS):
@@ -377,7 +417,8 @@ def tail_noise(site, op, oscillator_run):
     # Short-circuit RF current and noise of M1 into its tail, the tail held at its mean, pairs off
     held = {net: oscillator_run["means"][net] for net in TAILS}
     held.update({gate: 0.0 for gate in GATES})
-    text = prelude("model block: transconductors into held tails", site) + supplies()
+    text = prelude("model block: transconductors into held tails", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, rf_ac=True, held=held)
     text += "hsense nsense 0 vftaili 1\n" + CONTROL
     f_lo = oscillator_run["f_lo"]
@@ -413,7 +454,8 @@ def state_noise(site, op, oscillator_run, frequency):
     # IF noise current of the pairs, coupling pairs and loads at each state, M1 off, tails fed noiselessly
     states = oscillator_run["states"]
     held = {net: states[0][net] for net in TANK_NODES + GATES}
-    text = prelude("model block: frozen switching states, IF noise", site) + supplies()
+    text = prelude("model block: frozen switching states, IF noise", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=held, gm_off=True)
     currents = oscillator_run["currents"]
     text += f"iti xdut.taili 0 dc {currents['taili']:.6e} ac 1\nitq xdut.tailq 0 dc {currents['tailq']:.6e}\n"
@@ -428,14 +470,16 @@ def tank_noise(site, op, oscillator_run, offset):
     frequency = oscillator_run["f_lo"] + offset
     states = oscillator_run["states"]
     nets = TANK_NODES + GATES
-    text = prelude("model block: frozen switching states, noise across the tank", site) + supplies()
+    text = prelude("model block: frozen switching states, noise across the tank", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held={net: states[0][net] for net in nets}, rf_ac=True, choked=True)
     running = noise_over_states("tank_noise", text, site, states, "vs", frequency, nets)
 
     means = oscillator_run["means"]
     held = {net: means[net] for net in nets}
     held.update({net: site["vdd"] for net in TAILS})
-    text = prelude("model block: noise across the tank, pairs off", site) + supplies()
+    text = prelude("model block: noise across the tank, pairs off", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=held, rf_ac=True, choked=True)
     text += SENSE + CONTROL
     text += f"noise v(np,nn) vs lin 1 {frequency:.9g} {frequency:.9g}\n"
@@ -451,7 +495,8 @@ def tank_noise(site, op, oscillator_run, offset):
 
 def tank(site, op, oscillator_run):
     # Differential impedance of cell I's tank with the core's tails lifted to vdd (pairs off, gates free)
-    text = prelude("model block: tank", site) + supplies()
+    text = prelude("model block: tank", site)
+    text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held={net: site["vdd"] for net in TAILS})
     text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL
     f_lo = oscillator_run["f_lo"]
@@ -478,7 +523,8 @@ def mismatch_header(site):
 
 def mismatch(site, op, oscillator_run):
     # Tank impedance of both cells in each of 20 receivers, every device drawn once
-    text = prelude("model block: tank mismatch", site, mismatch_header(site)) + supplies()
+    text = prelude("model block: tank mismatch", site, mismatch_header(site))
+    text += supplies(oscillator_run["code"])
     for sample in range(SAMPLES):
         suffix = f"_{sample}"
         text += receiver_instance(op, suffix, held={net: site["vdd"] for net in TAILS})
@@ -501,11 +547,11 @@ def mismatch(site, op, oscillator_run):
 
 # the one whole-receiver transient, for the comparison
 
-def comparison(site, f_lo):
+def comparison(site, f_lo, code):
     # The receiver at the model's code with a -50 dBm tone 20 MHz above the oscillator block's LO
     f_rf = f_lo + COMPARISON_IF
     stop = COMPARISON_SETTLE + 2 / COMPARISON_IF
-    bits = [(CODE >> bit) & 1 for bit in range(3)]
+    bits = [(code >> bit) & 1 for bit in range(3)]
     text = prelude("model comparison: whole receiver with an RF tone", site)
     text += "vvdd vdd 0 {vdd}\n" f"iiref vdd iref {IREF}\n" f"vcm vcmr 0 {{vdd-{VCM_DROP}}}\nrcm vcmr vcmref 50\n"
     text += "ven ens 0 {vdd}\nren ens en 1k\n" f"vtn vts 0 {VTUNE}\nrtn vts vtune 1k\n"

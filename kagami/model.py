@@ -49,13 +49,15 @@ def resonance(frequency, real, imaginary):
 def predict(site):
     # Every block run and the figures that the model gives from them
     op = blocks.operating_point(site)
-    oscillator_run = blocks.oscillator(site, op)
+    code, search = blocks.code_search(site, op)
+    progress("model: code search " + ", ".join(f"{f / 1e6:.1f}" for f in search) + f" MHz, code {code}")
+    oscillator_run = blocks.oscillator(site, op, code)
     f_lo = oscillator_run["f_lo"]
     progress(f"model: oscillator block LO {f_lo / 1e6:.3f} MHz, tank swing {oscillator_run['swing']:.3f} V, "
              f"coupling lag {math.degrees(oscillator_run['coupling_lag']):.1f} deg")
     network = network_of(oscillator_run, blocks.admittances(site, op, oscillator_run),
                          blocks.linear_sweep(site, op, oscillator_run, HIGHEST))
-    figures = {"f_lo_mhz": f_lo / 1e6}
+    figures = {"code": code, "f_lo_mhz": f_lo / 1e6}
 
     # conversion gain and IF phase
     bench = ltv.receiver_gain(network, blocks.COMPARISON_IF, HIGHEST)
@@ -130,7 +132,7 @@ def measure(folder):
     try:
         figures, network = predict(site)
         # compare with the one whole-receiver transient, at the IF that it shows
-        transistors = blocks.comparison(site, figures["f_lo_mhz"] * 1e6)
+        transistors = blocks.comparison(site, figures["f_lo_mhz"] * 1e6, figures["code"])
         model = ltv.receiver_gain(network, transistors["f_if"], HIGHEST)
     except ltv.ModelError as error:
         raise MeasurementError(str(error)) from None

@@ -375,3 +375,16 @@ def test_hajimiri_fails_on_garbled_noise():
         ltv.hajimiri(1e6, sensitivity, [-1e-22] * 16, 1e-12, 1.0)
     with pytest.raises(ltv.ModelError):
         ltv.hajimiri(1e6, sensitivity, [1e-22] * 16, 0.0, 1.0)
+
+
+def test_code_search_keeps_the_code_nearest_the_target():
+    frequencies = [2.56e9, 2.50e9, 2.448e9, 2.401e9, 2.354e9, 2.31e9, 2.27e9, 2.24e9]
+    assert blocks.choose_code(frequencies) == 2
+    assert blocks.choose_code(frequencies[::-1]) == 5
+
+
+def test_code_search_with_a_missing_code_fails():
+    with pytest.raises(MeasurementError):
+        blocks.choose_code([2.44e9] * 7)
+    with pytest.raises(MeasurementError):
+        blocks.choose_code([2.44e9] * 7 + [0.0])
