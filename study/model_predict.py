@@ -71,7 +71,7 @@ def run_change(name, build):
     if "gain_bench_if_db" not in model:
         raise SystemExit(f"{name}: the model printed no prediction; see {build}/{name}/model")
     print(f"model-predict: {name}: model predicts {model['gain_bench_if_db']:.3f} dB at a 20 MHz IF, "
-          f"code 3", flush=True)
+          f"code {model['code']:.0f}", flush=True)
     receiver = bench(folder, "rx", os.path.join(build, name, "rx"), "post.log")
     receiver["code"] = figures(os.path.join(build, name, "rx", "spec", "rx", "tt", "rx_search.txt")).get("code")
     if "conv_gain_db" not in receiver:
@@ -97,7 +97,7 @@ def main():
             "within the row's limit, past the goal" if abs(difference) <= LIMIT_DB else "miss"
         if abs(difference) > LIMIT_DB:
             status = 1
-        rows.append(f"| {CHANGES[name][4]} | {predicted:.2f} dB | {measured:.2f} dB "
+        rows.append(f"| {CHANGES[name][4]} | {predicted:.2f} dB (code {model['code']:.0f}) | {measured:.2f} dB "
                     f"(code {receiver['code']:.0f}, IF {receiver['if_mhz']:.2f} MHz) "
                     f"| {difference:+.2f} dB | {verdict} |")
         print(f"model-predict: {name}: model {predicted:.3f} dB, transistors {measured:.3f} dB, "
@@ -108,7 +108,7 @@ def main():
                            capture_output=True, text=True).stdout.strip()
     print(f"model-predict: copies of {commit}{' with uncommitted changes' if dirty else ''}")
     table = [f"Copies of {commit}{' with uncommitted changes' if dirty else ''}, bench model then bench rx at tt.", "",
-             "| change | model, 20 MHz IF, code 3 | transistors, bench rx | model less transistors | verdict |",
+             "| change | model, 20 MHz IF | transistors, bench rx | model less transistors | verdict |",
              "|---|---|---|---|---|"] + rows
     with open(os.path.join(arguments.out, "results.md"), "w") as handle:
         handle.write("\n".join(table) + "\n")
