@@ -579,6 +579,20 @@ loops' level. At ff_hot one of the 20 drawn receivers, with its tanks only
 0.3e-4 apart, stopped the quadrature solver on slow progress although it sat
 on the solution; the solver now judges its result by the residual.
 
+Model held at one bank code
+---------------------------
+
+The first prediction on a changed design missed its goal. With both IF load
+resistors halved, the model read 13.93 dB at code 3 against 13.42 dB from
+bench rx, +0.51 dB (``make model-predict`` on 345d524), while its own
+comparison run at code 3 read 14.00 dB. The halved load doubles the current
+that the common-mode loop sets, which moves the LO by about 25 MHz, so bench
+rx chose code 2, and the gain at code 2 is 0.6 dB lower. The model now
+searches the bank code in its oscillator block as bench rx does and runs
+every block at that code. The same change then reads 13.35 dB at code 2
+against 13.42 dB, -0.07 dB, and Lg of 15 nH reads 16.05 dB against 15.91 dB
+(``make model-predict`` on b785854).
+
 Miller feedback in the transconductance
 ---------------------------------------
 
