@@ -586,7 +586,7 @@ The first prediction on a changed design missed its goal. With both IF load
 resistors halved, the model read 13.93 dB at code 3 against 13.42 dB from
 bench rx, +0.51 dB (``make model-predict`` on 345d524), while its own
 comparison run at code 3 read 14.00 dB. The halved load doubles the current
-that the common-mode loop sets, which moves the LO by about 25 MHz, so bench
+that the common-mode loop sets, which lowers the LO by about 20 MHz, so bench
 rx chose code 2, and the gain at code 2 is 0.6 dB lower. The model now
 searches the bank code in its oscillator block as bench rx does and runs
 every block at that code. The same change then reads 13.35 dB at code 2
