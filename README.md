@@ -22,65 +22,87 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 76ba9da with an empty HOME. Commit 28d9ee1 then runs the model's per-state noise analyses through one helper; after it, bench model at tt (`signoff sim`) printed every figure exactly as before and the tests passed, but the whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
+on a clean clone of commit b890e3f with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| function_tt, conversion gain at typical | at least 15 dB | 17.07 dB | | | rx | met |
-| conv_gain | at least 15 dB | 17.07 dB | 17.79 dB | 16.08 dB | rx | met |
-| iq_phase | at most 3 deg | 0.37 deg | 0.34 deg | 0.40 deg | rx | met |
+| function_tt, conversion gain at typical | at least 15 dB | 17.08 dB | | | rx | met |
+| conv_gain | at least 15 dB | 17.08 dB | 17.80 dB | 16.09 dB | rx | met |
+| iq_phase | at most 3 deg | 0.39 deg | 0.34 deg | 0.43 deg | rx | met |
 | s11, worse bond wire (0.5 / 2.5 nH) | at most -8 dB | -10.84 dB (0.5 nH) | -10.34 dB (2.5 nH) | -10.23 dB (0.5 nH) | s11 | met |
 | lo_low, best code | at most 2400 MHz | 2329.7 MHz (code 3) | 2325.8 MHz (code 2) | 2339.6 MHz (code 4) | lo | met |
 | lo_high, same code | at least 2483.5 MHz | 2537.0 MHz | 2522.2 MHz | 2552.9 MHz | lo | met |
-| drop across each IF load | at most 200 mV | 188.2 mV | 186.6 mV | 190.5 mV | rx | met |
-| headroom, M1 drain-source | at least 200 mV | | 378.2 mV | | rx | met |
-| power | at most 12 mW | 4.72 mW | | | rx | met |
-| osc_start, lock from en (worse of the two starts) | at most 200 ns | 77.5 ns | 136.1 ns | 89.3 ns | startup | met |
-| mc_lock, 20 samples | at most 200 ns | | worst 178.5 ns | | startup | met |
-| mc_phase, 20 samples | at most 5 deg | | worst 2.85 deg | | startup | met |
+| drop across each IF load | at most 200 mV | 188.7 mV | 187.5 mV | 190.9 mV | rx | met |
+| headroom, M1 drain-source | at least 200 mV | | 377.0 mV | | rx | met |
+| power | at most 12 mW | 4.74 mW | | | rx | met |
+| osc_start, lock from en (worse of the two starts) | at most 200 ns | 78.1 ns | 136.5 ns | 91.4 ns | startup | met |
+| mc_lock, 20 samples | at most 200 ns | | worst 172.4 ns | | startup | met |
+| mc_phase, 20 samples | at most 5 deg | | worst 2.84 deg | | startup | met |
 | cm_loop_pm | at least 45 deg | 64.4 deg | 62.4 deg | 66.9 deg | cmfb | met |
 | cm_loop_gain (project row) | at least 30 dB | 32.7 dB | 32.3 dB | 32.4 dB | cmfb | met |
 | off_current, en low, iref excluded (project row) | at most 5 uA | 0.98 uA | 0.56 uA | 2.49 uA | off | met |
-| latch_start (project row) | at most 200 ns | 79.2 ns | 114.7 ns | 9.5 ns | latch | met |
-| wrong_sense_start (project row) | at most 200 ns | 35.8 ns | 41.6 ns | 41.2 ns | startup | met |
-| core_lock, lmv_core configuration | at most 200 ns | 77.5 ns | 136.1 ns | 89.3 ns | startup | met |
-| model_gain, model less transistors at the bench IF | at most 1 dB | 0.24 dB | 0.09 dB | 0.14 dB | model | met |
-| if_pole (model) | at least 100 MHz | 136.8 MHz | 135.0 MHz | 139.9 MHz | model | met |
-| nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 5.61 dB | | | model | met |
-| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.0 dBc/Hz | -111.5 dBc/Hz | -110.5 dBc/Hz | model | met |
-| p1db (stretch) | at least -30 dBm | not measured | | | p1db | pending |
+| latch_start (project row) | at most 200 ns | 80.2 ns | 116.4 ns | 9.5 ns | latch | met |
+| wrong_sense_start (project row) | at most 200 ns | 44.6 ns | 34.9 ns | 32.4 ns | startup | met |
+| core_lock, lmv_core configuration (start from the operating point and wrong-sense start) | at most 200 ns | 38.3 ns | 34.9 ns | 41.0 ns | startup (core deck) | met |
+| model_gain, model less transistors at the model's bench IF | at most 1 dB | 0.11 dB | 0.09 dB | 0.15 dB | model | met |
+| if_pole (model) | at least 100 MHz | 141.7 MHz | 133.8 MHz | 144.7 MHz | model | met |
+| nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 4.69 dB | | | model | met |
+| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.1 dBc/Hz | -111.6 dBc/Hz | -110.6 dBc/Hz | model | met |
+| p1db, lower bound of the input P1dB (stretch) | at least -30 dBm | -19 dBm | | | p1db | met |
 
-The LTV model (bench model, [doc/model.rst](doc/model.rst)) reads a
-conversion gain of 17.31, 17.88 and 16.22 dB at the bench IF against the
-transistors' 17.07, 17.79 and 16.08 dB, and 17.43, 18.00 and 16.34 dB at the
-1 MHz IF of the specification (tt, ss_cold, ff_hot). Its I/Q phase error
-estimate over the 20 drawn receivers is at most 1.90, 1.99 and 1.95 deg. The
+The LTV model (bench model, [doc/model.rst](doc/model.rst)) takes every
+parameter from block runs: an operating point, a block transient of the
+oscillator alone, AC runs at 32 frozen switching states and the swept
+time-invariant network, solved as a conversion matrix. Its one transient of
+the whole receiver is the comparison. It reads a conversion gain of 17.20,
+17.89 and 16.25 dB at the comparison IF (21.6, 20.5 and 21.6 MHz) against the
+transistors' 17.09, 17.81 and 16.09 dB in the same bench, and 17.32, 18.04
+and 16.39 dB at the 1 MHz IF of the specification (tt, ss_cold, ff_hot, at
+the bank codes 3, 2 and 3 that its own search chose). Its I/Q phase error
+estimate over the 20 drawn receivers is at most 1.95, 2.07 and 1.98 deg. The
 planted fault if_load_mim_tenfold (both IF-load MIMs at ten times their area)
-pulls the model's IF pole to 93.7, 88.3 and 92.1 MHz and is caught by
-if_pole.
+pulls the model's IF pole to between 33.6 and 45.4 MHz at the three corners
+and is caught by if_pole.
 
-The operating-point offset between the IF nodes under mismatch is at most
-11.9 mV (op_offset_mv over the 20 samples), against the 63 mV that marks a
-latched pair. Bench p1db finds no 1 dB compression up to -20 dBm at tt
-(the gain moves by at most 0.06 dB). The drawn core has no DRC error and
-matches its schematic, with 190 fF of extracted wiring on 6345 um2.
+`make model-predict` runs the model's block runs on two changed designs, each
+on a copy that the target makes, prints the model's prediction, and then
+runs bench rx on the same copy (at tt, on copies of b785854, whose model and
+benches equal those of b890e3f). The goal is 0.5 dB; the row's limit is 1 dB.
+
+| change | model, 20 MHz IF | transistors, bench rx | model less transistors |
+|---|---|---|---|
+| both IF load resistors halved (about 100 ohm) | 13.35 dB (code 2) | 13.42 dB (code 2, IF 19.8 MHz) | -0.07 dB |
+| gate inductor Lg 20.5 to 15 nH | 16.05 dB (code 3) | 15.91 dB (code 3, IF 20.9 MHz) | +0.14 dB |
+
+An earlier run of the target, with the model held at code 3, missed the goal
+on the halved load by +0.51 dB, because bench rx chose code 2 there; the
+design notes give the cause and the fix.
+
+Bench p1db steps the input from -50 to -18 dBm in one run at tt. The gain
+stays within 1 dB of its small-signal 17.09 dB and the quadrature lock holds
+up to -19 dBm, which it prints as a lower bound of the input P1dB (the
+receiver has no 1 dB compression while it is locked). The lock is lost at
+-18 dBm, the top of the input range. The operating-point offset between the
+IF nodes under mismatch is at most 11.9 mV, against the 63 mV that marks a
+latched pair. The drawn core has no DRC error and matches its schematic,
+with 190 fF of extracted wiring on 6345 um2.
 
 The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF PASS: every
-row is met, and the two stretch rows are printed and gate nothing (phase_noise
-meets its limit, p1db is not measurable). Both planted circuit
-faults are caught: q_coupling_direct (cell Q's coupling gates wired direct,
-in the schematic and the layout) by osc_start, and if_load_mim_tenfold by
-if_pole (93.7, 88.3 and 92.1 MHz). The verdict of `signoff run
+row is met, and the two stretch rows are printed and gate nothing. Both
+planted circuit faults are caught: q_coupling_direct (cell Q's coupling gates
+wired direct, in the schematic and the layout) by osc_start, where both
+starts never lock and print the lock time of 1 ms that stands for no lock,
+and if_load_mim_tenfold by if_pole. The verdict of `signoff run
 signoff/lmv_core.toml` is SIGNOFF OPEN: DRC, LVS and extraction pass,
 core_lock is met at every corner, and the layout fault q_dummies_on_tank
 (cell Q's end dummies on its tank bus) is caught by core_lock. The layout
 fault dummies_on_tank (the same slip in both cells) is the one open item
 there, a listed miss: it passes LVS and detunes both tanks alike, so
-core_lock does not see it. The stretch rows and that miss stand in
-`signoff/pending`.
+core_lock does not see it (33.8 ns and 0.10 deg at tt on a patched copy).
+That miss stands in `signoff/pending`.
 
 ## Getting started
 
@@ -99,7 +121,8 @@ and extracted. Bench model is the LTV model of
 if5` runs bench rx with a 5 MHz IF at every corner, `make s11-sweep` runs
 bench s11 with tones across 2.3 to 2.6 GHz for the datasheet (it exits 1,
 because the out-of-band tones miss the in-band limit), `make lock-loss` steps
-the RF level until the quadrature lock is lost, and `make convergence`
+the RF level until the quadrature lock is lost, `make model-predict` runs the
+model and bench rx on two changed designs (see above), and `make convergence`
 repeats the integration study of the design notes. After a sign-off run,
 `make plots` redraws the datasheet's plots and `make datasheet` its results
 table. `.ci/run` installs the Python packages of
@@ -117,45 +140,37 @@ table. `.ci/run` installs the Python packages of
 
 ## Run time
 
-Every transient steps at 5 ps by the trapezoidal rule, the setting that the
-integration study in the design notes chose. The times below are the wall
-time of each bench's run at tt inside the `.ci/run` of commit 56c7b90,
-from its deck's start to its measurement's end. Each ngspice run is
-single-threaded, but 8 to 11 runs shared the 8 cores, so a run alone takes
-roughly two thirds of this.
+Benches rx, startup, latch, p1db and the core's start deck step at 10 ps by
+the trapezoidal rule, and benches lo and s11 and the model's block runs at
+5 ps, as the step studies in the design notes chose. The times below are the
+wall time of each run inside the `.ci/run` of commit b890e3f, alone on the
+machine, from the run folder's first file to its last. Each ngspice run is
+single-threaded, but up to 16 runs shared the 8 cores, so a run's wall time
+exceeds its CPU time and the last column adds up to more than the 234 CPU
+minutes that the whole run measured.
 
-| bench | transients | wall time at tt |
-|---|---|---|
-| rx | 120 ns code search, 165 ns main run (60 ns settle and two IF periods) | 823 s, for the former transients |
-| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 515 s and 543 s |
-| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 620 s |
-| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 852 s, for the former transients |
-| latch | .noise, then one 250 ns run | 315 s |
-| cmfb | .ac, four runs | 4 s |
-| off | op and a 400 ns run with en low | 2 s |
-| p1db | 50 ns LO run, then one 892 ns run through six levels | 762 s, for the former transients |
-| model | the rx flow (720 ns), then block runs and a 360 ns injection run | about 1100 s (run alone beside three others) |
+| bench | transients | each run | runs in CI | run time in CI |
+|---|---|---|---|---|
+| rx | 120 ns code search, 165 ns main run (60 ns settle and two IF periods) | 200 to 250 s | 3 | 12 min |
+| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 552 to 577 s | 6 | 56 min |
+| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 459 to 565 s | 3 | 26 min |
+| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 218 to 245 s | 23, and 3 for a fault | 93 min |
+| latch | .noise, then one 225 ns run | 126 to 144 s | 3 | 7 min |
+| cmfb | .ac, four runs | 5 s | 3 | under 1 min |
+| off | op and a 400 ns run with en low | 3 s | 3 | under 1 min |
+| p1db | 50 ns LO run, then one 892 ns run through six levels | 386 s | 1 | 6 min |
+| model | code search (120 ns) and oscillator (60 ns) blocks, AC and noise blocks, one 160 ns comparison run | 305 to 324 s | 3, and 3 for a fault | 32 min |
+| core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 171 to 180 s | 3, and 6 for two faults | 26 min |
 
-The model bench takes about 1100 CPU seconds at each corner (bench model by
-`signoff sim` at each corner on a7725bd, four runs sharing the 8 cores): 630 s
-for its own run of the rx flow, about 400 s for the injection run and about
-70 s for its block runs. The tank-noise blocks that commit f1f614a adds are
-operating points and single-frequency noise analyses; three runs of the
-bench side by side on that commit took about 16 minutes of wall time. Its planted fault runs it again at every corner, so
-the model costs CI about 110 CPU minutes, against the 7 transients that the
-plan budgets.
-
-A 260 ns whole-receiver transient at 5 ps takes about 105 CPU seconds alone,
-35 percent over the 1.5 CPU minutes that the plan budgets for it. The whole
-`.ci/run` (tests, both configurations with 20 mismatch samples and the
-planted faults) took 86 minutes of wall time and 454 CPU minutes on 8 cores
-for commit 56c7b90, against an aim of 30 minutes, with a 5 MHz IF run of
-bench rx sharing the cores for its first 25 minutes. The run of commit 44042ee
-took 93 minutes, sharing the cores with development runs, and the run of
-commit 6a501f7, which adds the model bench and its fault, took 103 minutes.
-The run of commit 76ba9da, alone on the machine, took 86 minutes: 66 s of
-tests, 50 minutes for the rows of kagami_quad and 14 minutes for its faults,
-then 20 minutes for lmv_core.
+The whole `.ci/run` of b890e3f took 35.3 minutes of wall time and 234 CPU
+minutes on 8 cores: 1.6 minutes of tests, then both configurations side by
+side, 27.4 minutes for the rows of kagami_quad and 6.3 minutes for its
+faults, while lmv_core finished within its first 7 minutes. That is over the
+aim of 30 minutes. Bench s11 at 10 ps would save about 28 CPU minutes, but
+it moved the s11 figure at tt by 9 percent of its margin, and the rule for
+such a change is a tenth at every corner; it stays at 5 ps until that is
+shown. The run of commit 76ba9da, before these benches were cut to what
+each measures, took 86 minutes and 454 CPU minutes.
 
 ## Layout of the repository
 
