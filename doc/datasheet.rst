@@ -241,10 +241,10 @@ lower bound of the input P1dB, -19 dBm at tt. The bench also prints the level
 at which the lock is lost, -18 dBm. You should keep the available input power
 at or below -19 dBm. The lock was studied at tt only.
 
-In its run by ``signoff sim`` at tt on commit 26d5bac, bench p1db steps the
-available power within one run, with the tone placed 20 MHz above the LO
-measured with no RF. Each level is analysed over the last two IF periods of
-its hold. The conversion gain is the lesser of I and Q.
+In the sign-off run of the ``.ci/run`` of commit b890e3f, bench p1db steps the
+available power within one run at tt, with the tone placed 20 MHz above the
+LO measured with no RF. Each level is analysed over the last two IF periods
+of its hold. The conversion gain is the lesser of I and Q.
 
 .. list-table::
    :header-rows: 1
@@ -256,42 +256,46 @@ its hold. The conversion gain is the lesser of I and Q.
      - LO phase of Q against I, cycle by cycle
    * - -50 dBm
      - 17.09 dB
-     - 2423.1 MHz
+     - 2419.6 MHz
      - -90.4 deg
-     - -91.4 to -89.5 deg
+     - -91.4 to -89.4 deg
    * - -30 dBm
      - 17.24 dB
-     - 2421.5 MHz
+     - 2418.0 MHz
      - -90.4 deg
      - -106.5 to -82.4 deg
    * - -24 dBm
-     - 17.53 dB
-     - 2416.8 MHz
-     - -89.8 deg
-     - -136.2 to -66.5 deg
+     - 17.52 dB
+     - 2413.4 MHz
+     - -89.7 deg
+     - -136.0 to -66.6 deg
    * - -20 dBm
      - 17.03 dB
-     - 2411.9 MHz
-     - -88.4 deg
-     - -168.5 to -47.0 deg
+     - 2408.3 MHz
+     - -88.6 deg
+     - -168.4 to -47.0 deg
    * - -19 dBm
      - 16.71 dB
-     - 2412.1 MHz
-     - -86.7 deg
-     - -176.3 to -42.6 deg
+     - 2408.6 MHz
+     - -86.3 deg
+     - -176.2 to -42.6 deg
    * - -18 dBm
      - lock lost
-     - 2414.8 MHz (I tank)
-     - -85.5 deg
-     - -178.9 to +179.4 deg
+     - 2411.0 MHz (I tank)
+     - -85.8 deg
+     - -180.0 to +179.0 deg
+
+The bench steps at 10 ps, which reads the LO about 0.14 percent low (see the
+design notes); the gains agree within 0.01 dB with the bench's run at 5 ps
+on commit 26d5bac.
 
 Every column is from the bench's progress output, over the window that the
 gain is taken on. Note that a strong tone pulls both
 LOs toward it and swings the LO phase of Q against I within every IF period,
-although the mean stays within 1.6 degrees of -90 up to -20 dBm (3.3 degrees
-at -19 dBm). The IF phase of Q against I, taken from the same record by the
-bench's conversion measurement, stays within 0.8 degrees of 90 at every
-locked level.
+although the mean stays within 1.6 degrees of -90 up to -20 dBm (3.7 degrees
+at -19 dBm). In the bench's run on 26d5bac, the IF phase of Q against I,
+taken by the bench's conversion measurement, stayed within 0.8 degrees of
+90 at every locked level.
 The quadrature of the LO that a large signal sees is therefore far worse than
 row iq_phase, which is measured at -50 dBm.
 

@@ -264,11 +264,12 @@ planned work, and each names the part that will close it.
        net on a switching device and the swept time-invariant network (see
        the model's document). No parameter comes from a whole-receiver
        transient; the bench's one such run is the comparison.
-     - Row model_gain of bench model at every corner; the solver's tests in
+     - Row model_gain of bench model at every corner (0.11, 0.09 and
+       0.15 dB in the ``.ci/run`` of b890e3f); the solver's tests in
        ``tests/test_model.py`` (2/pi, the plain transfer, the tail
        capacitance's closed form, a wrong harmonic count and a singular
-       matrix); ``make model-predict`` on two changed designs, recorded in
-       the README.
+       matrix); ``make model-predict`` on two changed designs (-0.07 and
+       +0.14 dB), recorded in the README.
    * - E3
      - The mismatch rows are judged on the extracted core, whose 16 finger
        devices average the kit's unscaled length mismatch, while the
@@ -299,18 +300,24 @@ planned work, and each names the part that will close it.
        decides its row. A record that never locked read its own length as
        the lock time, which a shorter record would pass.
      - Every transient has the length that its measurement needs, stated
-       beside it. A record that never locks prints a lock time of 1 ms,
-       which fails every row that judges it, whatever the record's length.
-     - The README's run-time table from the ``.ci/run`` of the commit it
-       names; ``tests/test_startup.py`` (a record that never locks, cut
-       short too, fails).
+       beside it. The model takes its states from block runs and runs one
+       short comparison. The receiver, start-up, latch and compression
+       benches step at 10 ps and seed the tanks every 50 ps, each after a
+       study in the design notes. The core's row runs its own deck. A record
+       that never locks prints a lock time of 1 ms, which fails every row
+       that judges it, whatever the record's length.
+     - Partly open. The ``.ci/run`` of b890e3f took 35.3 minutes and 234 CPU
+       minutes, over the 30-minute aim (README, run time); bench s11, still
+       at 5 ps, is the largest remaining cost. ``tests/test_startup.py`` (a
+       record that never locks, cut short too, fails).
    * - E7
      - No 1 dB compression up to -19 dBm, and the quadrature lock is lost at
        -18 dBm, so the p1db row read "not measured".
      - Bench p1db prints the highest input level at which the gain is within
        1 dB of its small-signal figure and the lock holds, as a lower bound
        of the input P1dB, and the level at which the lock is lost.
-     - Stretch row p1db; ``tests/test_p1db.py``.
+     - Stretch row p1db (-19 dBm, lock lost at -18 dBm, in the ``.ci/run``
+       of b890e3f); ``tests/test_p1db.py``.
    * - E8
      - The datasheet left out the bank code that covers the band at each
        corner, the LO pushing, the LO at the RF port and the enable timing.

@@ -25,8 +25,8 @@ simulation, record or solution fails.
 Block runs
 ----------
 
-Every block holds bank code 3 and vtune at 0.6 V, the setting of the
-start-up, latch and compression benches.
+Every block holds vtune at 0.6 V and the bank code that the code search
+chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +38,10 @@ start-up, latch and compression benches.
      - DC operating point of the whole receiver with both common-mode loops
        closed
      - the M1 gate bias that every other block holds
+   * - ``code_search``
+     - the oscillator block below stepped through the eight bank codes,
+       15 ns each, read over 10 LO cycles from 8 ns after each step
+     - the bank code of every later block and of the comparison
    * - ``oscillator``
      - transient of the oscillator alone: core, tanks, coils, loads, bias
        and both M1 held at their operating-point gate bias (so the tails are
