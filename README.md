@@ -178,8 +178,9 @@ each measures, took 86 minutes and 454 CPU minutes.
 |---|---|
 | `cells/` | one subcircuit a file, and the top `kagami_quad.sp` that the benches include |
 | `benches/` | ngspice decks |
-| `kagami/` | measurement scripts that the benches run after ngspice, the LTV model (`ltv.py`, `model.py`), the datasheet plots and results table |
+| `kagami/` | measurement scripts that the benches run after ngspice, the LTV model (equations in `ltv.py`, block runs in `blocks.py`, joined in `model.py`), the datasheet plots and results table |
 | `layout/` | the KLayout script that draws lmv_core, and its picture |
 | `tests/` | pytest tests of the measurements and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the receiver's configuration (kind models), the core's (kind analog), their locked limits, the integration study and the pending list |
+| `signoff/` | the receiver's configuration (kind models), the core's (kind analog), their locked limits, the study configurations and the pending list |
+| `study/` | the integration, step, settling and lock-loss studies, and the model's predictions on changed designs |
 | `doc/` | datasheet and its results table, the model, design review, design notes and plots |
