@@ -128,30 +128,28 @@ def if_output(network, voltages, frequencies):
     return transfer @ voltages[-1]
 
 
+def if_response(network, f_if, highest, order, drive):
+    # IF voltage of each cell for currents drive(frequency) into the held nodes at one sideband
+    f_rf = network["f_lo"] + positive("f_if", f_if)
+    nodes = network["admittance"].shape[-1]
+
+    def sources(each, frequency):
+        return np.asarray(drive(frequency), dtype=complex) if each == order else np.zeros(nodes, dtype=complex)
+
+    voltages, frequencies = sideband_response(network, f_rf, highest, sources)
+    return if_output(network, voltages, frequencies)
+
+
 def receiver_gain(network, f_if, highest):
     # IF voltage of each cell per available source volt for a tone f_if above the LO
-    f_rf = network["f_lo"] + positive("f_if", f_if)
-
-    def drive(order, frequency):
-        if order == 0:
-            return at_frequency(network["grid"], network["rf"], frequency)
-        return np.zeros(network["admittance"].shape[-1], dtype=complex)
-
-    voltages, frequencies = sideband_response(network, f_rf, highest, drive)
-    # the RF run drives 1 V of EMF, which makes 0.5 V available
-    return if_output(network, voltages, frequencies) * 2
+    # The RF run drives 1 V of EMF, which makes 0.5 V available.
+    return 2 * if_response(network, f_if, highest, 0,
+                           lambda frequency: at_frequency(network["grid"], network["rf"], frequency))
 
 
 def tail_gain(network, f_if, highest, currents):
     # IF voltage of each cell for fixed RF tail currents, for the IF response alone
-    f_rf = network["f_lo"] + positive("f_if", f_if)
-    currents = np.asarray(currents, dtype=complex)
-
-    def drive(order, frequency):
-        return currents if order == 0 else np.zeros_like(currents)
-
-    voltages, frequencies = sideband_response(network, f_rf, highest, drive)
-    return if_output(network, voltages, frequencies)
+    return if_response(network, f_if, highest, 0, lambda frequency: currents)
 
 
 def if_pole(network, highest, currents, cell=0, floor=POLE_FLOOR, points=60):
@@ -180,7 +178,6 @@ def noise_figure_conversion(network, f_if, highest, tail_node, tail_noise, state
     # resistor included), folded from n f_LO + f_IF (order n - 1) and n f_LO - f_IF (order -n - 1);
     # state_noise holds the short-circuit IF noise of i(p) - i(n) at each frozen state, equal weights;
     # source_noise is the source's EMF noise density, which reaches the IF from f_LO +- f_IF.
-    f_rf = network["f_lo"] + positive("f_if", f_if)
     nodes = network["admittance"].shape[-1]
     if not state_noise:
         raise ModelError("no switching state noise")
@@ -190,11 +187,8 @@ def noise_figure_conversion(network, f_if, highest, tail_node, tail_noise, state
     if 1 not in tail_noise:
         raise ModelError("no fundamental in the folding of the tail noise")
 
-    def unit(order_wanted, vector):
-        def drive(order, frequency):
-            return vector if order == order_wanted else np.zeros(nodes, dtype=complex)
-        voltages, frequencies = sideband_response(network, f_rf, highest, drive)
-        return if_output(network, voltages, frequencies)[cell]
+    def through(order, vector):
+        return abs(if_response(network, f_if, highest, order, lambda frequency: vector)[cell]) ** 2
 
     tail = np.zeros(nodes, dtype=complex)
     tail[tail_node] = 1
@@ -202,29 +196,22 @@ def noise_figure_conversion(network, f_if, highest, tail_node, tail_noise, state
     for order, density in tail_noise.items():
         if order + 1 > highest:
             raise ModelError(f"tail noise at harmonic {order} needs {order + 1} sidebands, the matrix has {highest}")
-        folded += density * (abs(unit(order - 1, tail)) ** 2 + abs(unit(-order - 1, tail)) ** 2)
+        folded += density * (through(order - 1, tail) + through(-order - 1, tail))
     differential = np.zeros(nodes, dtype=complex)
     differential[state_pair[0]], differential[state_pair[1]] = 1, -1
     # the held pair reads i(p) - i(n), twice a differential current
-    direct = float(np.mean(state_noise)) / 4 * abs(unit(-1, differential)) ** 2
+    direct = float(np.mean(state_noise)) / 4 * through(-1, differential)
 
-    def source(order_wanted):
-        def drive(order, frequency):
-            if order == order_wanted:
-                return at_frequency(network["grid"], network["rf"], frequency)
-            return np.zeros(nodes, dtype=complex)
-        voltages, frequencies = sideband_response(network, f_rf, highest, drive)
-        return if_output(network, voltages, frequencies)[cell]
+    def source(order):
+        return abs(if_response(network, f_if, highest, order,
+                               lambda frequency: at_frequency(network["grid"], network["rf"], frequency))[cell]) ** 2
 
-    reference = positive("source noise", source_noise) * (abs(source(0)) ** 2 + abs(source(-2)) ** 2)
+    reference = positive("source noise", source_noise) * (source(0) + source(-2))
     return 10 * math.log10((folded + direct) / reference)
-
 
 
 def decibels(ratio):
     return 20 * math.log10(positive("ratio", ratio))
-
-
 
 
 def leeson(offset, f_lo, quality, amplitude, resistance, excess, temperature):
