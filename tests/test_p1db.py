@@ -62,6 +62,15 @@ def write_case(folder, levels=LEVELS, falls=None, unlocked=(), emf=False, garble
     write_scalars(os.path.join(folder, "p1db.txt"), scalars)
 
 
+def edit_lines(folder, name, edit):
+    # Rewrite one file of a case through edit(lines) -> lines
+    path = os.path.join(folder, name)
+    with open(path) as handle:
+        lines = handle.readlines()
+    with open(path, "w") as handle:
+        handle.writelines(edit(lines))
+
+
 def test_known_curve_with_compression_and_lock_loss(tmp_path):
     # 1.2 dB down at -20 dBm while still locked, lock lost from -19 dBm
     write_case(str(tmp_path), falls={-30.0: 0.2, -24.0: 0.6, -20.0: 1.2, -19.0: 1.5, -18.0: 2.0},
@@ -130,13 +139,9 @@ def test_emf_as_available_voltage_fails(tmp_path):
 
 def test_window_reaching_into_the_settle_fails(tmp_path):
     write_case(str(tmp_path))
-    path = os.path.join(tmp_path, "p1db.txt")
-    with open(path) as handle:
-        text = handle.read()
     step, settled, end = level_times(len(LEVELS))[2]
-    text = text.replace(f"t_settled_2 = {settled:.10g}", f"t_settled_2 = {settled + 5e-9:.10g}")
-    with open(path, "w") as handle:
-        handle.write(text)
+    edit_lines(tmp_path, "p1db.txt", lambda lines: [
+        line.replace(f"t_settled_2 = {settled:.10g}", f"t_settled_2 = {settled + 5e-9:.10g}") for line in lines])
     with pytest.raises(MeasurementError, match="before the level settles"):
         p1db.measure(str(tmp_path))
 
@@ -150,23 +155,15 @@ def test_missing_record_fails(tmp_path):
 
 def test_truncated_record_fails(tmp_path):
     write_case(str(tmp_path))
-    path = os.path.join(tmp_path, "p1db.dat")
-    with open(path) as handle:
-        lines = handle.readlines()
-    with open(path, "w") as handle:
-        handle.writelines(lines[:len(lines) * 9 // 10])
+    edit_lines(tmp_path, "p1db.dat", lambda lines: lines[:len(lines) * 9 // 10])
     with pytest.raises(MeasurementError, match="truncated"):
         p1db.measure(str(tmp_path))
 
 
 def test_garbled_record_fails(tmp_path):
     write_case(str(tmp_path))
-    path = os.path.join(tmp_path, "p1db.dat")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[1000] = lines[1000].replace("e", "x", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    edit_lines(tmp_path, "p1db.dat",
+               lambda lines: lines[:1000] + [lines[1000].replace("e", "x", 1)] + lines[1001:])
     with pytest.raises(MeasurementError, match="unreadable number"):
         p1db.measure(str(tmp_path))
 
@@ -174,11 +171,7 @@ def test_garbled_record_fails(tmp_path):
 @pytest.mark.parametrize("key", ["v_avail_3", "t_end_5", "t_settled_0", "f_rf", "levels"])
 def test_missing_scalar_fails(tmp_path, key):
     write_case(str(tmp_path))
-    path = os.path.join(tmp_path, "p1db.txt")
-    with open(path) as handle:
-        lines = [line for line in handle if not line.startswith(f"{key} ")]
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    edit_lines(tmp_path, "p1db.txt", lambda lines: [line for line in lines if not line.startswith(f"{key} ")])
     with pytest.raises(MeasurementError, match=f"no {key}"):
         p1db.measure(str(tmp_path))
 
