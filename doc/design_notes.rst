@@ -577,7 +577,10 @@ the LO 1.9 MHz above the whole receiver, because it holds M1's gate bias at
 the DC operating point and its IF common mode sits 4 mV under the closed
 loops' level. At ff_hot one of the 20 drawn receivers, with its tanks only
 0.3e-4 apart, stopped the quadrature solver on slow progress although it sat
-on the solution; the solver now judges its result by the residual.
+on the solution; the solver now judges its result by the residual. The
+first sweep of the time-invariant network also ended at 8.5 f_LO, exactly
+where the IF-pole search put its highest sideband at f_LO / 2, so ff_hot
+failed on a sideband 0.04 MHz past the sweep; the sweep now ends at 9 f_LO.
 
 Model held at one bank code
 ---------------------------

@@ -136,6 +136,12 @@ at every sideband, the tail's own swing at 2 f_LO, which moves the split
 with the RF, and the IF feedback of the pair through its gate couplers and
 of the coupling pairs between the cells.
 
+The model's figures are complete before the comparison run starts. That run
+only gives the transistors' gain and the IF at which it shows it (about
+21.6 MHz, since the whole receiver's LO sits about 2 MHz under the
+oscillator block's), and the model's curve is read at that IF for the
+comparison. Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
+
 The IF pole is the frequency at which the IF voltage, for fixed RF tail
 currents (the source's at the bench IF), falls 3 dB below its value at
 100 kHz. Holding the tail currents keeps the input match's bandwidth out of
