@@ -22,7 +22,10 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit b890e3f with an empty HOME. The core lmv_core is drawn, extracted
+on a clean clone of commit b890e3f with an empty HOME. After it, 4e673d4 routes the model's
+gain, IF response and noise figure through one sideband helper (the gain read on stored block
+runs at tt is the same to the last digit printed) and 29e4f92 tidies the p1db tests; the 274
+tests passed on 3e75d3d, but the whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
