@@ -285,9 +285,11 @@ of its hold. The conversion gain is the lesser of I and Q.
      - -85.8 deg
      - -180.0 to +179.0 deg
 
-The bench steps at 10 ps, which reads the LO about 0.14 percent low (see the
-design notes); the gains agree within 0.01 dB with the bench's run at 5 ps
-on commit 26d5bac.
+The bench steps at 10 ps. The trapezoidal rule then reads the LO about
+0.20 percent low, as f (2 pi f h)^2 / 12 gives at 2.44 GHz, and 0.14 percent
+lower than at 5 ps (the integration study of the design notes, whose LO
+readings at 2.5, 5 and 10 ps extrapolate to 0.196 percent at 10 ps). The gains
+agree within 0.01 dB with the bench's run at 5 ps on commit 26d5bac.
 
 Every column is from the bench's progress output, over the window that the
 gain is taken on. Note that a strong tone pulls both

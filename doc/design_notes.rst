@@ -131,8 +131,11 @@ wrong-sense lock, run b (ns)   ss_cold    41.6      37.4       2.6 percent
 lo_high (MHz)                  ss_cold    2522.2    2518.3     10.1 percent
 =============================  =========  ========  =========  ===============
 
-The trapezoidal rule reads an oscillator low by f (2 pi f h)^2 / 12, 0.14
-percent at 10 ps, which the study's LO readings follow within 0.1 MHz. Every
+The trapezoidal rule reads an oscillator low by f (2 pi f h)^2 / 12, 0.20
+percent at 10 ps and 0.05 percent at 5 ps, so 10 ps reads 0.14 percent under
+5 ps. The integration study's readings at 2.5, 5 and 10 ps (2443.73, 2442.83
+and 2439.30 MHz) extrapolate to 2444.03 MHz at no step and to 0.196 percent
+low at 10 ps. Every
 figure of bench rx moves by under 0.7 percent of its margin, and the start-up
 figures by under 3 percent, for 0.5 to 0.7 of the CPU time. Benches rx,
 startup, latch, p1db and the core's start deck now step at 10 ps. Bench lo
