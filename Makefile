@@ -87,3 +87,9 @@ pending:
 # model predictions on two changed designs, each on its own copy, then bench rx on each copy
 model-predict:
 	python3 -m study.model_predict
+
+# the model's oscillator block held 400 ns at every corner and read as the model reads it when cut shorter
+.PHONY: model-settle
+MODEL_SETTLE_OUT ?= build/model-settle
+model-settle: layout
+	signoff sim signoff/dev_model_settle.toml oscillator_settle --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_SETTLE_OUT)

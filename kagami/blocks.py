@@ -62,6 +62,8 @@ GATES = ("gia", "gib", "gqa", "gqb", "kia", "kib", "kqa", "kqb")
 # every net on a switching device is held in the frozen states and is a node of the conversion matrix
 HELD = TANK_NODES + TAILS + GATES
 IF_PAIRS = (("ifip", "ifin"), ("ifqp", "ifqn"))
+# ammeters of the oscillator block: name, the side of M1's drain or the bias sink, the tail
+AMMETERS = (("ami", "mi", "taili"), ("amq", "mq", "tailq"), ("aci", "bci", "ctaili"), ("acq", "bcq", "ctailq"))
 CELL_NETS = {"I": ("tip", "tin", "taili", "ctaili", "gia", "gib", "kia", "kib"),
              "Q": ("tqp", "tqn", "tailq", "ctailq", "gqa", "gqb", "kqa", "kqb")}
 EXCITATIONS = (("tip", "tqp"), ("tin", "tqn"), ("taili",), ("tailq",), ("ctaili", "ctailq"),
@@ -176,24 +178,53 @@ def operating_point(site):
 
 # oscillator block transient
 
+def top_instances():
+    # Instance lines of the open receiver, by name, with comments and continuations joined
+    lines, inside = [], False
+    with open(TOP) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].strip()
+            words = line.lower().split()
+            if words[:2] == [".subckt", "kagami_quad_open"]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                break
+            elif inside and line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif inside and line and not line.startswith("*"):
+                lines.append(line)
+    return {line.split()[0].lower(): line.split() for line in lines}
+
+
+def instance(instances, name, renames=None):
+    # One instance of the open receiver with vss at ground and chosen nets renamed
+    if name not in instances:
+        raise MeasurementError(f"{TOP}: the open receiver has no instance {name}")
+    nets = dict(renames or {}, vss="0")
+    return " ".join([instances[name][0]] + [word if "=" in word else nets.get(word.lower(), word)
+                                            for word in instances[name][1:]]) + "\n"
+
+
 def oscillator_fixture(op):
     # Core, tanks, loads and bias with M1 held at its operating-point gate bias, no RF and no
     # common-mode amplifiers: the held gate bias keeps the IF common mode where the loops put it.
+    # Every instance is the top's own, so a changed coil or device reaches the block.
     # Zero-volt sources measure the M1 and coupling-tail currents.
-    return (f"iiref vdd iref {IREF}\n"
-            "xcore tip tin tqp tqn taili tailq ctaili ctailq vgp 0 lmv_core\n"
-            "xgmi mi gi src 0 lmv_gm\nxgmq mq gq src 0 lmv_gm\nxls src 0 ind_q10 l=0.05n\n"
-            "vami mi taili 0\nvamq mq tailq 0\n"
-            f"vgi gi 0 {op['gi']:.6f}\nvgq gq 0 {op['gq']:.6f}\nvbi bi 0 {op['bi']:.6f}\nvbq bq 0 {op['bq']:.6f}\n"
-            "xlip tip ifip ind_q10 l=4n\nxlin tin ifin ind_q10 l=4n\n"
-            "xlqp tqp ifqp ind_q10 l=4n\nxlqn tqn ifqn ind_q10 l=4n\n"
-            "xtanki tip tin vtune b0 b1 b2 vdd 0 lmv_tank\nxtankq tqp tqn vtune b0 b1 b2 vdd 0 lmv_tank\n"
-            "xloadi ifip ifin vdd 0 lmv_load\nxloadq ifqp ifqn vdd 0 lmv_load\n"
-            "xbias iref en en_late vgp bci bcq vbp bi bq gi gq vdd 0 rx_bias\n"
-            "vaci bci ctaili 0\nvacq bcq ctailq 0\n"
-            "cwfip ifip 0 3f\ncwfin ifin 0 3f\ncwfqp ifqp 0 3f\ncwfqn ifqn 0 3f\n"
-            + if_loads() +
-            f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n")
+    instances = top_instances()
+    meters = {meter: (sink, tail) for meter, sink, tail in AMMETERS}
+    text = f"iiref vdd iref {IREF}\n" + instance(instances, "xcore")
+    text += instance(instances, "xgmi", {"taili": meters["ami"][0]})
+    text += instance(instances, "xgmq", {"tailq": meters["amq"][0]})
+    text += instance(instances, "xls")
+    text += "".join(f"v{meter} {sink} {tail} 0\n" for meter, (sink, tail) in meters.items() if meter.startswith("am"))
+    text += (f"vgi gi 0 {op['gi']:.6f}\nvgq gq 0 {op['gq']:.6f}\nvbi bi 0 {op['bi']:.6f}\nvbq bq 0 {op['bq']:.6f}\n")
+    text += "".join(instance(instances, name) for name in
+                    ("xlip", "xlin", "xlqp", "xlqn", "xtanki", "xtankq", "xloadi", "xloadq"))
+    text += instance(instances, "xbias", {"ctaili": meters["aci"][0], "ctailq": meters["acq"][0]})
+    text += "".join(f"v{meter} {sink} {tail} 0\n" for meter, (sink, tail) in meters.items() if meter.startswith("ac"))
+    text += "".join(instance(instances, name) for name in ("cwfip", "cwfin", "cwfqp", "cwfqn"))
+    return text + if_loads() + \
+        f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n"
 
 
 def code_search(site, op):
@@ -227,18 +258,48 @@ def choose_code(frequencies):
     return int(np.argmin(np.abs(np.asarray(frequencies) - SEARCH_TARGET)))
 
 
-def oscillator(site, op, code=CODE):
-    # Start the oscillator block, then take the frozen states, means and currents from its last periods
+def code_margin(frequencies, code, target=SEARCH_TARGET):
+    # Shift in MHz of every reading, or of the target, before another code lies nearer the target
+    # A common shift m changes the distances of two codes on either side of the target by 2 m
+    # against each other, so the margin is half the lead of the chosen code over the next.
+    distances = np.abs(np.asarray(frequencies, dtype=float) - target)
+    others = np.delete(distances, code)
+    if len(distances) != CODES or not 0 <= code < CODES or np.any(others < distances[code]):
+        raise MeasurementError(f"code {code} is not the one nearest {target / 1e6:.2f} MHz")
+    return float(np.min(others - distances[code]) / 2 / 1e6)
+
+
+def oscillator_record(site, op, code=CODE, stop=OSCILLATOR_STOP):
+    # Start the oscillator block and return its record
     text = prelude("model block: oscillator transient", site) + supplies(code) + oscillator_fixture(op)
     nets = HELD + ("ifip", "ifin", "ifqp", "ifqn")
-    text += CONTROL + f"tran 5p {OSCILLATOR_STOP:.6g}\n"
+    meters = tuple(meter for meter, _, _ in AMMETERS)
+    text += CONTROL + f"tran 5p {stop:.6g}\n"
     text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in nets)
-    text += "let ami = i(vami)\nlet amq = i(vamq)\nlet aci = i(vaci)\nlet acq = i(vacq)\n"
-    text += f"wrdata oscillator.dat {' '.join(nets)} ami amq aci acq\n.endc\n"
+    text += "".join(f"let {meter} = i(v{meter})\n" for meter in meters)
+    text += f"wrdata oscillator.dat {' '.join(nets + meters)}\n.endc\n"
     folder = simulate("oscillator", text, site)
-    wave = read_wave(os.path.join(folder, "oscillator.dat"), ("time",) + nets + ("ami", "amq", "aci", "acq"))
-    check_span(wave, folder, OSCILLATOR_STOP)
-    return dict(oscillator_states(wave, f"{folder}/oscillator.dat"), code=code)
+    path = os.path.join(folder, "oscillator.dat")
+    wave = read_wave(path, ("time",) + nets + meters)
+    check_span(wave, folder, stop)
+    return wave, path
+
+
+def oscillator(site, op, code=CODE):
+    # Frozen states, means and currents from the last periods of the oscillator block
+    wave, path = oscillator_record(site, op, code)
+    return dict(oscillator_states(wave, path), code=code)
+
+
+def state_moments(stop, period):
+    # Middle of each state's interval in the last LO period before stop
+    return stop - period + (np.arange(STATES) + 0.5) * period / STATES
+
+
+def tail_currents(means):
+    # Current that M1 and the coupling-tail sink draw from each tail
+    # Each ammeter runs from the sink to the tail, so it reads that current as negative.
+    return {tail: -means[meter] for meter, _, tail in AMMETERS}
 
 
 def oscillator_states(wave, label):
@@ -267,8 +328,8 @@ def oscillator_states(wave, label):
 
     nets = [name for name in wave if name != "time"]
     means = {net: spectra.mean(time, wave[net], start, stop) for net in nets}
-    moments = stop - period + (np.arange(STATES) + 0.5) * period / STATES
-    states = [{net: float(np.interp(moment, time, wave[net])) for net in HELD} for moment in moments]
+    states = [{net: float(np.interp(moment, time, wave[net])) for net in HELD}
+              for moment in state_moments(stop, period)]
     lags = []
     for gate, drive in (("kia", "tqp"), ("kib", "tqn"), ("kqa", "tin"), ("kqb", "tip")):
         ratio = spectra.phasor(time, wave[gate] - means[gate], f_i, start, stop) / \
@@ -277,8 +338,7 @@ def oscillator_states(wave, label):
     swing = min(spectra.amplitude(time, tank_i, start, stop), spectra.amplitude(time, tank_q, start, stop))
     return {"f_lo": f_i, "phase": phase, "means": means, "states": states, "swing": swing,
             "coupling_lag": float(np.mean(lags)),
-            "currents": {"taili": -means["ami"], "tailq": -means["amq"],
-                         "ctaili": -means["aci"], "ctailq": -means["acq"]}}
+            "currents": tail_currents(means)}
 
 
 # the open receiver with chosen nets held
@@ -359,19 +419,29 @@ def admittances(site, op, oscillator_run):
             text += "destroy all\n"
     text += ".endc\n"
     folder = simulate("states", text, site)
+    path = os.path.join(folder, "states.dat")
+    return {"f": f_a, "time_variant": time_variant_matrices(state_currents(
+        read_rows(path, 1 + 2 * len(HELD)), len(states), path))}
+
+
+def state_currents(data, count, label):
+    # Complex current into every held net for each state and excitation, from the rows of states.dat
+    if data.shape[0] != count * len(EXCITATIONS):
+        raise MeasurementError(f"{label}: {data.shape[0]} rows, expected {count * len(EXCITATIONS)}")
+    return (data[:, 1::2] + 1j * data[:, 2::2]).reshape(count, len(EXCITATIONS), len(HELD))
+
+
+def time_variant_matrices(currents):
+    # Each state's admittance matrix less the off state's (the last), row the net that takes the
+    # current and column the driven net
     count = len(HELD)
-    data = read_rows(os.path.join(folder, "states.dat"), 1 + 2 * count)
-    if data.shape[0] != len(states) * len(EXCITATIONS):
-        raise MeasurementError(f"{folder}/states.dat: {data.shape[0]} rows, "
-                               f"expected {len(states) * len(EXCITATIONS)}")
-    values = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(len(states), len(EXCITATIONS), count)
-    difference = values[:-1] - values[-1][None]
-    matrices = np.zeros((len(states) - 1, count, count), dtype=complex)
+    difference = currents[:-1] - currents[-1][None]
+    matrices = np.zeros((len(currents) - 1, count, count), dtype=complex)
     for run, group in enumerate(EXCITATIONS):
         for net in group:
             rows = [HELD.index(other) for other in (CELL_NETS[cell_of(net)] if len(group) > 1 else HELD)]
             matrices[:, rows, HELD.index(net)] = difference[:, run, rows]
-    return {"f": f_a, "time_variant": matrices}
+    return matrices
 
 
 def linear_sweep(site, op, oscillator_run, highest):
@@ -394,15 +464,22 @@ def linear_sweep(site, op, oscillator_run, highest):
         text += f"wrdata sweep_{excited}.dat {' '.join(names)}\ndestroy all\n"
     text += ".endc\n"
     folder = simulate("sweep", text, site)
+    waves = {excited: read_wave(os.path.join(folder, f"sweep_{excited}.dat"), ("frequency",) + tuple(names),
+                                "frequency") for excited in HELD + ("rf",)}
+    return sweep_network(waves, folder)
+
+
+def sweep_network(waves, label):
+    # Admittance matrices, RF currents and IF transfers from one sweep for each excitation
     count = len(HELD)
     frequency = None
     currents, transfers = [], []
     for excited in HELD + ("rf",):
-        wave = read_wave(os.path.join(folder, f"sweep_{excited}.dat"), ("frequency",) + tuple(names), "frequency")
+        wave = waves[excited]
         if frequency is None:
             frequency = wave["frequency"]
         elif len(wave["frequency"]) != len(frequency) or not np.allclose(wave["frequency"], frequency):
-            raise MeasurementError(f"{folder}: sweeps disagree in frequency")
+            raise MeasurementError(f"{label}: sweeps disagree in frequency")
         currents.append(np.column_stack([wave[f"yr_{net}"] + 1j * wave[f"yi_{net}"] for net in HELD]))
         transfers.append(np.column_stack([wave[f"vr_{cell}"] + 1j * wave[f"vi_{cell}"] for cell in "iq"]))
     # matrices[f] column j is node j's excitation; the last excitation is the RF source (1 V EMF)

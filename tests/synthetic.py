@@ -114,3 +114,38 @@ def parse_figures(stdout):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
+
+
+def oscillator_record(stop=20e-9, f_lo=2.44e9, swing_i=0.6, swing_q=0.58, lag=1.0, step=1e-12, growth=0.0):
+    # Oscillator block record with every held net a known function of the I tank's phase
+    # The I tank crosses zero rising at the record's end and Q lags it by 90 degrees; each
+    # coupling gate follows its drive tank, lagging by lag radians. growth is the tank
+    # amplitude's relative rise per ns, for a record that is still settling.
+    time = np.linspace(0.0, stop, int(round(stop / step)) + 1)
+    return time, oscillator_columns(time, stop, f_lo, swing_i, swing_q, lag, growth)
+
+
+def oscillator_columns(time, stop, f_lo, swing_i, swing_q, lag, growth=0.0):
+    theta = 2 * np.pi * f_lo * (np.asarray(time) - stop)
+    scale = 1 + growth * (np.asarray(time) - stop) * 1e9
+    tank_i = swing_i * scale * np.sin(theta)
+
+    def level(value):
+        return np.full_like(theta, value)
+    tank_q = swing_q * scale * np.sin(theta - np.pi / 2)
+    columns = {
+        "tip": 1.0 + tank_i / 2, "tin": 1.0 - tank_i / 2, "tqp": 1.01 + tank_q / 2, "tqn": 1.01 - tank_q / 2,
+        "taili": 0.30 + 0.05 * np.cos(2 * theta), "tailq": 0.31 + 0.05 * np.cos(2 * theta + np.pi),
+        "ctaili": 0.45 + 0.02 * np.cos(2 * theta + 0.3), "ctailq": 0.46 + 0.02 * np.cos(2 * theta + 0.3 + np.pi),
+        "gia": 0.62 - 0.25 * np.sin(theta), "gib": 0.62 + 0.25 * np.sin(theta),
+        "gqa": 0.63 - 0.24 * np.sin(theta - np.pi / 2), "gqb": 0.63 + 0.24 * np.sin(theta - np.pi / 2),
+        "ifip": 1.011 + 0.001 * np.cos(2 * theta), "ifin": level(1.012), "ifqp": level(1.013), "ifqn": level(1.014),
+        "ami": -1.40e-3 + 0.2e-3 * np.cos(2 * theta), "amq": -1.45e-3 + 0.2e-3 * np.cos(2 * theta),
+        "aci": level(-0.20e-3), "acq": level(-0.21e-3),
+    }
+    for gate, source in (("kia", "tqp"), ("kib", "tqn"), ("kqa", "tin"), ("kqb", "tip")):
+        # the drive tank's sign and phase, moved back by lag
+        sign = 1 if source in ("tqp", "tip") else -1
+        shift = -np.pi / 2 if source in ("tqp", "tqn") else 0.0
+        columns[gate] = 0.7 + 0.3 * sign * np.sin(theta + shift - lag)
+    return columns
