@@ -35,23 +35,39 @@ HARMONICS = (1, 3, 5)
 LO_PERIODS = 20
 SWEEP_POINTS_PER_DECADE = 200
 SWEEP_LOW = 1e5
+# The tank is first swept coarsely over 35 percent either side of the LO, which holds the
+# resonance of a tank whose inductance or capacitance has moved by half; its phase zero and the
+# phase slope there place the tank and mismatch sweeps. Each of those spans two 3 dB half-bands
+# either side of the resonance, so a Q estimate up to twice too high still keeps the band inside.
+PLACE_SPAN = 0.35
+PLACE_POINTS = 71
+TANK_BANDS = 2.0
 TANK_POINTS = 401
-# The drawn tanks are compared by their phase zero, which a 5 MHz grid places within a few kHz.
+# The drawn tanks are compared by their phase zero, which a grid of a fiftieth of the 3 dB band
+# (7 MHz at Q 7) places within a few kHz.
+MISMATCH_BANDS = 2.0
 MISMATCH_POINTS = 101
-TANK_SPAN = 0.1
 SAMPLES = 20
 
 # The oscillator starts from its operating point with a kick and is read over its last 20 LO
-# periods (8 ns). At every corner its amplitude holds within 1 percent, and its LO within
-# 0.01 MHz, from 30 ns after the kick, so 60 ns leaves 20 ns of margin before the read window.
-OSCILLATOR_STOP = 60e-9
-SETTLE_CHECK = 0.02
+# periods (8 ns). Held 400 ns at tt, ss_cold and ff_hot, a record cut at 30 ns reads its
+# amplitude and tail currents within 0.022 percent, low, and its LO within 0.035 MHz of the 400 ns
+# reading. The block stops at 40 ns, where the worst corner reads 0.019 percent low (ff_hot) and
+# 0.017 MHz high (ss_cold); the spare 10 ns are for a design that starts more slowly. A window
+# whose halves differ by more than 0.2 percent is refused; every corner was within 0.06 percent
+# by 25 ns, and a record cut at 20 ns, still 0.8 percent low at ff_hot, differs by 1.2 percent.
+OSCILLATOR_STOP = 40e-9
+SETTLE_CHECK = 0.002
 
 # The comparison run places the tone 20 MHz above the oscillator block's LO and analyses the last
 # two IF periods (about 100 ns). At tt a window starting 67 ns after the kick reads the gain within
 # 0.015 dB of one starting at 109 ns, so 60 ns of settling is enough before the two periods.
+# The whole receiver's LO sits under the block's, which raises the IF and shortens the two periods.
+# The record holds two periods for a receiver LO up to COMPARISON_LO_ABOVE over the block's, and
+# the comparison stops beyond that rather than read a window that starts inside the settle.
 COMPARISON_IF = 20e6
 COMPARISON_SETTLE = 60e-9
+COMPARISON_LO_ABOVE = 1e6
 COMPARISON_EMF = 2e-3
 
 CELLS = {"I": ("tip", "tin", "taili", "ctaili", "ifip", "ifin"),
@@ -205,6 +221,12 @@ def instance(instances, name, renames=None):
                                             for word in instances[name][1:]]) + "\n"
 
 
+def ammeter(meter):
+    # Zero-volt source from the sink to its tail, named after the vector that records it
+    sink, tail = {name: (sink, tail) for name, sink, tail in AMMETERS}[meter]
+    return f"v{meter} {sink} {tail} 0\n"
+
+
 def oscillator_fixture(op):
     # Core, tanks, loads and bias with M1 held at its operating-point gate bias, no RF and no
     # common-mode amplifiers: the held gate bias keeps the IF common mode where the loops put it.
@@ -216,12 +238,12 @@ def oscillator_fixture(op):
     text += instance(instances, "xgmi", {"taili": meters["ami"][0]})
     text += instance(instances, "xgmq", {"tailq": meters["amq"][0]})
     text += instance(instances, "xls")
-    text += "".join(f"v{meter} {sink} {tail} 0\n" for meter, (sink, tail) in meters.items() if meter.startswith("am"))
+    text += ammeter("ami") + ammeter("amq")
     text += (f"vgi gi 0 {op['gi']:.6f}\nvgq gq 0 {op['gq']:.6f}\nvbi bi 0 {op['bi']:.6f}\nvbq bq 0 {op['bq']:.6f}\n")
     text += "".join(instance(instances, name) for name in
                     ("xlip", "xlin", "xlqp", "xlqn", "xtanki", "xtankq", "xloadi", "xloadq"))
     text += instance(instances, "xbias", {"ctaili": meters["aci"][0], "ctailq": meters["acq"][0]})
-    text += "".join(f"v{meter} {sink} {tail} 0\n" for meter, (sink, tail) in meters.items() if meter.startswith("ac"))
+    text += ammeter("aci") + ammeter("acq")
     text += "".join(instance(instances, name) for name in ("cwfip", "cwfin", "cwfqp", "cwfqn"))
     return text + if_loads() + \
         f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n"
@@ -272,15 +294,24 @@ def code_margin(frequencies, code, target=SEARCH_TARGET):
 def oscillator_record(site, op, code=CODE, stop=OSCILLATOR_STOP):
     # Start the oscillator block and return its record
     text = prelude("model block: oscillator transient", site) + supplies(code) + oscillator_fixture(op)
-    nets = HELD + ("ifip", "ifin", "ifqp", "ifqn")
+    folder = simulate("oscillator", text + oscillator_control(stop), site)
+    return read_oscillator(folder, stop)
+
+
+OSCILLATOR_NETS = HELD + ("ifip", "ifin", "ifqp", "ifqn")
+
+
+def oscillator_control(stop):
     meters = tuple(meter for meter, _, _ in AMMETERS)
-    text += CONTROL + f"tran 5p {stop:.6g}\n"
-    text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in nets)
+    text = CONTROL + f"tran 5p {stop:.6g}\n"
+    text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in OSCILLATOR_NETS)
     text += "".join(f"let {meter} = i(v{meter})\n" for meter in meters)
-    text += f"wrdata oscillator.dat {' '.join(nets + meters)}\n.endc\n"
-    folder = simulate("oscillator", text, site)
+    return text + f"wrdata oscillator.dat {' '.join(OSCILLATOR_NETS + meters)}\n.endc\n"
+
+
+def read_oscillator(folder, stop):
     path = os.path.join(folder, "oscillator.dat")
-    wave = read_wave(path, ("time",) + nets + meters)
+    wave = read_wave(path, ("time",) + OSCILLATOR_NETS + tuple(meter for meter, _, _ in AMMETERS))
     check_span(wave, folder, stop)
     return wave, path
 
@@ -316,8 +347,9 @@ def oscillator_states(wave, label):
         if late < rx.SWING_LIMIT:
             raise MeasurementError(f"{label}: {name} tank swings {late * 1e3:.1f} mV, nothing oscillates")
         if abs(late - early) > SETTLE_CHECK * late:
-            raise MeasurementError(f"{label}: {name} tank amplitude moves from {early * 1e3:.1f} to "
-                                   f"{late * 1e3:.1f} mV over the read window, not settled")
+            raise MeasurementError(f"{label}: {name} tank amplitude moves from {early * 1e3:.2f} to "
+                                   f"{late * 1e3:.2f} mV over the read window, more than the "
+                                   f"{SETTLE_CHECK * 100:.1f} percent of a settled block")
     f_q = spectra.crossing_frequency(time, tank_q, start, stop)
     f_i = spectra.crossing_frequency(time, tank_i, start, stop)
     if abs(f_q - f_i) > rx.LOCK_SPREAD * f_i:
@@ -409,19 +441,26 @@ def admittances(site, op, oscillator_run):
     text = prelude("model block: frozen switching states, admittance matrices", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=states[0])
+    folder = simulate("states", text + state_control(states, f_a), site)
+    return {"f": f_a, "time_variant": read_time_variant(folder, len(states))}
+
+
+def state_control(states, f_a):
+    # One AC run at f_a for each state and excitation, appended to states.dat
     columns, names = current_columns()
-    text += CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
+    text = CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
     for state in states:
         text += state_alters(state)
         for group in EXCITATIONS:
             text += "".join(f"alter @vf{net}[acmag] = {1 if net in group else 0}\n" for net in HELD)
             text += f"ac lin 1 {f_a:.9g} {f_a:.9g}\n" + columns + f"wrdata states.dat {' '.join(names)}\n"
             text += "destroy all\n"
-    text += ".endc\n"
-    folder = simulate("states", text, site)
+    return text + ".endc\n"
+
+
+def read_time_variant(folder, count):
     path = os.path.join(folder, "states.dat")
-    return {"f": f_a, "time_variant": time_variant_matrices(state_currents(
-        read_rows(path, 1 + 2 * len(HELD)), len(states), path))}
+    return time_variant_matrices(state_currents(read_rows(path, 1 + 2 * len(HELD)), count, path))
 
 
 def state_currents(data, count, label):
@@ -451,21 +490,35 @@ def linear_sweep(site, op, oscillator_run, highest):
     text = prelude("model block: time-invariant network of the held nodes", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=off_state(oscillator_run), rf_ac=True)
+    folder = simulate("sweep", text + sweep_control(stop), site)
+    return read_sweep(folder)
+
+
+def sweep_columns():
     columns, names = current_columns()
     for cell, (positive_net, negative_net) in zip("iq", IF_PAIRS):
         columns += f"let vr_{cell} = real(v({positive_net}) - v({negative_net}))\n" \
                    f"let vi_{cell} = imag(v({positive_net}) - v({negative_net}))\n"
         names += [f"vr_{cell}", f"vi_{cell}"]
-    text += CONTROL + "option noopiter\n"
+    return columns, names
+
+
+def sweep_control(stop):
+    # One swept AC run for each held net and for the RF source, each to its own file
+    columns, names = sweep_columns()
+    text = CONTROL + "option noopiter\n"
     for excited in HELD + ("rf",):
         text += "".join(f"alter @vf{net}[acmag] = {1 if net == excited else 0}\n" for net in HELD)
         text += f"alter @vs[acmag] = {1 if excited == 'rf' else 0}\n"
         text += f"ac dec {SWEEP_POINTS_PER_DECADE} {SWEEP_LOW:.6g} {stop:.6g}\n" + columns
         text += f"wrdata sweep_{excited}.dat {' '.join(names)}\ndestroy all\n"
-    text += ".endc\n"
-    folder = simulate("sweep", text, site)
-    waves = {excited: read_wave(os.path.join(folder, f"sweep_{excited}.dat"), ("frequency",) + tuple(names),
-                                "frequency") for excited in HELD + ("rf",)}
+    return text + ".endc\n"
+
+
+def read_sweep(folder):
+    names = ("frequency",) + tuple(sweep_columns()[1])
+    waves = {excited: read_wave(os.path.join(folder, f"sweep_{excited}.dat"), names, "frequency")
+             for excited in HELD + ("rf",)}
     return sweep_network(waves, folder)
 
 
@@ -482,9 +535,10 @@ def sweep_network(waves, label):
             raise MeasurementError(f"{label}: sweeps disagree in frequency")
         currents.append(np.column_stack([wave[f"yr_{net}"] + 1j * wave[f"yi_{net}"] for net in HELD]))
         transfers.append(np.column_stack([wave[f"vr_{cell}"] + 1j * wave[f"vi_{cell}"] for cell in "iq"]))
-    # matrices[f] column j is node j's excitation; the last excitation is the RF source (1 V EMF)
+    # matrices[f] column j is node j's excitation. The last excitation is the RF source (1 V EMF),
+    # whose short-circuit current into each held net is what its holding source takes back.
     matrices = np.stack(currents[:count], axis=2)
-    return {"frequency": frequency, "admittance": matrices, "rf": currents[count],
+    return {"frequency": frequency, "admittance": matrices, "rf": -currents[count],
             "transfer": np.stack(transfers[:count], axis=2), "rf_transfer": transfers[count]}
 
 
@@ -570,17 +624,16 @@ def tank_noise(site, op, oscillator_run, offset):
 
 # tank
 
-def tank(site, op, oscillator_run):
+def tank(site, op, oscillator_run, low, high, points=TANK_POINTS, name="tank"):
     # Differential impedance of cell I's tank with the core's tails lifted to vdd (pairs off, gates free)
     text = prelude("model block: tank", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held={net: site["vdd"] for net in TAILS})
     text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL
-    f_lo = oscillator_run["f_lo"]
-    text += f"ac lin {TANK_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
+    text += f"ac lin {points} {low:.9g} {high:.9g}\n"
     text += "let zr = real(v(xdut.tip) - v(xdut.tin))\nlet zi = imag(v(xdut.tip) - v(xdut.tin))\n"
     text += "wrdata tank.dat zr zi\n.endc\n"
-    folder = simulate("tank", text, site)
+    folder = simulate(name, text, site)
     return read_wave(os.path.join(folder, "tank.dat"), ("frequency", "zr", "zi"), "frequency")
 
 
@@ -598,7 +651,7 @@ def mismatch_header(site):
     return path
 
 
-def mismatch(site, op, oscillator_run):
+def mismatch(site, op, oscillator_run, low, high):
     # Tank impedance of both cells in each of 20 receivers, every device drawn once
     text = prelude("model block: tank mismatch", site, mismatch_header(site))
     text += supplies(oscillator_run["code"])
@@ -607,8 +660,7 @@ def mismatch(site, op, oscillator_run):
         text += receiver_instance(op, suffix, held={net: site["vdd"] for net in TAILS})
         text += f"iti{suffix} xdut{suffix}.tin xdut{suffix}.tip dc 0 ac 1\n"
         text += f"itq{suffix} xdut{suffix}.tqn xdut{suffix}.tqp dc 0 ac 1\n"
-    f_lo = oscillator_run["f_lo"]
-    text += CONTROL + "option noopiter\n" + f"ac lin {MISMATCH_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
+    text += CONTROL + "option noopiter\n" + f"ac lin {MISMATCH_POINTS} {low:.9g} {high:.9g}\n"
     columns = []
     for sample in range(SAMPLES):
         for cell, (positive_net, negative_net) in (("i", ("tip", "tin")), ("q", ("tqp", "tqn"))):
@@ -627,7 +679,7 @@ def mismatch(site, op, oscillator_run):
 def comparison(site, f_lo, code):
     # The receiver at the model's code with a -50 dBm tone 20 MHz above the oscillator block's LO
     f_rf = f_lo + COMPARISON_IF
-    stop = COMPARISON_SETTLE + 2 / COMPARISON_IF
+    stop = comparison_stop()
     bits = [(code >> bit) & 1 for bit in range(3)]
     text = prelude("model comparison: whole receiver with an RF tone", site)
     text += "vvdd vdd 0 {vdd}\n" f"iiref vdd iref {IREF}\n" f"vcm vcmr 0 {{vdd-{VCM_DROP}}}\nrcm vcmr vcmref 50\n"
@@ -645,4 +697,23 @@ def comparison(site, f_lo, code):
     wave = read_wave(os.path.join(folder, "comparison.dat"), rx.WAVE)
     check_span(wave, folder, stop)
     rx.check_operating_point(wave, folder)
-    return rx.conversion(wave, f_rf, COMPARISON_EMF / 2, "model comparison")
+    return comparison_reading(wave, f_lo, f_rf)
+
+
+def comparison_stop():
+    return COMPARISON_SETTLE + 2 / (COMPARISON_IF - COMPARISON_LO_ABOVE)
+
+
+def comparison_reading(wave, f_lo, f_rf):
+    # The transistors' gain over the last two IF periods, refused when they reach into the settle
+    time = wave["time"]
+    f_receiver = spectra.crossing_frequency(time, rx.tanks(wave)[0], time[-1] - rx.SETTLE, time[-1])
+    limit = (f"the receiver's LO at {f_receiver / 1e6:.3f} MHz sits {(f_receiver - f_lo) / 1e6:+.3f} MHz "
+             f"from the oscillator block's, and the comparison record holds two IF periods after its "
+             f"{COMPARISON_SETTLE * 1e9:.0f} ns settle for at most {COMPARISON_LO_ABOVE / 1e6:+.1f} MHz")
+    if f_receiver - f_lo > COMPARISON_LO_ABOVE:
+        raise MeasurementError(f"model comparison: {limit}")
+    reading = rx.conversion(wave, f_rf, COMPARISON_EMF / 2, "model comparison")
+    if reading["start"] < COMPARISON_SETTLE * (1 - 1e-6):
+        raise MeasurementError(f"model comparison: window starts at {reading['start'] * 1e9:.2f} ns; {limit}")
+    return dict(reading, lo_offset=reading["f_lo"] - f_lo)

@@ -29,35 +29,61 @@ def node(name):
     return blocks.HELD.index(name)
 
 
-def resonance(frequency, real, imaginary):
-    # Zero of the impedance phase, its peak resistance and the quality factor from the 3 dB band
-    impedance = real + 1j * imaginary
-    phase = np.angle(impedance)
+def phase_zero(frequency, real, imaginary):
+    # The one falling zero of the impedance phase, interpolated, and the grid step below it
+    phase = np.angle(real + 1j * imaginary)
     crossings = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
     if len(crossings) != 1:
-        raise MeasurementError(f"tank sweep has {len(crossings)} resonances, expected one")
+        raise MeasurementError(f"tank sweep from {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz "
+                               f"has {len(crossings)} resonances, expected one")
     index = crossings[0]
     share = phase[index] / (phase[index] - phase[index + 1])
-    centre = frequency[index] + share * (frequency[index + 1] - frequency[index])
-    peak = float(np.interp(centre, frequency, np.abs(impedance)))
-    inside = np.nonzero(np.abs(impedance) >= peak / math.sqrt(2))[0]
+    return frequency[index] + share * (frequency[index + 1] - frequency[index]), index, phase
+
+
+def resonance(frequency, real, imaginary):
+    # Zero of the impedance phase, its peak resistance and the quality factor from the 3 dB band
+    centre, _, _ = phase_zero(frequency, real, imaginary)
+    magnitude = np.abs(real + 1j * imaginary)
+    peak = float(np.interp(centre, frequency, magnitude))
+    level = peak / math.sqrt(2)
+    inside = np.nonzero(magnitude >= level)[0]
     if inside[0] == 0 or inside[-1] == len(frequency) - 1:
-        raise MeasurementError("tank 3 dB band reaches the end of the sweep")
-    return peak, centre, centre / (frequency[inside[-1]] - frequency[inside[0]])
+        raise MeasurementError(f"tank 3 dB band reaches the end of the sweep ({frequency[0] / 1e6:.1f} to "
+                               f"{frequency[-1] / 1e6:.1f} MHz)")
+
+    # place each band edge between its grid points
+    def edge(outer, inner):
+        share = (level - magnitude[outer]) / (magnitude[inner] - magnitude[outer])
+        return frequency[outer] + share * (frequency[inner] - frequency[outer])
+    return peak, centre, centre / (edge(inside[-1] + 1, inside[-1]) - edge(inside[0] - 1, inside[0]))
+
+
+def tank_window(frequency, real, imaginary, bands):
+    # Sweep range about the resonance of a coarse sweep, bands 3 dB half-bands either side
+    # A parallel tank's phase falls through zero at a slope of -2 Q / f_r, which gives Q.
+    centre, index, phase = phase_zero(frequency, real, imaginary)
+    quality = -(phase[index + 1] - phase[index]) / (frequency[index + 1] - frequency[index]) * centre / 2
+    if not quality > 0.5:
+        raise MeasurementError(f"tank resonance at {centre / 1e6:.1f} MHz has a quality of {quality:.2f}")
+    half = bands * centre / (2 * quality)
+    return centre - half, centre + half
 
 
 def predict(site):
     # Every block run and the figures that the model gives from them
     op = blocks.operating_point(site)
     code, search = blocks.code_search(site, op)
-    progress("model: code search " + ", ".join(f"{f / 1e6:.1f}" for f in search) + f" MHz, code {code}")
+    margin = blocks.code_margin(search, code)
+    progress("model: code search " + ", ".join(f"{f / 1e6:.2f}" for f in search) +
+             f" MHz, code {code}, {margin:.2f} MHz from the code boundary")
     oscillator_run = blocks.oscillator(site, op, code)
     f_lo = oscillator_run["f_lo"]
     progress(f"model: oscillator block LO {f_lo / 1e6:.3f} MHz, tank swing {oscillator_run['swing']:.3f} V, "
              f"coupling lag {math.degrees(oscillator_run['coupling_lag']):.1f} deg")
     network = network_of(oscillator_run, blocks.admittances(site, op, oscillator_run),
                          blocks.linear_sweep(site, op, oscillator_run, HIGHEST))
-    figures = {"code": code, "f_lo_mhz": f_lo / 1e6}
+    figures = {"code": code, "code_margin_mhz": margin, "f_lo_mhz": f_lo / 1e6}
 
     # conversion gain and IF phase
     bench = ltv.receiver_gain(network, blocks.COMPARISON_IF, HIGHEST)
@@ -82,7 +108,10 @@ def predict(site):
 
     # phase noise of the tank
     tank_noise, passive_noise = blocks.tank_noise(site, op, oscillator_run, OFFSET)
-    tank = blocks.tank(site, op, oscillator_run)
+    coarse = blocks.tank(site, op, oscillator_run, f_lo * (1 - blocks.PLACE_SPAN), f_lo * (1 + blocks.PLACE_SPAN),
+                         blocks.PLACE_POINTS, "tank_place")
+    tank = blocks.tank(site, op, oscillator_run, *tank_window(coarse["frequency"], coarse["zr"], coarse["zi"],
+                                                              blocks.TANK_BANDS))
     peak, centre, quality = resonance(tank["frequency"], tank["zr"], tank["zi"])
     thermal = 4 * BOLTZMANN * kelvin / peak
     sensitivity = ltv.phase_sensitivity([state["tip"] - state["tin"] for state in oscillator_run["states"]])
@@ -100,7 +129,8 @@ def predict(site):
     currents = oscillator_run["currents"]
     coupling = (currents["ctaili"] + currents["ctailq"]) / (currents["taili"] + currents["tailq"])
     phases, ratios = [], []
-    for sample in blocks.mismatch(site, op, oscillator_run):
+    half = blocks.MISMATCH_BANDS * centre / (2 * quality)
+    for sample in blocks.mismatch(site, op, oscillator_run, centre - half, centre + half):
         tanks = {cell: resonance(*sample[cell]) for cell in "iq"}
         error, ratio = ltv.quadrature((tanks["i"][0], tanks["i"][1], quality), (tanks["q"][0], tanks["q"][1], quality),
                                       coupling, oscillator_run["coupling_lag"])
@@ -146,6 +176,7 @@ def measure(folder):
     figures["gain_db"] = ltv.decibels(min(abs(model)))
     figures["gain_transistors_db"] = transistors["gain"]
     figures["bench_if_mhz"] = transistors["f_if"] / 1e6
+    figures["comparison_lo_offset_mhz"] = transistors["lo_offset"] / 1e6
     figures["gain_error_db"] = max(errors)
     return figures
 

@@ -388,3 +388,26 @@ def test_code_search_with_a_missing_code_fails():
         blocks.choose_code([2.44e9] * 7)
     with pytest.raises(MeasurementError):
         blocks.choose_code([2.44e9] * 7 + [0.0])
+
+
+def test_tank_window_from_the_phase_slope():
+    # A coarse grid of 1 percent steps still gives Q within a percent, so the window is two half-bands a side
+    frequency = np.linspace(0.65 * F_LO, 1.35 * F_LO, 71)
+    impedance = ltv.tank(frequency, 500.0, 2.52e9, 6.7)
+    low, high = model.tank_window(frequency, impedance.real, impedance.imag, 2.0)
+    assert (low + high) / 2 == pytest.approx(2.52e9, rel=1e-4)
+    assert (high - low) / 2 == pytest.approx(2 * 2.52e9 / (2 * 6.7), rel=0.01)
+
+
+def test_tank_window_fails_without_a_resonance_in_the_coarse_sweep():
+    frequency = np.linspace(0.65 * F_LO, 1.35 * F_LO, 71)
+    impedance = ltv.tank(frequency, 500.0, 3.5e9, 6.7)
+    with pytest.raises(MeasurementError, match="0 resonances"):
+        model.tank_window(frequency, impedance.real, impedance.imag, 2.0)
+
+
+def test_resonance_band_edges_are_interpolated():
+    # On a grid of a hundredth of the band the edges still give Q to a part in a thousand
+    frequency = np.linspace(2.2e9, 2.8e9, 173)
+    impedance = ltv.tank(frequency, 500.0, 2.45e9, 7.0)
+    assert model.resonance(frequency, impedance.real, impedance.imag)[2] == pytest.approx(7.0, rel=1e-3)
