@@ -92,4 +92,10 @@ model-predict:
 .PHONY: model-settle
 MODEL_SETTLE_OUT ?= build/model-settle
 model-settle: layout
-	signoff sim signoff/dev_model_settle.toml oscillator_settle --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_SETTLE_OUT)
+	signoff sim signoff/dev_model.toml oscillator_settle --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_SETTLE_OUT)
+
+# size of M1's RF current modulation and of the oscillator block's IF common mode at tt
+.PHONY: model-terms
+MODEL_TERMS_OUT ?= build/model-terms
+model-terms: layout
+	signoff sim signoff/dev_model.toml model_terms --corner tt --samples 0 -j 1 --out $(MODEL_TERMS_OUT)

@@ -26,7 +26,9 @@ Block runs
 ----------
 
 Every block holds vtune at 0.6 V and the bank code that the code search
-chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
+chooses, the one nearest 2.442 GHz, as bench rx chooses its code. Every
+instance of the oscillator block is taken from the receiver top, so a
+changed coil, device or load reaches every block.
 
 .. list-table::
    :header-rows: 1
@@ -41,21 +43,21 @@ chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
    * - ``code_search``
      - the oscillator block below stepped through the eight bank codes,
        15 ns each, read over 10 LO cycles from 8 ns after each step
-     - the bank code of every later block and of the comparison
+     - the bank code of every later block and of the comparison, and its
+       margin to the code boundary
    * - ``oscillator``
      - transient of the oscillator alone: core, tanks, coils, loads, bias
        and both M1 held at their operating-point gate bias (so the tails are
-       fed at their operating-point current and the IF common mode stays
-       where the loops put it), no RF and no common-mode amplifiers; 60 ns
-       from a 0.2 ns kick, read over the last 20 LO periods. Its amplitude
-       and LO have settled 30 ns after the kick at every corner.
-     - the LO frequency, the 32 frozen states (every net on a switching
-       device at 32 instants of the last LO period), the tank swing, the
-       coupling gates' lag, and the tail and coupling-tail currents
+       fed at their operating-point current), no RF and no common-mode
+       amplifiers; 40 ns from a 0.2 ns kick, read over the last 20 LO
+       periods
+     - the LO frequency, the 32 frozen states (every held net at 32 instants
+       of the last LO period), the tank swing, the coupling gates' lag, and
+       the tail and coupling-tail currents
    * - ``states``
-     - the open receiver with the 16 nets on switching devices held at each
-       state in turn and at the off state (every switching gate low), an AC
-       run at f_LO for each held net
+     - the open receiver with the 16 held nets held at each state in turn
+       and at the off state (every switching gate low), an AC run at f_LO
+       for each held net
      - the admittance matrix of the held nets at each state
    * - ``sweep``
      - the off state, each held net and then the RF source driven in turn,
@@ -71,27 +73,58 @@ chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
      - each state held, M1 off and the tails fed noiselessly, ``.noise`` of
        the held tank current at 1 MHz
      - the IF noise of the pairs and loads
-   * - ``tank_noise``, ``tank_noise_off``, ``tank``
+   * - ``tank_noise``, ``tank_noise_off``
      - the tank's noise at f_LO + 1 MHz at each state, and with the pairs
-       off; the tank's impedance with the pairs off
-     - the phase-noise terms and the tank's R_p, Q and resonance
+       off
+     - the phase-noise terms
+   * - ``tank_place``, ``tank``
+     - the tank's impedance with the pairs off, first over 35 percent either
+       side of the LO in 1 percent steps, then over two 3 dB half-bands
+       either side of the resonance that the first sweep places
+     - the tank's R_p, Q and resonance
    * - ``mismatch``
-     - 20 receivers with every device drawn once (fixed seed), tanks swept
+     - 20 receivers with every device drawn once (fixed seed), each tank
+       swept over two 3 dB half-bands either side of the nominal tank's
+       resonance
      - each tank's resonance and resistance
    * - ``comparison``
      - the whole receiver with a -50 dBm tone 20 MHz above the oscillator
-       block's LO, 60 ns to settle and two IF periods
+       block's LO, 60 ns to settle and two periods of a 19 MHz IF
      - the transistors' gain, against which the model is compared
+
+The code search prints ``code_margin_mhz``, the shift of every reading (or
+of the target) that would make another code the nearest one. For the chosen
+code c with reading f_c and the target T it is the least of
+:math:`(|f_n - T| - |f_c - T|)/2` over the other codes n. The readings
+2418.67 and 2465.65 MHz about 2442 MHz give 0.16 MHz.
+
+The oscillator block settles quickly. Held for 400 ns at tt, ss_cold and
+ff_hot (``make model-settle``), a record cut at 30 ns reads the tank
+amplitude and the tail currents within 0.022 percent of the 400 ns reading,
+always low, and the LO within 0.035 MHz. The block stops at 40 ns, where
+the worst corner reads the amplitude 0.019 percent low (ff_hot) and the LO
+0.017 MHz high (ss_cold). The bench fails when the amplitude differs by more
+than 0.2 percent between the halves of the read window, which no corner
+shows after 25 ns.
+
+The whole receiver's LO sits under the oscillator block's (see below), so
+the comparison's IF comes out above 20 MHz. Its record holds two IF periods
+after the settle for a receiver LO up to 1 MHz above the block's, and the
+bench fails with the offset it found beyond that. It prints the offset as
+``comparison_lo_offset_mhz``.
 
 Conversion gain
 ---------------
 
-The pair, the coupling pair, the varactors and the bank switches change
-their small-signal admittance over the LO period. Every net on such a device
-(the four tank nodes, the two tails and two coupling tails, and the eight
-pair and coupling gates) is a node of the conversion matrix. At state k the
-held-net admittance matrix is split into the off state's matrix and a
-time-variant part, taken at f_LO as a conductance and a capacitance,
+The pairs, the coupling pairs and the varactors change their small-signal
+admittance over the LO period. Every net on such a device (the four tank
+nodes, the two tails and two coupling tails, and the eight pair and coupling
+gates) is held in the frozen states and is a node of the conversion matrix.
+The bank switches are not: their drains and sources sit behind the bank
+MIMs, so in every frozen state they keep their own DC level and enter the
+time-invariant part with the bank's capacitance. At state k the held-net
+admittance matrix is split into the off state's matrix and a time-variant
+part, taken at f_LO as a conductance and a capacitance,
 
 .. math::
 
@@ -137,10 +170,10 @@ with the RF, and the IF feedback of the pair through its gate couplers and
 of the coupling pairs between the cells.
 
 The model's figures are complete before the comparison run starts. That run
-only gives the transistors' gain and the IF at which it shows it (about
-21.6 MHz, since the whole receiver's LO sits about 2 MHz under the
-oscillator block's), and the model's curve is read at that IF for the
-comparison. Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
+only gives the transistors' gain and the IF at which it shows it (21.7 MHz
+at tt, since the whole receiver's LO sits 1.7 MHz under the oscillator
+block's), and the model's curve is read at that IF for the comparison.
+Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
 
 The IF pole is the frequency at which the IF voltage, for fixed RF tail
 currents (the source's at the bench IF), falls 3 dB below its value at
