@@ -650,3 +650,110 @@ signoff sim at each corner on f1f614a). The thesis reports -112.6 dBc/Hz at
 1 MHz for its cell from periodic noise analysis with ideal passives
 ("Design of a low-power LNA-mixer-VCO cell for 2.4 GHz wireless
 communications", section 4.2.1). No circuit change was made for the row.
+
+Model block runs on a changed design
+------------------------------------
+
+With all four tank coils at 3.6 or 4.4 nH in place of 4 nH, bench model
+stopped at tt with "tank 3 dB band reaches the end of the sweep" (``signoff
+sim signoff/kagami_quad.toml model --corner tt`` on copies of 5966989). Two
+causes were found. The oscillator block wrote its own copy of the coils at
+4 nH, so its code search and LO ignored the change (2424.76 MHz in both runs,
+the nominal design's figure), while every AC block took the changed top. The
+tank sweep also spanned a fixed 10 percent either side of that LO, while the
+3 dB band of a tank with Q near 7 reaches 7 percent from its resonance, which
+sat at 2457.5 and 2230.8 MHz. The oscillator block is now built from the
+top's own instances (its deck for the nominal design is unchanged, compared by
+text), and the tank is first swept over 35 percent either side of the LO in
+1 percent steps. The phase zero and the phase slope there (a parallel tank's
+phase falls at 2 Q / f_r) place the tank and mismatch sweeps two 3 dB
+half-bands either side of the resonance. The band edges are now interpolated
+between grid points, which moves the tank's Q at tt from 6.960 to 6.942.
+
+On copies of 43ef800 with the changed coils, bench model at tt runs through:
+
+==========  ====  ===========  ===============  ============  ======================
+coils       code  code margin  gain, bench IF   gain, 1 MHz   model less transistors
+==========  ====  ===========  ===============  ============  ======================
+3.6 nH      5     13.76 MHz    16.712 dB        16.701 dB     0.116 dB
+4 nH        3     7.65 MHz     17.196 dB        17.319 dB     0.116 dB
+4.4 nH      1     5.90 MHz     17.235 dB        17.432 dB     0.113 dB
+==========  ====  ===========  ===============  ============  ======================
+
+The 4 nH row is the worktree itself on 43ef800. Bench rx was not run on the
+changed copies.
+
+Settling of the oscillator block
+--------------------------------
+
+The block's comment said that it settles within 1 percent in 30 ns, which
+was checked only as 2 percent between the halves of its 8 ns read window.
+``make model-settle`` (``signoff sim`` of the dev configuration's
+oscillator_settle at tt, ss_cold and ff_hot, run on e56d177, where the
+configuration was still named dev_model_settle) holds the block for 400 ns
+at the model's own code and reads the record cut every 5 ns from 30 ns as the
+model reads its block. Against the 400 ns reading:
+
+=========  ====================  ================  ================  ==========================
+corner     amplitude, 30/40 ns   LO, 30/40 ns      tails, 30/40 ns   drift over the last 100 ns
+=========  ====================  ================  ================  ==========================
+tt         -0.019 / -0.017 %     +0.025 / +0.003   -0.022 / -0.017   0.0000 %, +0.0005 MHz
+ss_cold    -0.015 / -0.009 %     +0.035 / +0.017   -0.017 / -0.010   +0.0001 %, +0.0028 MHz
+ff_hot     -0.020 / -0.019 %     +0.009 / -0.008   -0.022 / -0.017   -0.0003 %, -0.0007 MHz
+=========  ====================  ================  ================  ==========================
+
+LO in MHz, tail currents in percent. The coupling lag agrees within
+0.0003 deg and the IF levels within 0.55 mV. The claim stands with room to
+spare, while the LO's 0.01 MHz held only from 50 ns at ss_cold. The block now
+stops at 40 ns, where the worst corner reads the amplitude 0.019 percent low
+and the LO 0.017 MHz high, and the reader refuses a window whose halves
+differ by more than 0.2 percent (a record cut at 20 ns differs by
+1.24 percent at ff_hot, at 25 ns by at most 0.06 percent). Bench model at tt
+on 43ef800 then read the same gain at the bench IF and at 1 MHz and the same
+IF pole as on 5966989 (17.196 dB, 17.319 dB, 141.7 MHz), a noise figure
+0.0003 dB higher, and an I/Q phase error of 1.946 deg against 1.952 deg
+through the tank's Q and the new mismatch grid.
+
+Comparison record and the receiver's LO
+---------------------------------------
+
+The comparison ran 60 ns and two periods of exactly 20 MHz, with the tone
+20 MHz above the oscillator block's LO. The whole receiver's LO sits under
+the block's (-1.69 MHz at tt, -1.39 and -1.46 MHz with 3.6 and 4.4 nH
+coils, bench model on 43ef800), which raises the IF, but a receiver LO above
+the block's would have left the analysed window inside the settle without
+an error. The record now holds two periods of a 19 MHz IF, for a receiver
+LO up to 1 MHz above the block's, and the bench stops with the offset it
+found beyond that. The gain read at tt moved from 17.089 to 17.088 dB.
+
+Sign of the RF currents in the sweep
+------------------------------------
+
+The sweep's reader gave the RF source's currents with the sign of the
+holding sources, which take the short-circuit current back, so they were the
+negative of what the model's document and the conversion matrix's equation
+call the source current. Every figure takes a magnitude or a ratio of two
+cells, so no figure moved; the reader now negates them, and a test of the
+reader on an ngspice network of known admittance holds the sign.
+
+Gain terms the model leaves out
+-------------------------------
+
+``make model-terms`` on 3fb998e sized the two largest terms at tt. The
+oscillator block's IF common mode sits 3.0 mV under the running receiver's
+(1.0084 against 1.0114 V), so M1 carries 1.709 mA instead of 1.679 mA, and
+the model reads 0.087 dB high for it. M1's RF current, which the model takes
+from the off state, spans 2.7 percent of its mean over the frozen states,
+and leaving that modulation out reads 0.027 dB low. Together they account
+for 0.060 dB of the model's 0.116 dB lead at tt. Neither was built into the
+model, because the common mode of the running receiver comes only from the
+comparison.
+
+Run time of bench model
+-----------------------
+
+At tt, alone or beside other single-threaded runs on the same machine, bench
+model took 340.4 CPU s on 5966989 and 321.4 CPU s on 43ef800 (the user and
+system time of ``signoff sim``). The shorter oscillator block saves about
+15 s, the longer comparison record costs about 4 s, and the tank's placing
+sweep about 1 s.

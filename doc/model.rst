@@ -235,15 +235,85 @@ with each tank written as :math:`R_p / (1 + j 2 Q (f - f_r)/f_r)`. K and
 What the model leaves out
 -------------------------
 
-* The states come from the oscillator with no RF, so the model is
-  small-signal in the RF: compression and pulling by the tone are not in it.
-* The oscillator block holds M1's gate bias at the DC operating point. Under
-  oscillation the IF common mode sits about 4 mV under the closed loops'
-  level at tt, and the LO about 2 MHz above the whole receiver's.
-* The time-variant part of each state is taken as a conductance and a
-  capacitance from its admittance at f_LO.
-* The noise figure leaves out the noise of the pairs at the LO harmonics,
-  and the phase noise counts tail noise folded from 2 f_LO as if it were the
-  tail noise at f_LO. No flicker corner is included.
-* The mismatch draw gives each tank's resonance and resistance with the
-  pairs off; the coupling factor and lag stay at their nominal values.
+The table lists every term that the model leaves out, with its size at tt.
+A size marked "run" comes from a recorded run, named below the table; one
+marked "hand" is an estimate whose reasoning is given. A positive gain term
+is one by which the model reads high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Size
+     - Source
+   * - The IF common mode under oscillation. The oscillator block holds M1's
+       gate bias at the DC operating point, and under oscillation its IF
+       common mode sits 3.0 mV under the running receiver's, with M1
+       carrying 1.8 percent more current.
+     - +0.087 dB of gain. A gate bias 2.16 mV lower puts the block's common
+       mode on the receiver's and the gain at 17.109 dB against 17.196 dB.
+     - run
+   * - M1's transconductance modulated at 2 f_LO. Each tail swings by
+       74 mV peak to peak at 2 f_LO, which moves M1's drain voltage; the
+       model drives the RF current at the off state only, at sideband 0.
+     - -0.027 dB of gain. The RF current into the held tail spans 2.7 percent
+       of its mean over the states; driving every sideband with its
+       Fourier coefficients reads 17.221 dB against 17.194 dB for the mean
+       alone (the mean itself is 0.001 dB from the off state's current).
+     - run
+   * - Compression and pulling by the RF tone. The states come from the
+       oscillator with no RF.
+     - None at the -50 dBm of the comparison. Bench p1db moves the gain by
+       +0.35 to -0.06 dB up to -20 dBm, where the model's figure no longer
+       applies.
+     - run (the design notes, "Input compression not measurable")
+   * - The bank switches. Their nets sit behind the bank MIMs, so they keep
+       their DC level in every frozen state and enter the time-invariant
+       part.
+     - Under 1 fF of capacitance modulation at each tank node, against about
+       1.9 pF there (the tank run's R_p, Q and resonance). An off bit's plates follow the tank through its MIM, and
+       their junction capacitance (about 10 fF a plate for bit 2, at 1.2 V of
+       reverse bias) moves by about 7 percent for 0.3 V of swing. The
+       varactors' own modulation, which the model keeps, is at least twenty
+       times larger.
+     - hand
+   * - The time-variant part taken as a conductance and a capacitance from
+       each state's admittance at f_LO, at every sideband.
+     - Under 0.01 dB of gain. The devices' admittance departs from G + jwC
+       by about (f/f_T)^2, a few percent at 7 f_LO, and the sidebands beyond
+       the third carry under 0.01 dB of the gain (see the sideband count
+       above).
+     - hand
+   * - The coupling factor and lag held at their nominal values in the
+       mismatch draw, with the nominal tank Q.
+     - Under 0.05 deg of the 1.95 deg I/Q phase error. The error scales with
+       the inverse of the coupling factor, whose spread from the coupling
+       tails' mirrors is about 2 percent; a 1 percent spread of the phase
+       resistors moves the 62.6 deg lag by under 0.5 deg.
+     - hand
+   * - The pairs' noise folded from the LO harmonics through the tail
+       capacitance. The frozen states count each pair's white noise through a
+       memoryless gain, which already sums its folding over the harmonics.
+     - At most 10 log(1 + 0.23 s) dB of noise figure, with s the pairs' and
+       loads' share of the IF noise (``nf_pairs_share``); 0.23 is what the
+       odd harmonics of an ideal switch add to the fundamental's folding
+       (pi^2/8 - 1).
+     - hand, with s from the bench
+   * - Flicker noise in the phase-noise estimate, and the tail noise folded
+       from 2 f_LO counted at f_LO.
+     - A 1/f^3 corner f_c adds 10 log(1 + f_c / 1 MHz) dB, 1 dB for a
+       250 kHz corner. M1's noise at 2 f_LO is white but lacks the input
+       match's peak near f_LO, so counting it at f_LO reads pessimistic.
+     - hand
+   * - The staircase of 32 states and 7 sidebands a side.
+     - 0.03 dB of gain between 16 and 32 states, under 0.01 dB between 3 and
+       5 sidebands a side.
+     - run (see above)
+
+The two gain terms from runs are from ``make model-terms`` (``signoff sim
+signoff/dev_model.toml model_terms --corner tt``) on 3fb998e, which repeats
+the model's blocks at tt, runs the RF source with the held nets at each
+state, and runs the oscillator block, the states and the sweep again at the
+gate bias that matches the common mode of the comparison's analysed window.
+Together they take 0.060 dB off the model's 0.116 dB lead over the
+transistors at tt (bench model on 43ef800).

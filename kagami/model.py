@@ -102,9 +102,13 @@ def predict(site):
     kelvin = site["temp"] + 273.15
     tail_noise = blocks.tail_noise(site, op, oscillator_run)
     state_noise = blocks.state_noise(site, op, oscillator_run, F_SPEC_IF)
-    figures["nf_dsb_db"] = ltv.noise_figure_conversion(
-        network, F_SPEC_IF, HIGHEST, node("taili"), tail_noise, (node("tip"), node("tin")), state_noise,
-        4 * BOLTZMANN * kelvin * blocks.SOURCE_RESISTANCE)
+    def noise_figure(states):
+        return ltv.noise_figure_conversion(network, F_SPEC_IF, HIGHEST, node("taili"), tail_noise,
+                                           (node("tip"), node("tin")), states,
+                                           4 * BOLTZMANN * kelvin * blocks.SOURCE_RESISTANCE)
+    figures["nf_dsb_db"] = noise_figure(state_noise)
+    # share of the IF noise that the pairs and loads give, for the terms that the estimate leaves out
+    figures["nf_pairs_share"] = 1 - 10 ** ((noise_figure([0.0] * len(state_noise)) - figures["nf_dsb_db"]) / 10)
 
     # phase noise of the tank
     tank_noise, passive_noise = blocks.tank_noise(site, op, oscillator_run, OFFSET)
