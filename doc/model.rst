@@ -99,7 +99,7 @@ code c with reading f_c and the target T it is the least of
 2418.67 and 2465.65 MHz about 2442 MHz give 0.16 MHz.
 
 The oscillator block settles quickly. Held for 400 ns at tt, ss_cold and
-ff_hot (``make model-settle``), a record cut at 30 ns reads the tank
+ff_hot (``make model-settle`` on e56d177), a record cut at 30 ns reads the tank
 amplitude and the tail currents within 0.022 percent of the 400 ns reading,
 always low, and the LO within 0.035 MHz. The block stops at 40 ns, where
 the worst corner reads the amplitude 0.019 percent low (ff_hot) and the LO
@@ -172,7 +172,8 @@ of the coupling pairs between the cells.
 The model's figures are complete before the comparison run starts. That run
 only gives the transistors' gain and the IF at which it shows it (21.7 MHz
 at tt, since the whole receiver's LO sits 1.7 MHz under the oscillator
-block's), and the model's curve is read at that IF for the comparison.
+block's, bench model on 43ef800), and the model's curve is read at that IF
+for the comparison.
 Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
 
 The IF pole is the frequency at which the IF voltage, for fixed RF tail
