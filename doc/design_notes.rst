@@ -724,7 +724,30 @@ coils, bench model on 43ef800), which raises the IF, but a receiver LO above
 the block's would have left the analysed window inside the settle without
 an error. The record now holds two periods of a 19 MHz IF, for a receiver
 LO up to 1 MHz above the block's, and the bench stops with the offset it
-found beyond that. The gain read at tt moved from 17.089 to 17.088 dB.
+found beyond that. The gain read at tt moved from 17.089 to 17.088 dB. At
+the three corners the offset is -1.69, -0.56 and -1.66 MHz at tt, ss_cold
+and ff_hot (bench model on 2ce9813), so the worst with its sign, at ss_cold,
+leaves 1.56 MHz before the limit.
+
+Bench model on 2ce9813 (``signoff sim signoff/kagami_quad.toml model
+--corner tt,ss_cold,ff_hot -j 3``) against 5966989's figures as the sign-off
+run of b890e3f gave them:
+
+=====================  ===================  ===================  ===================
+figure                 tt                   ss_cold              ff_hot
+=====================  ===================  ===================  ===================
+gain_error_db          0.116 (0.11)         0.092 (0.09)         0.153 (0.15)
+gain_bench_if_db       17.196               17.892               16.244
+gain_1mhz_db           17.319 (17.32)       18.042 (18.04)       16.390 (16.39)
+if_pole_mhz            141.7 (141.7)        133.7 (133.8)        144.7 (144.7)
+nf_dsb_db              4.69 (4.69)          4.28                 5.19
+pn_dbc_hz              -111.1 (-111.1)      -111.5 (-111.6)      -110.5 (-110.6)
+code                   3 (3)                2 (2)                3 (3)
+code_margin_mhz        7.65                 10.15                4.20
+=====================  ===================  ===================  ===================
+
+The figures in parentheses are those of b890e3f; the noise figure was judged
+at tt only there, and the code margin was not printed.
 
 Sign of the RF currents in the sweep
 ------------------------------------

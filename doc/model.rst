@@ -298,7 +298,9 @@ is one by which the model reads high.
      - At most 10 log(1 + 0.23 s) dB of noise figure, with s the pairs' and
        loads' share of the IF noise (``nf_pairs_share``); 0.23 is what the
        odd harmonics of an ideal switch add to the fundamental's folding
-       (pi^2/8 - 1).
+       (pi^2/8 - 1). With s at 0.51, 0.45 and 0.54 at tt, ss_cold and
+       ff_hot (bench model on 2ce9813) that is at most 0.48, 0.43 and
+       0.50 dB.
      - hand, with s from the bench
    * - Flicker noise in the phase-noise estimate, and the tail noise folded
        from 2 f_LO counted at f_LO.

@@ -35,10 +35,11 @@ HARMONICS = (1, 3, 5)
 LO_PERIODS = 20
 SWEEP_POINTS_PER_DECADE = 200
 SWEEP_LOW = 1e5
-# The tank is first swept coarsely over 35 percent either side of the LO, which holds the
-# resonance of a tank whose inductance or capacitance has moved by half; its phase zero and the
-# phase slope there place the tank and mismatch sweeps. Each of those spans two 3 dB half-bands
-# either side of the resonance, so a Q estimate up to twice too high still keeps the band inside.
+# The tank is first swept over 35 percent either side of the LO in 1 percent steps. With the
+# pairs off its resonance lies within a few percent of the running LO (3.6 percent under it at
+# tt), and its phase zero and the phase slope there place the tank and mismatch sweeps. Each of
+# those spans two 3 dB half-bands either side of the resonance, so a Q estimate up to twice too
+# high still keeps the band inside.
 PLACE_SPAN = 0.35
 PLACE_POINTS = 71
 TANK_BANDS = 2.0
@@ -229,7 +230,8 @@ def ammeter(meter):
 
 def oscillator_fixture(op):
     # Core, tanks, loads and bias with M1 held at its operating-point gate bias, no RF and no
-    # common-mode amplifiers: the held gate bias keeps the IF common mode where the loops put it.
+    # common-mode amplifiers. Under oscillation the IF common mode then sits a few mV under the
+    # running receiver's, a term that the model's document sizes.
     # Every instance is the top's own, so a changed coil or device reaches the block.
     # Zero-volt sources measure the M1 and coupling-tail currents.
     instances = top_instances()
