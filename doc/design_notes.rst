@@ -775,8 +775,9 @@ comparison.
 Run time of bench model
 -----------------------
 
-At tt, alone or beside other single-threaded runs on the same machine, bench
-model took 340.4 CPU s on 5966989 and 321.4 CPU s on 43ef800 (the user and
-system time of ``signoff sim``). The shorter oscillator block saves about
+Bench model at tt took 340.4 CPU s on 5966989, with the test suite running
+beside it for its first two minutes, 321.4 CPU s on 43ef800 beside two other
+runs of the bench, and 295.9 CPU s on 9ded8ca alone on the machine (the user
+and system time of ``signoff sim``). The shorter oscillator block saves about
 15 s, the longer comparison record costs about 4 s, and the tank's placing
-sweep about 1 s.
+sweep about 1 s, so the bench is not slower than before.
