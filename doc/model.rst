@@ -26,7 +26,9 @@ Block runs
 ----------
 
 Every block holds vtune at 0.6 V and the bank code that the code search
-chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
+chooses, the one nearest 2.442 GHz, as bench rx chooses its code. Every
+instance of the oscillator block is taken from the receiver top, so a
+changed coil, device or load reaches every block.
 
 .. list-table::
    :header-rows: 1
@@ -41,21 +43,21 @@ chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
    * - ``code_search``
      - the oscillator block below stepped through the eight bank codes,
        15 ns each, read over 10 LO cycles from 8 ns after each step
-     - the bank code of every later block and of the comparison
+     - the bank code of every later block and of the comparison, and its
+       margin to the code boundary
    * - ``oscillator``
      - transient of the oscillator alone: core, tanks, coils, loads, bias
        and both M1 held at their operating-point gate bias (so the tails are
-       fed at their operating-point current and the IF common mode stays
-       where the loops put it), no RF and no common-mode amplifiers; 60 ns
-       from a 0.2 ns kick, read over the last 20 LO periods. Its amplitude
-       and LO have settled 30 ns after the kick at every corner.
-     - the LO frequency, the 32 frozen states (every net on a switching
-       device at 32 instants of the last LO period), the tank swing, the
-       coupling gates' lag, and the tail and coupling-tail currents
+       fed at their operating-point current), no RF and no common-mode
+       amplifiers; 40 ns from a 0.2 ns kick, read over the last 20 LO
+       periods
+     - the LO frequency, the 32 frozen states (every held net at 32 instants
+       of the last LO period), the tank swing, the coupling gates' lag, and
+       the tail and coupling-tail currents
    * - ``states``
-     - the open receiver with the 16 nets on switching devices held at each
-       state in turn and at the off state (every switching gate low), an AC
-       run at f_LO for each held net
+     - the open receiver with the 16 held nets held at each state in turn
+       and at the off state (every switching gate low), an AC run at f_LO
+       for each held net
      - the admittance matrix of the held nets at each state
    * - ``sweep``
      - the off state, each held net and then the RF source driven in turn,
@@ -71,27 +73,58 @@ chooses, the one nearest 2.442 GHz, as bench rx chooses its code.
      - each state held, M1 off and the tails fed noiselessly, ``.noise`` of
        the held tank current at 1 MHz
      - the IF noise of the pairs and loads
-   * - ``tank_noise``, ``tank_noise_off``, ``tank``
+   * - ``tank_noise``, ``tank_noise_off``
      - the tank's noise at f_LO + 1 MHz at each state, and with the pairs
-       off; the tank's impedance with the pairs off
-     - the phase-noise terms and the tank's R_p, Q and resonance
+       off
+     - the phase-noise terms
+   * - ``tank_place``, ``tank``
+     - the tank's impedance with the pairs off, first over 35 percent either
+       side of the LO in 1 percent steps, then over two 3 dB half-bands
+       either side of the resonance that the first sweep places
+     - the tank's R_p, Q and resonance
    * - ``mismatch``
-     - 20 receivers with every device drawn once (fixed seed), tanks swept
+     - 20 receivers with every device drawn once (fixed seed), each tank
+       swept over two 3 dB half-bands either side of the nominal tank's
+       resonance
      - each tank's resonance and resistance
    * - ``comparison``
      - the whole receiver with a -50 dBm tone 20 MHz above the oscillator
-       block's LO, 60 ns to settle and two IF periods
+       block's LO, 60 ns to settle and two periods of a 19 MHz IF
      - the transistors' gain, against which the model is compared
+
+The code search prints ``code_margin_mhz``, the shift of every reading (or
+of the target) that would make another code the nearest one. For the chosen
+code c with reading f_c and the target T it is the least of
+:math:`(|f_n - T| - |f_c - T|)/2` over the other codes n. The readings
+2418.67 and 2465.65 MHz about 2442 MHz give 0.16 MHz.
+
+The oscillator block settles quickly. Held for 400 ns at tt, ss_cold and
+ff_hot (``make model-settle`` on e56d177), a record cut at 30 ns reads the tank
+amplitude and the tail currents within 0.022 percent of the 400 ns reading,
+always low, and the LO within 0.035 MHz. The block stops at 40 ns, where
+the worst corner reads the amplitude 0.019 percent low (ff_hot) and the LO
+0.017 MHz high (ss_cold). The bench fails when the amplitude differs by more
+than 0.2 percent between the halves of the read window, which no corner
+shows after 25 ns.
+
+The whole receiver's LO sits under the oscillator block's (see below), so
+the comparison's IF comes out above 20 MHz. Its record holds two IF periods
+after the settle for a receiver LO up to 1 MHz above the block's, and the
+bench fails with the offset it found beyond that. It prints the offset as
+``comparison_lo_offset_mhz``.
 
 Conversion gain
 ---------------
 
-The pair, the coupling pair, the varactors and the bank switches change
-their small-signal admittance over the LO period. Every net on such a device
-(the four tank nodes, the two tails and two coupling tails, and the eight
-pair and coupling gates) is a node of the conversion matrix. At state k the
-held-net admittance matrix is split into the off state's matrix and a
-time-variant part, taken at f_LO as a conductance and a capacitance,
+The pairs, the coupling pairs and the varactors change their small-signal
+admittance over the LO period. Every net on such a device (the four tank
+nodes, the two tails and two coupling tails, and the eight pair and coupling
+gates) is held in the frozen states and is a node of the conversion matrix.
+The bank switches are not: their drains and sources sit behind the bank
+MIMs, so in every frozen state they keep their own DC level and enter the
+time-invariant part with the bank's capacitance. At state k the held-net
+admittance matrix is split into the off state's matrix and a time-variant
+part, taken at f_LO as a conductance and a capacitance,
 
 .. math::
 
@@ -137,10 +170,11 @@ with the RF, and the IF feedback of the pair through its gate couplers and
 of the coupling pairs between the cells.
 
 The model's figures are complete before the comparison run starts. That run
-only gives the transistors' gain and the IF at which it shows it (about
-21.6 MHz, since the whole receiver's LO sits about 2 MHz under the
-oscillator block's), and the model's curve is read at that IF for the
-comparison. Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
+only gives the transistors' gain and the IF at which it shows it (21.7 MHz
+at tt, since the whole receiver's LO sits 1.7 MHz under the oscillator
+block's, bench model on 43ef800), and the model's curve is read at that IF
+for the comparison.
+Between 20 and 22 MHz the curve moves by about 0.01 dB at tt.
 
 The IF pole is the frequency at which the IF voltage, for fixed RF tail
 currents (the source's at the bench IF), falls 3 dB below its value at
@@ -202,15 +236,87 @@ with each tank written as :math:`R_p / (1 + j 2 Q (f - f_r)/f_r)`. K and
 What the model leaves out
 -------------------------
 
-* The states come from the oscillator with no RF, so the model is
-  small-signal in the RF: compression and pulling by the tone are not in it.
-* The oscillator block holds M1's gate bias at the DC operating point. Under
-  oscillation the IF common mode sits about 4 mV under the closed loops'
-  level at tt, and the LO about 2 MHz above the whole receiver's.
-* The time-variant part of each state is taken as a conductance and a
-  capacitance from its admittance at f_LO.
-* The noise figure leaves out the noise of the pairs at the LO harmonics,
-  and the phase noise counts tail noise folded from 2 f_LO as if it were the
-  tail noise at f_LO. No flicker corner is included.
-* The mismatch draw gives each tank's resonance and resistance with the
-  pairs off; the coupling factor and lag stay at their nominal values.
+The table lists every term that the model leaves out, with its size at tt.
+A size marked "run" comes from a recorded run, named below the table; one
+marked "hand" is an estimate whose reasoning is given. A positive gain term
+is one by which the model reads high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Size
+     - Source
+   * - The IF common mode under oscillation. The oscillator block holds M1's
+       gate bias at the DC operating point, and under oscillation its IF
+       common mode sits 3.0 mV under the running receiver's, with M1
+       carrying 1.8 percent more current.
+     - +0.087 dB of gain. A gate bias 2.16 mV lower puts the block's common
+       mode on the receiver's and the gain at 17.109 dB against 17.196 dB.
+     - run
+   * - M1's transconductance modulated at 2 f_LO. Each tail swings by
+       74 mV peak to peak at 2 f_LO, which moves M1's drain voltage; the
+       model drives the RF current at the off state only, at sideband 0.
+     - -0.027 dB of gain. The RF current into the held tail spans 2.7 percent
+       of its mean over the states; driving every sideband with its
+       Fourier coefficients reads 17.221 dB against 17.194 dB for the mean
+       alone (the mean itself is 0.001 dB from the off state's current).
+     - run
+   * - Compression and pulling by the RF tone. The states come from the
+       oscillator with no RF.
+     - None at the -50 dBm of the comparison. Bench p1db moves the gain by
+       +0.35 to -0.06 dB up to -20 dBm, where the model's figure no longer
+       applies.
+     - run (the design notes, "Input compression not measurable")
+   * - The bank switches. Their nets sit behind the bank MIMs, so they keep
+       their DC level in every frozen state and enter the time-invariant
+       part.
+     - Under 1 fF of capacitance modulation at each tank node, against about
+       1.9 pF there (the tank run's R_p, Q and resonance). An off bit's plates follow the tank through its MIM, and
+       their junction capacitance (about 10 fF a plate for bit 2, at 1.2 V of
+       reverse bias) moves by about 7 percent for 0.3 V of swing. The
+       varactors' own modulation, which the model keeps, is at least twenty
+       times larger.
+     - hand
+   * - The time-variant part taken as a conductance and a capacitance from
+       each state's admittance at f_LO, at every sideband.
+     - Under 0.01 dB of gain. The devices' admittance departs from G + jwC
+       by about (f/f_T)^2, a few percent at 7 f_LO, and the sidebands beyond
+       the third carry under 0.01 dB of the gain (see the sideband count
+       above).
+     - hand
+   * - The coupling factor and lag held at their nominal values in the
+       mismatch draw, with the nominal tank Q.
+     - Under 0.05 deg of the 1.95 deg I/Q phase error. The error scales with
+       the inverse of the coupling factor, whose spread from the coupling
+       tails' mirrors is about 2 percent; a 1 percent spread of the phase
+       resistors moves the 62.6 deg lag by under 0.5 deg.
+     - hand
+   * - The pairs' noise folded from the LO harmonics through the tail
+       capacitance. The frozen states count each pair's white noise through a
+       memoryless gain, which already sums its folding over the harmonics.
+     - At most 10 log(1 + 0.23 s) dB of noise figure, with s the pairs' and
+       loads' share of the IF noise (``nf_pairs_share``); 0.23 is what the
+       odd harmonics of an ideal switch add to the fundamental's folding
+       (pi^2/8 - 1). With s at 0.51, 0.45 and 0.54 at tt, ss_cold and
+       ff_hot (bench model on 2ce9813) that is at most 0.48, 0.43 and
+       0.50 dB.
+     - hand, with s from the bench
+   * - Flicker noise in the phase-noise estimate, and the tail noise folded
+       from 2 f_LO counted at f_LO.
+     - A 1/f^3 corner f_c adds 10 log(1 + f_c / 1 MHz) dB, 1 dB for a
+       250 kHz corner. M1's noise at 2 f_LO is white but lacks the input
+       match's peak near f_LO, so counting it at f_LO reads pessimistic.
+     - hand
+   * - The staircase of 32 states and 7 sidebands a side.
+     - 0.03 dB of gain between 16 and 32 states, under 0.01 dB between 3 and
+       5 sidebands a side.
+     - run (see above)
+
+The two gain terms from runs are from ``make model-terms`` (``signoff sim
+signoff/dev_model.toml model_terms --corner tt``) on 3fb998e, which repeats
+the model's blocks at tt, runs the RF source with the held nets at each
+state, and runs the oscillator block, the states and the sweep again at the
+gate bias that matches the common mode of the comparison's analysed window.
+Together they take 0.060 dB off the model's 0.116 dB lead over the
+transistors at tt (bench model on 43ef800).

@@ -35,23 +35,40 @@ HARMONICS = (1, 3, 5)
 LO_PERIODS = 20
 SWEEP_POINTS_PER_DECADE = 200
 SWEEP_LOW = 1e5
+# The tank is first swept over 35 percent either side of the LO in 1 percent steps. With the
+# pairs off its resonance lies within a few percent of the running LO (3.6 percent under it at
+# tt), and its phase zero and the phase slope there place the tank and mismatch sweeps. Each of
+# those spans two 3 dB half-bands either side of the resonance, so a Q estimate up to twice too
+# high still keeps the band inside.
+PLACE_SPAN = 0.35
+PLACE_POINTS = 71
+TANK_BANDS = 2.0
 TANK_POINTS = 401
-# The drawn tanks are compared by their phase zero, which a 5 MHz grid places within a few kHz.
+# The drawn tanks are compared by their phase zero, which a grid of a fiftieth of the 3 dB band
+# (7 MHz at Q 7) places within a few kHz.
+MISMATCH_BANDS = 2.0
 MISMATCH_POINTS = 101
-TANK_SPAN = 0.1
 SAMPLES = 20
 
 # The oscillator starts from its operating point with a kick and is read over its last 20 LO
-# periods (8 ns). At every corner its amplitude holds within 1 percent, and its LO within
-# 0.01 MHz, from 30 ns after the kick, so 60 ns leaves 20 ns of margin before the read window.
-OSCILLATOR_STOP = 60e-9
-SETTLE_CHECK = 0.02
+# periods (8 ns). Held 400 ns at tt, ss_cold and ff_hot, a record cut at 30 ns reads its
+# amplitude and tail currents within 0.022 percent, low, and its LO within 0.035 MHz of the 400 ns
+# reading. The block stops at 40 ns, where the worst corner reads 0.019 percent low (ff_hot) and
+# 0.017 MHz high (ss_cold); the spare 10 ns are for a design that starts more slowly. A window
+# whose halves differ by more than 0.2 percent is refused; every corner was within 0.06 percent
+# by 25 ns, and a record cut at 20 ns, still 0.8 percent low at ff_hot, differs by 1.2 percent.
+OSCILLATOR_STOP = 40e-9
+SETTLE_CHECK = 0.002
 
 # The comparison run places the tone 20 MHz above the oscillator block's LO and analyses the last
 # two IF periods (about 100 ns). At tt a window starting 67 ns after the kick reads the gain within
 # 0.015 dB of one starting at 109 ns, so 60 ns of settling is enough before the two periods.
+# The whole receiver's LO sits under the block's, which raises the IF and shortens the two periods.
+# The record holds two periods for a receiver LO up to COMPARISON_LO_ABOVE over the block's, and
+# the comparison stops beyond that rather than read a window that starts inside the settle.
 COMPARISON_IF = 20e6
 COMPARISON_SETTLE = 60e-9
+COMPARISON_LO_ABOVE = 1e6
 COMPARISON_EMF = 2e-3
 
 CELLS = {"I": ("tip", "tin", "taili", "ctaili", "ifip", "ifin"),
@@ -62,6 +79,8 @@ GATES = ("gia", "gib", "gqa", "gqb", "kia", "kib", "kqa", "kqb")
 # every net on a switching device is held in the frozen states and is a node of the conversion matrix
 HELD = TANK_NODES + TAILS + GATES
 IF_PAIRS = (("ifip", "ifin"), ("ifqp", "ifqn"))
+# ammeters of the oscillator block: name, the side of M1's drain or the bias sink, the tail
+AMMETERS = (("ami", "mi", "taili"), ("amq", "mq", "tailq"), ("aci", "bci", "ctaili"), ("acq", "bcq", "ctailq"))
 CELL_NETS = {"I": ("tip", "tin", "taili", "ctaili", "gia", "gib", "kia", "kib"),
              "Q": ("tqp", "tqn", "tailq", "ctailq", "gqa", "gqb", "kqa", "kqb")}
 EXCITATIONS = (("tip", "tqp"), ("tin", "tqn"), ("taili",), ("tailq",), ("ctaili", "ctailq"),
@@ -176,24 +195,60 @@ def operating_point(site):
 
 # oscillator block transient
 
+def top_instances():
+    # Instance lines of the open receiver, by name, with comments and continuations joined
+    lines, inside = [], False
+    with open(TOP) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].strip()
+            words = line.lower().split()
+            if words[:2] == [".subckt", "kagami_quad_open"]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                break
+            elif inside and line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif inside and line and not line.startswith("*"):
+                lines.append(line)
+    return {line.split()[0].lower(): line.split() for line in lines}
+
+
+def instance(instances, name, renames=None):
+    # One instance of the open receiver with vss at ground and chosen nets renamed
+    if name not in instances:
+        raise MeasurementError(f"{TOP}: the open receiver has no instance {name}")
+    nets = dict(renames or {}, vss="0")
+    return " ".join([instances[name][0]] + [word if "=" in word else nets.get(word.lower(), word)
+                                            for word in instances[name][1:]]) + "\n"
+
+
+def ammeter(meter):
+    # Zero-volt source from the sink to its tail, named after the vector that records it
+    sink, tail = {name: (sink, tail) for name, sink, tail in AMMETERS}[meter]
+    return f"v{meter} {sink} {tail} 0\n"
+
+
 def oscillator_fixture(op):
     # Core, tanks, loads and bias with M1 held at its operating-point gate bias, no RF and no
-    # common-mode amplifiers: the held gate bias keeps the IF common mode where the loops put it.
+    # common-mode amplifiers. Under oscillation the IF common mode then sits a few mV under the
+    # running receiver's, a term that the model's document sizes.
+    # Every instance is the top's own, so a changed coil or device reaches the block.
     # Zero-volt sources measure the M1 and coupling-tail currents.
-    return (f"iiref vdd iref {IREF}\n"
-            "xcore tip tin tqp tqn taili tailq ctaili ctailq vgp 0 lmv_core\n"
-            "xgmi mi gi src 0 lmv_gm\nxgmq mq gq src 0 lmv_gm\nxls src 0 ind_q10 l=0.05n\n"
-            "vami mi taili 0\nvamq mq tailq 0\n"
-            f"vgi gi 0 {op['gi']:.6f}\nvgq gq 0 {op['gq']:.6f}\nvbi bi 0 {op['bi']:.6f}\nvbq bq 0 {op['bq']:.6f}\n"
-            "xlip tip ifip ind_q10 l=4n\nxlin tin ifin ind_q10 l=4n\n"
-            "xlqp tqp ifqp ind_q10 l=4n\nxlqn tqn ifqn ind_q10 l=4n\n"
-            "xtanki tip tin vtune b0 b1 b2 vdd 0 lmv_tank\nxtankq tqp tqn vtune b0 b1 b2 vdd 0 lmv_tank\n"
-            "xloadi ifip ifin vdd 0 lmv_load\nxloadq ifqp ifqn vdd 0 lmv_load\n"
-            "xbias iref en en_late vgp bci bcq vbp bi bq gi gq vdd 0 rx_bias\n"
-            "vaci bci ctaili 0\nvacq bcq ctailq 0\n"
-            "cwfip ifip 0 3f\ncwfin ifin 0 3f\ncwfqp ifqp 0 3f\ncwfqn ifqn 0 3f\n"
-            + if_loads() +
-            f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n")
+    instances = top_instances()
+    meters = {meter: (sink, tail) for meter, sink, tail in AMMETERS}
+    text = f"iiref vdd iref {IREF}\n" + instance(instances, "xcore")
+    text += instance(instances, "xgmi", {"taili": meters["ami"][0]})
+    text += instance(instances, "xgmq", {"tailq": meters["amq"][0]})
+    text += instance(instances, "xls")
+    text += ammeter("ami") + ammeter("amq")
+    text += (f"vgi gi 0 {op['gi']:.6f}\nvgq gq 0 {op['gq']:.6f}\nvbi bi 0 {op['bi']:.6f}\nvbq bq 0 {op['bq']:.6f}\n")
+    text += "".join(instance(instances, name) for name in
+                    ("xlip", "xlin", "xlqp", "xlqn", "xtanki", "xtankq", "xloadi", "xloadq"))
+    text += instance(instances, "xbias", {"ctaili": meters["aci"][0], "ctailq": meters["acq"][0]})
+    text += ammeter("aci") + ammeter("acq")
+    text += "".join(instance(instances, name) for name in ("cwfip", "cwfin", "cwfqp", "cwfqn"))
+    return text + if_loads() + \
+        f"ikick tip tin pwl(0 0 0.1n {KICK} 0.2n 0)\nikickq tqp tqn pwl(0 0 0.1n {KICK} 0.2n 0)\n"
 
 
 def code_search(site, op):
@@ -227,18 +282,57 @@ def choose_code(frequencies):
     return int(np.argmin(np.abs(np.asarray(frequencies) - SEARCH_TARGET)))
 
 
-def oscillator(site, op, code=CODE):
-    # Start the oscillator block, then take the frozen states, means and currents from its last periods
+def code_margin(frequencies, code, target=SEARCH_TARGET):
+    # Shift in MHz of every reading, or of the target, before another code lies nearer the target
+    # A common shift m changes the distances of two codes on either side of the target by 2 m
+    # against each other, so the margin is half the lead of the chosen code over the next.
+    distances = np.abs(np.asarray(frequencies, dtype=float) - target)
+    others = np.delete(distances, code)
+    if len(distances) != CODES or not 0 <= code < CODES or np.any(others < distances[code]):
+        raise MeasurementError(f"code {code} is not the one nearest {target / 1e6:.2f} MHz")
+    return float(np.min(others - distances[code]) / 2 / 1e6)
+
+
+def oscillator_record(site, op, code=CODE, stop=OSCILLATOR_STOP):
+    # Start the oscillator block and return its record
     text = prelude("model block: oscillator transient", site) + supplies(code) + oscillator_fixture(op)
-    nets = HELD + ("ifip", "ifin", "ifqp", "ifqn")
-    text += CONTROL + f"tran 5p {OSCILLATOR_STOP:.6g}\n"
-    text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in nets)
-    text += "let ami = i(vami)\nlet amq = i(vamq)\nlet aci = i(vaci)\nlet acq = i(vacq)\n"
-    text += f"wrdata oscillator.dat {' '.join(nets)} ami amq aci acq\n.endc\n"
-    folder = simulate("oscillator", text, site)
-    wave = read_wave(os.path.join(folder, "oscillator.dat"), ("time",) + nets + ("ami", "amq", "aci", "acq"))
-    check_span(wave, folder, OSCILLATOR_STOP)
-    return dict(oscillator_states(wave, f"{folder}/oscillator.dat"), code=code)
+    folder = simulate("oscillator", text + oscillator_control(stop), site)
+    return read_oscillator(folder, stop)
+
+
+OSCILLATOR_NETS = HELD + ("ifip", "ifin", "ifqp", "ifqn")
+
+
+def oscillator_control(stop):
+    meters = tuple(meter for meter, _, _ in AMMETERS)
+    text = CONTROL + f"tran 5p {stop:.6g}\n"
+    text += "".join(f"let {net} = v({'xcore.' + net if net in GATES else net})\n" for net in OSCILLATOR_NETS)
+    text += "".join(f"let {meter} = i(v{meter})\n" for meter in meters)
+    return text + f"wrdata oscillator.dat {' '.join(OSCILLATOR_NETS + meters)}\n.endc\n"
+
+
+def read_oscillator(folder, stop):
+    path = os.path.join(folder, "oscillator.dat")
+    wave = read_wave(path, ("time",) + OSCILLATOR_NETS + tuple(meter for meter, _, _ in AMMETERS))
+    check_span(wave, folder, stop)
+    return wave, path
+
+
+def oscillator(site, op, code=CODE):
+    # Frozen states, means and currents from the last periods of the oscillator block
+    wave, path = oscillator_record(site, op, code)
+    return dict(oscillator_states(wave, path), code=code)
+
+
+def state_moments(stop, period):
+    # Middle of each state's interval in the last LO period before stop
+    return stop - period + (np.arange(STATES) + 0.5) * period / STATES
+
+
+def tail_currents(means):
+    # Current that M1 and the coupling-tail sink draw from each tail
+    # Each ammeter runs from the sink to the tail, so it reads that current as negative.
+    return {tail: -means[meter] for meter, _, tail in AMMETERS}
 
 
 def oscillator_states(wave, label):
@@ -255,8 +349,9 @@ def oscillator_states(wave, label):
         if late < rx.SWING_LIMIT:
             raise MeasurementError(f"{label}: {name} tank swings {late * 1e3:.1f} mV, nothing oscillates")
         if abs(late - early) > SETTLE_CHECK * late:
-            raise MeasurementError(f"{label}: {name} tank amplitude moves from {early * 1e3:.1f} to "
-                                   f"{late * 1e3:.1f} mV over the read window, not settled")
+            raise MeasurementError(f"{label}: {name} tank amplitude moves from {early * 1e3:.2f} to "
+                                   f"{late * 1e3:.2f} mV over the read window, more than the "
+                                   f"{SETTLE_CHECK * 100:.1f} percent of a settled block")
     f_q = spectra.crossing_frequency(time, tank_q, start, stop)
     f_i = spectra.crossing_frequency(time, tank_i, start, stop)
     if abs(f_q - f_i) > rx.LOCK_SPREAD * f_i:
@@ -267,8 +362,8 @@ def oscillator_states(wave, label):
 
     nets = [name for name in wave if name != "time"]
     means = {net: spectra.mean(time, wave[net], start, stop) for net in nets}
-    moments = stop - period + (np.arange(STATES) + 0.5) * period / STATES
-    states = [{net: float(np.interp(moment, time, wave[net])) for net in HELD} for moment in moments]
+    states = [{net: float(np.interp(moment, time, wave[net])) for net in HELD}
+              for moment in state_moments(stop, period)]
     lags = []
     for gate, drive in (("kia", "tqp"), ("kib", "tqn"), ("kqa", "tin"), ("kqb", "tip")):
         ratio = spectra.phasor(time, wave[gate] - means[gate], f_i, start, stop) / \
@@ -277,8 +372,7 @@ def oscillator_states(wave, label):
     swing = min(spectra.amplitude(time, tank_i, start, stop), spectra.amplitude(time, tank_q, start, stop))
     return {"f_lo": f_i, "phase": phase, "means": means, "states": states, "swing": swing,
             "coupling_lag": float(np.mean(lags)),
-            "currents": {"taili": -means["ami"], "tailq": -means["amq"],
-                         "ctaili": -means["aci"], "ctailq": -means["acq"]}}
+            "currents": tail_currents(means)}
 
 
 # the open receiver with chosen nets held
@@ -349,29 +443,46 @@ def admittances(site, op, oscillator_run):
     text = prelude("model block: frozen switching states, admittance matrices", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=states[0])
+    folder = simulate("states", text + state_control(states, f_a), site)
+    return {"f": f_a, "time_variant": read_time_variant(folder, len(states))}
+
+
+def state_control(states, f_a):
+    # One AC run at f_a for each state and excitation, appended to states.dat
     columns, names = current_columns()
-    text += CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
+    text = CONTROL.replace("set wr_vecnames\n", "") + "set appendwrite\noption noopiter\n"
     for state in states:
         text += state_alters(state)
         for group in EXCITATIONS:
             text += "".join(f"alter @vf{net}[acmag] = {1 if net in group else 0}\n" for net in HELD)
             text += f"ac lin 1 {f_a:.9g} {f_a:.9g}\n" + columns + f"wrdata states.dat {' '.join(names)}\n"
             text += "destroy all\n"
-    text += ".endc\n"
-    folder = simulate("states", text, site)
+    return text + ".endc\n"
+
+
+def read_time_variant(folder, count):
+    path = os.path.join(folder, "states.dat")
+    return time_variant_matrices(state_currents(read_rows(path, 1 + 2 * len(HELD)), count, path))
+
+
+def state_currents(data, count, label):
+    # Complex current into every held net for each state and excitation, from the rows of states.dat
+    if data.shape[0] != count * len(EXCITATIONS):
+        raise MeasurementError(f"{label}: {data.shape[0]} rows, expected {count * len(EXCITATIONS)}")
+    return (data[:, 1::2] + 1j * data[:, 2::2]).reshape(count, len(EXCITATIONS), len(HELD))
+
+
+def time_variant_matrices(currents):
+    # Each state's admittance matrix less the off state's (the last), row the net that takes the
+    # current and column the driven net
     count = len(HELD)
-    data = read_rows(os.path.join(folder, "states.dat"), 1 + 2 * count)
-    if data.shape[0] != len(states) * len(EXCITATIONS):
-        raise MeasurementError(f"{folder}/states.dat: {data.shape[0]} rows, "
-                               f"expected {len(states) * len(EXCITATIONS)}")
-    values = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(len(states), len(EXCITATIONS), count)
-    difference = values[:-1] - values[-1][None]
-    matrices = np.zeros((len(states) - 1, count, count), dtype=complex)
+    difference = currents[:-1] - currents[-1][None]
+    matrices = np.zeros((len(currents) - 1, count, count), dtype=complex)
     for run, group in enumerate(EXCITATIONS):
         for net in group:
             rows = [HELD.index(other) for other in (CELL_NETS[cell_of(net)] if len(group) > 1 else HELD)]
             matrices[:, rows, HELD.index(net)] = difference[:, run, rows]
-    return {"f": f_a, "time_variant": matrices}
+    return matrices
 
 
 def linear_sweep(site, op, oscillator_run, highest):
@@ -381,33 +492,55 @@ def linear_sweep(site, op, oscillator_run, highest):
     text = prelude("model block: time-invariant network of the held nodes", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held=off_state(oscillator_run), rf_ac=True)
+    folder = simulate("sweep", text + sweep_control(stop), site)
+    return read_sweep(folder)
+
+
+def sweep_columns():
     columns, names = current_columns()
     for cell, (positive_net, negative_net) in zip("iq", IF_PAIRS):
         columns += f"let vr_{cell} = real(v({positive_net}) - v({negative_net}))\n" \
                    f"let vi_{cell} = imag(v({positive_net}) - v({negative_net}))\n"
         names += [f"vr_{cell}", f"vi_{cell}"]
-    text += CONTROL + "option noopiter\n"
+    return columns, names
+
+
+def sweep_control(stop):
+    # One swept AC run for each held net and for the RF source, each to its own file
+    columns, names = sweep_columns()
+    text = CONTROL + "option noopiter\n"
     for excited in HELD + ("rf",):
         text += "".join(f"alter @vf{net}[acmag] = {1 if net == excited else 0}\n" for net in HELD)
         text += f"alter @vs[acmag] = {1 if excited == 'rf' else 0}\n"
         text += f"ac dec {SWEEP_POINTS_PER_DECADE} {SWEEP_LOW:.6g} {stop:.6g}\n" + columns
         text += f"wrdata sweep_{excited}.dat {' '.join(names)}\ndestroy all\n"
-    text += ".endc\n"
-    folder = simulate("sweep", text, site)
+    return text + ".endc\n"
+
+
+def read_sweep(folder):
+    names = ("frequency",) + tuple(sweep_columns()[1])
+    waves = {excited: read_wave(os.path.join(folder, f"sweep_{excited}.dat"), names, "frequency")
+             for excited in HELD + ("rf",)}
+    return sweep_network(waves, folder)
+
+
+def sweep_network(waves, label):
+    # Admittance matrices, RF currents and IF transfers from one sweep for each excitation
     count = len(HELD)
     frequency = None
     currents, transfers = [], []
     for excited in HELD + ("rf",):
-        wave = read_wave(os.path.join(folder, f"sweep_{excited}.dat"), ("frequency",) + tuple(names), "frequency")
+        wave = waves[excited]
         if frequency is None:
             frequency = wave["frequency"]
         elif len(wave["frequency"]) != len(frequency) or not np.allclose(wave["frequency"], frequency):
-            raise MeasurementError(f"{folder}: sweeps disagree in frequency")
+            raise MeasurementError(f"{label}: sweeps disagree in frequency")
         currents.append(np.column_stack([wave[f"yr_{net}"] + 1j * wave[f"yi_{net}"] for net in HELD]))
         transfers.append(np.column_stack([wave[f"vr_{cell}"] + 1j * wave[f"vi_{cell}"] for cell in "iq"]))
-    # matrices[f] column j is node j's excitation; the last excitation is the RF source (1 V EMF)
+    # matrices[f] column j is node j's excitation. The last excitation is the RF source (1 V EMF),
+    # whose short-circuit current into each held net is what its holding source takes back.
     matrices = np.stack(currents[:count], axis=2)
-    return {"frequency": frequency, "admittance": matrices, "rf": currents[count],
+    return {"frequency": frequency, "admittance": matrices, "rf": -currents[count],
             "transfer": np.stack(transfers[:count], axis=2), "rf_transfer": transfers[count]}
 
 
@@ -493,17 +626,16 @@ def tank_noise(site, op, oscillator_run, offset):
 
 # tank
 
-def tank(site, op, oscillator_run):
+def tank(site, op, oscillator_run, low, high, points=TANK_POINTS, name="tank"):
     # Differential impedance of cell I's tank with the core's tails lifted to vdd (pairs off, gates free)
     text = prelude("model block: tank", site)
     text += supplies(oscillator_run["code"])
     text += receiver_instance(op, held={net: site["vdd"] for net in TAILS})
     text += "itank xdut.tin xdut.tip dc 0 ac 1\n" + CONTROL
-    f_lo = oscillator_run["f_lo"]
-    text += f"ac lin {TANK_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
+    text += f"ac lin {points} {low:.9g} {high:.9g}\n"
     text += "let zr = real(v(xdut.tip) - v(xdut.tin))\nlet zi = imag(v(xdut.tip) - v(xdut.tin))\n"
     text += "wrdata tank.dat zr zi\n.endc\n"
-    folder = simulate("tank", text, site)
+    folder = simulate(name, text, site)
     return read_wave(os.path.join(folder, "tank.dat"), ("frequency", "zr", "zi"), "frequency")
 
 
@@ -521,7 +653,7 @@ def mismatch_header(site):
     return path
 
 
-def mismatch(site, op, oscillator_run):
+def mismatch(site, op, oscillator_run, low, high):
     # Tank impedance of both cells in each of 20 receivers, every device drawn once
     text = prelude("model block: tank mismatch", site, mismatch_header(site))
     text += supplies(oscillator_run["code"])
@@ -530,8 +662,7 @@ def mismatch(site, op, oscillator_run):
         text += receiver_instance(op, suffix, held={net: site["vdd"] for net in TAILS})
         text += f"iti{suffix} xdut{suffix}.tin xdut{suffix}.tip dc 0 ac 1\n"
         text += f"itq{suffix} xdut{suffix}.tqn xdut{suffix}.tqp dc 0 ac 1\n"
-    f_lo = oscillator_run["f_lo"]
-    text += CONTROL + "option noopiter\n" + f"ac lin {MISMATCH_POINTS} {f_lo * (1 - TANK_SPAN):.9g} {f_lo * (1 + TANK_SPAN):.9g}\n"
+    text += CONTROL + "option noopiter\n" + f"ac lin {MISMATCH_POINTS} {low:.9g} {high:.9g}\n"
     columns = []
     for sample in range(SAMPLES):
         for cell, (positive_net, negative_net) in (("i", ("tip", "tin")), ("q", ("tqp", "tqn"))):
@@ -550,7 +681,7 @@ def mismatch(site, op, oscillator_run):
 def comparison(site, f_lo, code):
     # The receiver at the model's code with a -50 dBm tone 20 MHz above the oscillator block's LO
     f_rf = f_lo + COMPARISON_IF
-    stop = COMPARISON_SETTLE + 2 / COMPARISON_IF
+    stop = comparison_stop()
     bits = [(code >> bit) & 1 for bit in range(3)]
     text = prelude("model comparison: whole receiver with an RF tone", site)
     text += "vvdd vdd 0 {vdd}\n" f"iiref vdd iref {IREF}\n" f"vcm vcmr 0 {{vdd-{VCM_DROP}}}\nrcm vcmr vcmref 50\n"
@@ -568,4 +699,23 @@ def comparison(site, f_lo, code):
     wave = read_wave(os.path.join(folder, "comparison.dat"), rx.WAVE)
     check_span(wave, folder, stop)
     rx.check_operating_point(wave, folder)
-    return rx.conversion(wave, f_rf, COMPARISON_EMF / 2, "model comparison")
+    return comparison_reading(wave, f_lo, f_rf)
+
+
+def comparison_stop():
+    return COMPARISON_SETTLE + 2 / (COMPARISON_IF - COMPARISON_LO_ABOVE)
+
+
+def comparison_reading(wave, f_lo, f_rf):
+    # The transistors' gain over the last two IF periods, refused when they reach into the settle
+    time = wave["time"]
+    f_receiver = spectra.crossing_frequency(time, rx.tanks(wave)[0], time[-1] - rx.SETTLE, time[-1])
+    limit = (f"the receiver's LO at {f_receiver / 1e6:.3f} MHz sits {(f_receiver - f_lo) / 1e6:+.3f} MHz "
+             f"from the oscillator block's, and the comparison record holds two IF periods after its "
+             f"{COMPARISON_SETTLE * 1e9:.0f} ns settle for at most {COMPARISON_LO_ABOVE / 1e6:+.1f} MHz")
+    if f_receiver - f_lo > COMPARISON_LO_ABOVE:
+        raise MeasurementError(f"model comparison: {limit}")
+    reading = rx.conversion(wave, f_rf, COMPARISON_EMF / 2, "model comparison")
+    if reading["start"] < COMPARISON_SETTLE * (1 - 1e-6):
+        raise MeasurementError(f"model comparison: window starts at {reading['start'] * 1e9:.2f} ns; {limit}")
+    return dict(reading, lo_offset=reading["f_lo"] - f_lo)
