@@ -159,10 +159,25 @@ def write_curve(folder, curve, transistors):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
-def measure(folder):
+def site_of(folder):
     site = blocks.corner()
     if os.path.abspath(folder) != os.path.abspath(site["folder"]):
         raise MeasurementError(f"run folder {folder} is not SIGNOFF_DIR")
+    return site
+
+
+def prediction(folder):
+    # The model's figures alone, with no transistor run of the whole receiver (blind predictions)
+    try:
+        figures, _ = predict(site_of(folder))
+    except ltv.ModelError as error:
+        raise MeasurementError(str(error)) from None
+    figures.pop("curve")
+    return figures
+
+
+def measure(folder):
+    site = site_of(folder)
     try:
         figures, network = predict(site)
         # compare with the one whole-receiver transient, at the IF that it shows
@@ -186,4 +201,8 @@ def measure(folder):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--predict-only"]:
+        sys.exit(run("model", prediction))
+    if sys.argv[1:]:
+        sys.exit(f"model: unknown arguments {' '.join(sys.argv[1:])}; the one option is --predict-only")
     sys.exit(run("model", measure))
