@@ -13,6 +13,8 @@ IF_NODES = ("ifip", "ifin", "ifqp", "ifqn")
 WAVE = ("time",) + TANKS + IF_NODES + ("taili", "tailq", "src", "idd")
 CODES = 8
 SEARCH_TARGET = 2.442e9
+# With the tone placed from the main run's own LO reading, the IF must land within this share of fif
+IF_BAND = 0.1
 # A latched pair puts its whole current, about 1.4 mA, on one side: 1.4 mA x 180 ohm = 252 mV
 # between the IF nodes. A quarter of that, 63 mV, still refuses a latch, while mismatch alone has
 # put up to 16 mV there in samples that oscillate and lock.
@@ -23,6 +25,8 @@ LOCK_SPREAD = 1e-3
 PERIOD_SPREAD = 0.1
 IF_ESTIMATES = 4
 STRESS_FILE = "rx_stress.dat"
+MAIN_SCALARS = ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "code_fixed", "fif", "tone_from_reading",
+                "f_lo_read", "t_read", "t_settle", "t_stop")
 
 
 def device_terminals():
@@ -201,34 +205,71 @@ def conversion(wave, f_rf, v_avail, label):
     }
 
 
-def check_search(search, code, path):
-    if code != round(code) or not 0 <= code < CODES:
-        raise MeasurementError(f"{path}: code {code:g} is not a bank code")
-    if search["code"] != code:
-        raise MeasurementError(f"{path}: search picked code {search['code']:g}, main run used {code:g}")
+def code_margin(frequencies, code):
+    # Half the least amount by which another code reads farther from the target than the chosen one
+    distance = np.abs(np.asarray(frequencies, dtype=float) - SEARCH_TARGET)
+    others = np.delete(distance, int(code))
+    return float(np.min(others - distance[int(code)]) / 2)
+
+
+def check_search(search, code, path, fixed=False):
+    # Check the search's own choice and, unless the main run's code was given, that the main run used it
+    for name, value in (("main run's code", code), ("search's code", search["code"])):
+        if value != round(value) or not 0 <= value < CODES:
+            raise MeasurementError(f"{path}: {name} {value:g} is not a bank code")
+    chosen = int(search["code"])
+    if chosen != code and not fixed:
+        raise MeasurementError(f"{path}: search picked code {chosen}, main run used {code:g}")
     frequencies = np.array([search[f"f_code{index}"] for index in range(CODES)])
     if np.any(frequencies <= 0):
         raise MeasurementError(f"{path}: a code has no LO frequency")
     nearest = int(np.argmin(np.abs(frequencies - SEARCH_TARGET)))
-    if nearest != code:
+    if nearest != chosen:
         raise MeasurementError(
             f"{path}: code {nearest} ({frequencies[nearest] / 1e6:.2f} MHz) is nearer "
-            f"{SEARCH_TARGET / 1e6:.0f} MHz than the chosen code {int(code)}")
-    progress(f"search: code {int(code)} at {frequencies[int(code)] / 1e6:.2f} MHz")
+            f"{SEARCH_TARGET / 1e6:.0f} MHz than the chosen code {chosen}")
+    margin = code_margin(frequencies, chosen)
+    progress(f"search: code {chosen} at {frequencies[chosen] / 1e6:.2f} MHz, "
+             f"{margin / 1e6:.3f} MHz from the nearest code boundary"
+             + (f", main run at the given code {int(code)}" if fixed else ""))
+    return margin / 1e6
+
+
+def check_placement(figures, scalars, label):
+    # Refuse an IF outside the band about fif when the tone was placed from the main run's own LO reading
+    if not scalars["tone_from_reading"]:
+        return
+    fif = scalars["fif"] / 1e6
+    if abs(figures["if_mhz"] - fif) > IF_BAND * fif:
+        raise MeasurementError(
+            f"{label}: IF {figures['if_mhz']:.4f} MHz is not within {IF_BAND * 100:.0f} percent of "
+            f"fif {fif:.4f} MHz (LO read at {scalars['f_lo_read'] / 1e6:.3f} MHz, "
+            f"{figures['lo_mhz']:.3f} MHz over the analysed window)")
 
 
 def measure(folder):
     wave_path = os.path.join(folder, "rx_main.dat")
     scalar_path = os.path.join(folder, "rx_main.txt")
     search_path = os.path.join(folder, "rx_search.txt")
-    scalars = read_scalars(scalar_path, ("f_rf", "v_avail", "vdd", "p_ref_w", "code", "t_settle", "t_stop"))
+    scalars = read_scalars(scalar_path, MAIN_SCALARS)
+    for name in ("code_fixed", "tone_from_reading"):
+        if scalars[name] not in (0, 1):
+            raise MeasurementError(f"{scalar_path}: {name} is {scalars[name]:g}, not 0 or 1")
     search = read_scalars(search_path, ("code",) + tuple(f"f_code{index}" for index in range(CODES)))
-    check_search(search, scalars["code"], search_path)
+    margin = check_search(search, scalars["code"], search_path, bool(scalars["code_fixed"]))
     progress(f"rx: reading {wave_path}")
     wave = read_wave(wave_path, WAVE)
     check_span(wave, wave_path, scalars["t_stop"])
     check_operating_point(wave, wave_path)
     figures = main_figures(wave, scalars, "rx")
+    check_placement(figures, scalars, "rx")
+    figures.update({
+        "code": int(scalars["code"]),
+        "search_code": int(search["code"]),
+        "code_margin_mhz": margin,
+        "search_error_mhz": figures["lo_mhz"] - search[f"f_code{int(scalars['code'])}"] / 1e6,
+        "lo_read_error_mhz": figures["lo_mhz"] - scalars["f_lo_read"] / 1e6,
+    })
 
     # Take the device voltages over the whole main run
     stress_path = os.path.join(folder, STRESS_FILE)

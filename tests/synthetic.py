@@ -114,3 +114,14 @@ def parse_figures(stdout):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
+
+
+def rx_main_scalars(code_fixed=0, fif=20e6, tone_from_reading=0, f_lo_read=F_LO, t_read=60e-9, **options):
+    # The main run's record as bench rx writes it, with the code's origin and the tone's placement
+    return {**rx_scalars(**options), "code_fixed": code_fixed, "fif": fif, "tone_from_reading": tone_from_reading,
+            "f_lo_read": f_lo_read, "t_read": t_read}
+
+
+def search_readings(frequencies, code):
+    # A search record from the reading of every code, in Hz
+    return {**{f"f_code{index}": value for index, value in enumerate(frequencies)}, "code": code}

@@ -8,8 +8,8 @@ import pytest
 import synthetic
 from kagami import rx
 from kagami.records import MeasurementError
-from synthetic import (F_LO, F_RF, V_AVAIL, parse_figures, receiver, run_module, rx_scalars,
-                       search_scalars, time_grid, write_scalars, write_wave)
+from synthetic import (F_LO, F_RF, V_AVAIL, parse_figures, receiver, run_module, rx_main_scalars,
+                       search_readings, search_scalars, time_grid, write_scalars, write_wave)
 
 STOP = 160e-9
 TWO_OVER_PI_DB = 20 * math.log10(2 / math.pi)
@@ -28,13 +28,13 @@ def stress_columns(stop, peaks=None):
 
 
 def write_rx(folder, columns, scalars=None, search=None, peaks=None):
-    synthetic.write_rx(folder, columns, scalars, search)
+    synthetic.write_rx(folder, columns, scalars or rx_main_scalars(t_stop=columns["time"][-1]), search)
     write_wave(os.path.join(folder, rx.STRESS_FILE), stress_columns(columns["time"][-1], peaks))
 
 
-def rx_case(folder, stop=STOP, uniform=False, scalars=None, peaks=None, **options):
+def rx_case(folder, stop=STOP, uniform=False, scalars=None, peaks=None, search=None, **options):
     columns = receiver(time_grid(stop, uniform=uniform), **options)
-    write_rx(str(folder), columns, scalars, peaks=peaks)
+    write_rx(str(folder), columns, scalars, search, peaks=peaks)
     return columns
 
 
@@ -77,9 +77,9 @@ def test_non_uniform_grid_gives_same_answers(tmp_path):
 def test_gain_reference_is_available_voltage(tmp_path):
     # The receiver sees EMF/2 from a matched 50 ohm source, so an EMF reference reads 6 dB low
     emf = 2 * V_AVAIL
-    rx_case(tmp_path, v_avail=emf / 2, scalars=rx_scalars(v_avail=emf / 2))
+    rx_case(tmp_path, v_avail=emf / 2, scalars=rx_main_scalars(v_avail=emf / 2))
     available = rx.measure(str(tmp_path))["conv_gain_db"]
-    write_scalars(os.path.join(tmp_path, "rx_main.txt"), rx_scalars(v_avail=emf))
+    write_scalars(os.path.join(tmp_path, "rx_main.txt"), rx_main_scalars(v_avail=emf))
     against_emf = rx.measure(str(tmp_path))["conv_gain_db"]
     assert available == pytest.approx(TWO_OVER_PI_DB, abs=0.02)
     assert available - against_emf == pytest.approx(20 * math.log10(2), abs=0.01)
@@ -136,7 +136,7 @@ def test_no_oscillation_fails(tmp_path, swing):
 
 
 def test_truncated_record_fails(tmp_path):
-    rx_case(tmp_path, scalars=rx_scalars(t_stop=200e-9))
+    rx_case(tmp_path, scalars=rx_main_scalars(t_stop=200e-9))
     with pytest.raises(MeasurementError, match="truncated"):
         rx.measure(str(tmp_path))
 
@@ -153,22 +153,22 @@ def test_record_cut_mid_line_fails(tmp_path):
 
 
 def test_record_shorter_than_two_if_periods_fails(tmp_path):
-    rx_case(tmp_path, stop=140e-9, scalars=rx_scalars(t_stop=140e-9))
+    rx_case(tmp_path, stop=140e-9, scalars=rx_main_scalars(t_stop=140e-9))
     with pytest.raises(MeasurementError, match="shorter than two IF periods"):
         rx.measure(str(tmp_path))
 
 
 def test_window_before_settling_time_fails(tmp_path):
     # Two periods of the 19.7 MHz IF reach back to 58.5 ns of the 160 ns record
-    rx_case(tmp_path, scalars=rx_scalars(t_settle=60e-9))
+    rx_case(tmp_path, scalars=rx_main_scalars(t_settle=60e-9))
     with pytest.raises(MeasurementError, match="before the settling time of 60.00 ns"):
         rx.measure(str(tmp_path))
-    rx_case(tmp_path, scalars=rx_scalars(t_settle=58e-9))
+    rx_case(tmp_path, scalars=rx_main_scalars(t_settle=58e-9))
     rx.measure(str(tmp_path))
 
 
 def test_missing_settling_time_fails(tmp_path):
-    scalars = rx_scalars()
+    scalars = rx_main_scalars()
     del scalars["t_settle"]
     rx_case(tmp_path, scalars=scalars)
     with pytest.raises(MeasurementError, match="no t_settle"):
@@ -177,7 +177,7 @@ def test_missing_settling_time_fails(tmp_path):
 
 def test_non_coherent_record_fails(tmp_path):
     # The bench claims an RF 1 MHz above the tone that was applied, so the window misses the IF period
-    rx_case(tmp_path, scalars=rx_scalars(f_rf=F_RF + 1e6))
+    rx_case(tmp_path, scalars=rx_main_scalars(f_rf=F_RF + 1e6))
     with pytest.raises(MeasurementError, match="between the two IF periods"):
         rx.measure(str(tmp_path))
 
@@ -192,7 +192,7 @@ def test_incoherent_lo_on_if_moves_little(tmp_path):
 
 
 def test_rf_below_lo_fails(tmp_path):
-    rx_case(tmp_path, f_rf=F_LO - 20e6, scalars=rx_scalars(f_rf=F_LO - 20e6))
+    rx_case(tmp_path, f_rf=F_LO - 20e6, scalars=rx_main_scalars(f_rf=F_LO - 20e6))
     with pytest.raises(MeasurementError, match="not above the LO"):
         rx.measure(str(tmp_path))
 
@@ -293,10 +293,103 @@ def test_search_and_main_codes_must_agree(tmp_path):
 
 
 def test_search_must_pick_nearest_code(tmp_path):
-    rx_case(tmp_path, scalars=rx_scalars(code=4))
+    rx_case(tmp_path, scalars=rx_main_scalars(code=4))
     write_scalars(os.path.join(tmp_path, "rx_search.txt"), {**search_scalars(code=3), "code": 4})
     with pytest.raises(MeasurementError, match="code 3 .* is nearer"):
         rx.measure(str(tmp_path))
+
+
+# Search readings at ff_hot: codes 3 and 2 straddle the target, 0.16 MHz from their boundary
+FF_HOT_SEARCH = [2577.33e6, 2520.4e6, 2465.65e6, 2418.67e6, 2366.1e6, 2322.9e6, 2279.8e6, 2241.6e6]
+
+
+def test_code_margin_known_answer():
+    assert rx.code_margin(FF_HOT_SEARCH, 3) == pytest.approx(0.16e6, abs=1.0)
+
+
+def test_code_margin_takes_the_nearest_rival():
+    # Code 3 reads 1 MHz from the target; code 4 is 39 MHz away, code 2 41 MHz, so the margin is 19 MHz
+    readings = [2.442e9 + (3 - index) * 40e6 + 1e6 for index in range(8)]
+    assert rx.code_margin(readings, 3) == pytest.approx(19e6, abs=1.0)
+
+
+def test_code_margin_is_printed_in_mhz(tmp_path):
+    rx_case(tmp_path, search=search_readings(FF_HOT_SEARCH, 3))
+    figures = rx.measure(str(tmp_path))
+    assert figures["code_margin_mhz"] == pytest.approx(0.16, abs=1e-6)
+    assert figures["code"] == 3
+    assert figures["search_code"] == 3
+
+
+def test_fixed_code_is_accepted(tmp_path):
+    # The search picks code 3, and the main run ran at code 2 because the caller gave it
+    rx_case(tmp_path, scalars=rx_main_scalars(code=2, code_fixed=1), search=search_readings(FF_HOT_SEARCH, 3))
+    figures = rx.measure(str(tmp_path))
+    assert figures["code"] == 2
+    assert figures["search_code"] == 3
+    assert figures["code_margin_mhz"] == pytest.approx(0.16, abs=1e-6)
+
+
+def test_silent_code_mismatch_is_refused(tmp_path):
+    rx_case(tmp_path, scalars=rx_main_scalars(code=2, code_fixed=0), search=search_readings(FF_HOT_SEARCH, 3))
+    with pytest.raises(MeasurementError, match="search picked code 3, main run used 2"):
+        rx.measure(str(tmp_path))
+
+
+def test_fixed_code_still_needs_the_nearest_search_choice(tmp_path):
+    rx_case(tmp_path, scalars=rx_main_scalars(code=2, code_fixed=1), search=search_readings(FF_HOT_SEARCH, 2))
+    with pytest.raises(MeasurementError, match="code 3 .* is nearer"):
+        rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name, value", [("code_fixed", 2), ("tone_from_reading", 0.5)])
+def test_flags_must_be_zero_or_one(tmp_path, name, value):
+    rx_case(tmp_path, scalars={**rx_main_scalars(), name: value})
+    with pytest.raises(MeasurementError, match=f"{name} is .*, not 0 or 1"):
+        rx.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["code_fixed", "tone_from_reading", "f_lo_read", "fif"])
+def test_missing_record_field_fails(tmp_path, name):
+    scalars = rx_main_scalars()
+    del scalars[name]
+    rx_case(tmp_path, scalars=scalars)
+    with pytest.raises(MeasurementError, match=f"no {name}"):
+        rx.measure(str(tmp_path))
+
+
+def test_reading_and_search_errors_with_their_sign(tmp_path):
+    # The LO runs 0.3 MHz over the main run's reading and 0.9 MHz under the search's reading of code 3
+    search = search_readings([F_LO + (3 - index) * 45e6 + 0.9e6 for index in range(8)], 3)
+    rx_case(tmp_path, scalars=rx_main_scalars(f_lo_read=F_LO - 0.3e6), search=search)
+    figures = rx.measure(str(tmp_path))
+    assert figures["lo_read_error_mhz"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["search_error_mhz"] == pytest.approx(-0.9, abs=2e-3)
+
+
+def test_search_error_is_of_the_main_code(tmp_path):
+    search = search_readings([F_LO + (3 - index) * 45e6 + 0.9e6 for index in range(8)], 3)
+    rx_case(tmp_path, scalars=rx_main_scalars(code=2, code_fixed=1), search=search)
+    assert rx.measure(str(tmp_path))["search_error_mhz"] == pytest.approx(-45.9, abs=2e-3)
+
+
+@pytest.mark.parametrize("ratio", [1.095, 0.905])
+def test_placed_tone_inside_the_band_passes(tmp_path, ratio):
+    # The synthetic IF is 19.7 MHz; a tone placed from the reading may miss fif by up to a tenth of fif
+    rx_case(tmp_path, scalars=rx_main_scalars(fif=19.7e6 / ratio, tone_from_reading=1))
+    assert rx.measure(str(tmp_path))["if_mhz"] == pytest.approx(19.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [1.105, 0.895])
+def test_placed_tone_outside_the_band_fails(tmp_path, ratio):
+    rx_case(tmp_path, scalars=rx_main_scalars(fif=19.7e6 / ratio, tone_from_reading=1))
+    with pytest.raises(MeasurementError, match=r"IF 19\.7000 MHz is not within 10 percent of fif"):
+        rx.measure(str(tmp_path))
+
+
+def test_tone_from_the_search_is_not_held_to_the_band(tmp_path):
+    rx_case(tmp_path, scalars=rx_main_scalars(fif=25e6, tone_from_reading=0))
+    assert rx.measure(str(tmp_path))["if_mhz"] == pytest.approx(19.7, abs=1e-3)
 
 
 def test_supply_current_sign(tmp_path):
