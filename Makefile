@@ -6,7 +6,8 @@ JOBS ?= $(shell nproc)
 BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
-.PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict
+.PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict \
+	search-error rx-if1
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -87,3 +88,16 @@ pending:
 # model predictions on two changed designs, each on its own copy, then bench rx on each copy
 model-predict:
 	python3 -m study.model_predict
+
+# bank code search against the searched code held 400 ns from power-up, at every corner
+# The commit is taken before the run, because signoff empties the folder first.
+search-error: layout
+	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	signoff sim signoff/dev_search_error.toml search_error --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/search-error; \
+	status=$$?; echo "$$commit" > build/search-error/commit.txt; \
+	for corner in tt ss_cold ff_hot; do echo "search_error at $$corner, commit $$commit:"; cat build/search-error/spec/search_error/$$corner/post.log; done; \
+	exit $$status
+
+# bench model at tt, then bench rx at a 1 MHz IF at the model's code, with both gains and codes
+rx-if1: layout
+	python3 -m study.rx_if1
