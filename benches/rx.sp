@@ -59,8 +59,8 @@ option numdgt=10
 
 * search every code at vtune 0.6 V
 * Each code is read over 10 cycles from 8 ns after its step, which ends by 13 ns at the lowest LO.
-* The reading sits up to 1.02 MHz above the LO that the code settles to when held from power-up,
-* mostly the receiver's drift after power-up (the search error in the design notes).
+* The reading sits from 0.10 MHz under to 1.02 MHz over the LO that the code settles to when held
+* from power-up, mostly the receiver's own drift after power-up (the search error in the design notes).
 tran 10p 120n
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
 let fcodes = vector(8)
@@ -95,8 +95,8 @@ if main > 7 | main <> floor(main)
 end
 
 * place the tone
-* A tenth of fif above the search's worst error (1.1 MHz) keeps the tone fif above the search's
-* reading from the start. Otherwise the LO runs free until the main run reads it, and the tone is
+* A tenth of fif above 1.6 MHz, over the largest search error seen (1.53 MHz with 4.4 nH tank
+* inductors), keeps the tone fif above the search's reading from the start. Otherwise the LO runs free until the main run reads it, and the tone is
 * placed fif above that reading. The main run reads 100 cycles, which end within 50 ns at any LO
 * over 2 GHz: from the settle's end with the tone on, or from 250 ns, after which the held LO moves
 * by at most +0.008 MHz at any corner.
@@ -105,7 +105,7 @@ let frf = flo + fif
 let fromread = 0
 let tread = tsettle
 let rfon = 1
-if fif <= 11e6
+if fif <= 16e6
   let fromread = 1
   let tread = 250n
   let rfon = 0
@@ -114,7 +114,8 @@ let tpause = tread + 50n
 
 * The run stops at the longest record that can still be analysed: two periods of half of fif
 * after the settle, or with the tone placed from the reading, two periods of the lowest IF
-* (10 percent under fif) after the tone's 20 ns settle.
+* (10 percent under fif) after the tone's settle. The 20 ns settle is nine time constants of the
+* pair gates' 69 MHz coupling corner, the slowest pole in the tone's path.
 let ttone = 20n
 let tceil = tsettle + 4 / fif
 if fromread
@@ -160,7 +161,7 @@ let fread = 100 / (tr1 - tr0)
 * size the record from the reading
 * With the tone on from the start, the LO over the analysed window sits 0.07 to 0.43 MHz under
 * this reading at every corner, so two periods of the IF read here hold the window. A tone placed
-* from the reading starts at the pause, and the LO may rise by 0.01 MHz after it.
+* from the reading starts at the pause, and the record allows the LO 0.01 MHz of rise after it.
 let tset = tsettle
 let iflow = frf - fread
 if fromread
