@@ -99,7 +99,7 @@ end
 * inductors), keeps the tone fif above the search's reading from the start. Otherwise the LO runs free until the main run reads it, and the tone is
 * placed fif above that reading. The main run reads 100 cycles, which end within 50 ns at any LO
 * over 2 GHz: from the settle's end with the tone on, or from 250 ns, after which the held LO moves
-* by at most +0.008 MHz at any corner.
+* by at most 0.006 MHz at any corner.
 let flo = fcodes[main]
 let frf = flo + fif
 let fromread = 0

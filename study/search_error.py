@@ -12,9 +12,12 @@ SLOT = 15e-9
 READ_DELAY = 8e-9
 READ_CYCLES = 10
 WINDOW = 20e-9
-# bench rx at 20 MHz: the 60 ns settle and two IF periods; at 1 MHz: its LO reading from 150 ns
+# bench rx at 20 MHz: the 60 ns settle and two IF periods, and its LO reading from the settle's end;
+# below 16 MHz: its LO reading from 250 ns, and the earlier starts that were weighed against it
 BENCH_WINDOW = (60e-9, 160e-9)
-PLACEMENT_READ = (150e-9, 200e-9)
+BENCH_FIF = 20e6
+READ_CYCLES_MAIN = 100
+PLACEMENT_STARTS = (150e-9, 200e-9, 250e-9)
 STEP_OFFSETS = np.arange(2, 11) * 1e-9
 
 
@@ -60,18 +63,31 @@ def measure(folder):
 
     # Compare the search with the held LO over the bench's windows
     bench = spectra.crossing_frequency(time, lo, *BENCH_WINDOW)
-    placement, _ = cycles_frequency(time, lo, PLACEMENT_READ[0], 100)
-    after = spectra.crossing_frequency(time, lo, PLACEMENT_READ[1], held_scalars["t_hold"])
     figures["error_bench_window_mhz"] = (bench - f_search) / 1e6
-    figures["f_read_150ns_mhz"] = placement / 1e6
-    figures["drift_after_200ns_mhz"] = (after - placement) / 1e6
-    tail = [value for (start, _), value in zip(windows, readings_held) if start >= PLACEMENT_READ[1]]
-    figures["drift_after_200ns_worst_mhz"] = max((value - placement for value in tail), key=abs) / 1e6
     progress(f"search reading {f_search / 1e6:.3f} MHz, held LO over {BENCH_WINDOW[0] * 1e9:.0f} to "
              f"{BENCH_WINDOW[1] * 1e9:.0f} ns {bench / 1e6:.3f} MHz ({figures['error_bench_window_mhz']:+.3f} MHz)")
-    progress(f"held LO over 100 cycles from 150 ns {placement / 1e6:.3f} MHz, from 200 ns to the end "
-             f"{after / 1e6:.3f} MHz ({figures['drift_after_200ns_mhz']:+.3f} MHz), worst 20 ns window after "
-             f"200 ns {figures['drift_after_200ns_worst_mhz']:+.3f} MHz")
+
+    # Size a 20 MHz record from the reading at the settle's end, as bench rx does, and read its window
+    settle = BENCH_WINDOW[0]
+    reading, _ = cycles_frequency(time, lo, settle, READ_CYCLES_MAIN)
+    end = settle + 2 / (f_search + BENCH_FIF - reading)
+    window = spectra.crossing_frequency(time, lo, settle, end)
+    figures["read_60ns_error_mhz"] = (window - reading) / 1e6
+    progress(f"held LO over {READ_CYCLES_MAIN} cycles from {settle * 1e9:.0f} ns {reading / 1e6:.3f} MHz, over the "
+             f"record's {settle * 1e9:.0f} to {end * 1e9:.1f} ns {window / 1e6:.3f} MHz "
+             f"({figures['read_60ns_error_mhz']:+.3f} MHz)")
+
+    # Follow the held LO after each reading that a tone could be placed from
+    for start in PLACEMENT_STARTS:
+        reading, end = cycles_frequency(time, lo, start, READ_CYCLES_MAIN)
+        later = [value for (first, _), value in zip(windows, readings_held) if first >= end]
+        rest = spectra.crossing_frequency(time, lo, end, held_scalars["t_hold"])
+        name = f"drift_after_{start * 1e9:.0f}ns"
+        figures[f"{name}_mhz"] = (rest - reading) / 1e6
+        figures[f"{name}_worst_mhz"] = max((value - reading for value in later), key=abs) / 1e6
+        progress(f"held LO over {READ_CYCLES_MAIN} cycles from {start * 1e9:.0f} ns {reading / 1e6:.3f} MHz, from "
+                 f"{end * 1e9:.1f} ns to the end {rest / 1e6:.3f} MHz ({figures[f'{name}_mhz']:+.3f} MHz), worst "
+                 f"later 20 ns window {figures[f'{name}_worst_mhz']:+.3f} MHz")
 
     # Compare each reading after the chosen code's step with the held code at the same time
     step = code * SLOT
