@@ -650,3 +650,119 @@ signoff sim at each corner on f1f614a). The thesis reports -112.6 dBc/Hz at
 1 MHz for its cell from periodic noise analysis with ideal passives
 ("Design of a low-power LNA-mixer-VCO cell for 2.4 GHz wireless
 communications", section 4.2.1). No circuit change was made for the row.
+
+Search error and the main run's record
+--------------------------------------
+
+Bench rx reads each bank code from 8 ns after its step, so the search reads
+code k from 15k + 8 ns after power-up, while the receiver's LO is still
+drifting. ``make search-error`` runs the search as bench rx does and
+then holds the chosen code from power-up for 400 ns with no tone, reading the
+LO in 20 ns windows. The held run is 400 ns long to pass bench rx's 20 MHz
+record and its 1 MHz reading, with 200 ns more to show the drift after that
+reading. The figures below are from ``make search-error`` on b944163. Each
+error is the held LO less the search's reading, so a negative error puts the
+IF above fif.
+
+========  ====  ==============  ==============  ==============  =========  =========
+corner    code  search (MHz)    held, 60 to     held, 380 to    error,     error,
+                                160 ns (MHz)    400 ns (MHz)    60 to 160  settled
+========  ====  ==============  ==============  ==============  =========  =========
+tt        3     2420.590        2419.819        2419.571        -0.771     -1.019
+ss_cold   2     2453.270        2453.398        2453.370        +0.128     +0.100
+ff_hot    3     2418.670        2418.040        2417.741        -0.630     -0.929
+========  ====  ==============  ==============  ==============  =========  =========
+
+Between the 20 to 40 ns window and the last one the held LO falls by 2.25,
+0.36 and 2.59 MHz at tt, ss_cold and ff_hot. It undershoots by 0.15, 0.04
+and 0.10 MHz between 140 and 180 ns and stays within 0.01 MHz of its last
+window from 260 ns on. The search error is therefore the receiver's drift
+after power-up.
+
+The bank bit's own settling was read by comparing the search with the held
+code over the same 10 cycles after the chosen code's step. From 8 ns after
+the step the search reads 0.40, 0.33 and 0.66 MHz under the held code. At tt
+and ff_hot the step to code 3 turns bit 0 on, its plates reach ground within
+2 ns, and the difference stays within 0.03 MHz of its 8 ns value from 6 to
+10 ns. That difference comes from the receiver's state after the earlier
+codes, not from the bit. At ss_cold the step to code 2 turns bit 0 off, and
+its PMOS pull-up lifts the mean of tank I's plate a0 to 1.00 V at 8 ns
+against 1.11 V in the held run. There the difference falls from -0.47 MHz at 6 ns to
+-0.18 MHz at 10 ns. The statement in the section on the length of the bench
+runs, that a code read 8 ns after its step lies within 0.45 MHz of its
+settled LO, is withdrawn. It compared two readings of the same stepped run.
+Against the settled LO the reading sits 1.02 MHz high, 0.10 MHz low and
+0.93 MHz high at tt, ss_cold and ff_hot.
+
+Bench rx prints the search's margin to its code boundary, code_margin_mhz:
+half the least amount by which another code reads farther from 2442 MHz than
+the chosen one. The search of the same runs gives 3.625, 14.030 and
+0.160 MHz. At ff_hot the margin is smaller than the search error, so a
+search read on the settled LO can choose code 2 there, as the design review
+found. You can fix the main run's code
+with ``--at code=N``. The search still runs, and bench rx prints its choice
+as search_code. Without the parameter, bench rx fails when the main run's
+code differs from the search's choice. With ``--at code=2`` at tt the
+receiver reads 16.913 dB at an IF of 21.25 MHz, while the search chooses
+code 3 (``signoff sim ... rx --corner tt --at code=2`` on bc18cae).
+
+The main run now sizes its own record. With the tone on from the start, it
+reads 100 LO cycles from the end of the 60 ns settle, pauses at 110 ns, and
+resumes to the settle plus two periods of the IF that this reading gives.
+In the held runs the LO over such a record sits 0.419, 0.067 and 0.428 MHz
+under the reading at tt, ss_cold and ff_hot, so the error has the same sign
+at every corner, and the record holds the analysed window with no allowance.
+On b944163 the record ends at 158.2 ns at tt, where it ended at 165.3 ns
+on 5966989, and bench rx reads 17.086 dB, 0.344 deg and 188.99 mV against
+17.081 dB, 0.387 deg and 188.72 mV there. The LO over the analysed window
+of bench rx sits 0.44 MHz under the reading at tt (lo_read_error_mhz). A run past the limit stops ngspice with an error that
+names it. The record may not run past two periods of half of fif after the
+settle, and the run fails when the search's reading misses the running LO by
+more than fif. Neither stop was met in the runs below.
+
+At fif of 16 MHz and under, the tone is placed from the main run's own
+reading, because a tenth of fif then falls under the largest search error
+seen, -1.53 MHz with 4.4 nH tank inductors (below). The LO runs free until
+the main run reads 100 cycles from 250 ns, the tone starts at 300 ns, and the
+record runs 20 ns more plus two periods of fif less 0.01 MHz. A reading from
+150 ns, as first planned, is followed by a rise of up to 0.146 MHz at tt,
+more than a tenth of a 1 MHz IF. From 200 ns the rise is 0.053 MHz, and from
+250 ns it stays within 0.006 MHz at every corner. Bench rx fails when the IF
+of such a run is not within 10 percent of fif.
+
+``make rx-if1`` runs bench model at tt and then bench rx at a 1 MHz IF at the
+model's code, through a configuration whose patience triples the time-out.
+On b944163 the model chose code 3 and predicts 17.319 dB at 1 MHz. Bench rx
+at code 3, which its own search chose as well, read the LO at 2419.57 MHz,
+placed the tone at 2420.57 MHz and analysed 383 to 2340 ns. The LO over that
+window sat 0.022 MHz under the reading, so the IF was 1.022 MHz. The gain was
+17.198 dB, so the model reads 0.120 dB high. The I/Q phase error was
+0.34 deg and the drop 188.3 mV. Bench rx by itself at that IF (``signoff sim
+... rx --corner tt --at fif=1e6`` with the deck of bc18cae, which places the
+tone in the same way) took 1072 CPU s, and its processes peaked at 2.5 GB of
+memory. The whole target took 24 minutes.
+
+Changed tank inductance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The design review found that with the four tank inductors changed from 4 to
+3.6 nH the old bench's main run read an IF of 18.97 MHz, under the 19 MHz
+whose two periods its record held, so bench rx stopped. Copies of b944163 with the four
+``ind_q10 l=4n`` changed to 3.6 and 4.4 nH now run (bench rx at tt).
+
+==========  ====  ============  ============  =========  =========  ========
+tank        code  margin (MHz)  search error  IF (MHz)   gain (dB)  record
+==========  ====  ============  ============  =========  =========  ========
+3.6 nH      5     19.825        +0.988 MHz    19.012     16.582     168.3 ns
+4.0 nH      3     3.625         -0.812 MHz    20.812     17.086     158.2 ns
+4.4 nH      1     3.210         -1.529 MHz    21.529     17.124     154.2 ns
+==========  ====  ============  ============  =========  =========  ========
+
+The 4.0 nH row is bench rx on b944163 itself. The search error here is the
+LO over the analysed window less the search's reading, with the tone on. With 4.4 nH the search reads code 1
+at 23 ns, early in the drift after power-up, which gives the largest error.
+
+ngspice keeps a vector made with let in the plot that was current, so the
+values computed before the main run's tran were not found after it, and the
+first try of the new deck failed every measure. They now pass to the main
+run as control variables.
