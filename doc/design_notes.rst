@@ -202,10 +202,11 @@ about 50 MHz apart. In the same runs a reading of 10 cycles from 8 ns after
 a step of the code lay within 0.45 MHz of the reading from 12 ns, while
 code 0, which is read as the oscillator starts, read up to 2.4 MHz high.
 Each code is now held
-15 ns and read over 10 cycles from 8 ns after its step, 120 ns in all. Because
-the earlier reading can sit on either side of the main run's LO, the main run
-records two periods of a 19 MHz IF after its settle, and bench rx fails when
-the analysed window would start before the settle.
+15 ns and read over 10 cycles from 8 ns after its step, 120 ns in all. The
+main run recorded two periods of a 19 MHz IF after its settle. Both the
+0.45 MHz figure, which compares two readings of one stepped run, and the
+19 MHz record were replaced after settled references at every corner (see
+"Search error and the main run's record").
 
 Bench rx as committed in 5d081e6 (the tt run made before one comment of the
 deck was reworded) then read a gain of 17.08, 17.80 and 16.09 dB, an I/Q
