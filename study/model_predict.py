@@ -24,8 +24,11 @@ CHANGES = {
                   "IF load resistors halved (rsil 113.6 to 56.8 um, about 100 ohm)"),
     "lg_15n": ("cells/kagami_quad.sp", "ind_q10 l=20.5n", "ind_q10 l=15n", 1,
                "gate inductor Lg 20.5 to 15 nH"),
-    "load_1p5": ("cells/lmv_load.sp", "rsil w=4u l=113.6u", "rsil w=4u l=170.4u", 2,
-                 "IF load resistors 1.5 times (rsil 113.6 to 170.4 um, about 300 ohm)"),
+    "coupling_double": ("cells/rx_bias.sp", "sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1.36p",
+                        "sg13_lv_nmos w=4u l=1u ng=1 m=8 ad=1.36p", 8,
+                        "coupling tails doubled (0.2 to 0.4 mA, each mirror unit's m from 4 to 8)"),
+    "ls_300p": ("cells/kagami_quad.sp", "xls src vss ind_q10 l=0.05n", "xls src vss ind_q10 l=0.3n", 1,
+                "shared degeneration Ls 0.05 to 0.3 nH"),
 }
 
 
