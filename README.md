@@ -70,19 +70,25 @@ planted fault if_load_mim_tenfold (both IF-load MIMs at ten times their area)
 pulls the model's IF pole to between 33.6 and 45.4 MHz at the three corners
 and is caught by if_pole.
 
-`make model-predict` runs the model's block runs on two changed designs, each
-on a copy that the target makes, prints the model's prediction, and then
-runs bench rx on the same copy (at tt, on copies of b785854, whose model and
-benches equal those of b890e3f). The goal is 0.5 dB; the row's limit is 1 dB.
+`make model-predict` predicts the gain of changed designs and then measures
+them. For each change it makes a copy of the project, runs the model's
+block runs alone on it (bench predict of `signoff/dev_model.toml`, with no
+transistor run of the whole receiver), keeps that prediction, and only then
+runs bench rx on the same copy at the model's bank code (`--at code=N`).
+Bench rx still runs its own code search and prints its choice beside the
+code it ran, and each search prints its margin to the code boundary. The
+goal is 0.5 dB; the row model_gain's limit is 1 dB.
 
-| change | model, 20 MHz IF | transistors, bench rx | model less transistors |
-|---|---|---|---|
-| both IF load resistors halved (about 100 ohm) | 13.35 dB (code 2) | 13.42 dB (code 2, IF 19.8 MHz) | -0.07 dB |
-| gate inductor Lg 20.5 to 15 nH | 16.05 dB (code 3) | 15.91 dB (code 3, IF 20.9 MHz) | +0.14 dB |
+The two changes marked blind below were predicted on copies of ec2306c
+(`python3 -m study.model_predict --stage model coupling_double ls_300p`),
+and the predictions were committed before either copy was run on the
+transistors. The nominal receiver's model reads 17.20 dB at the same 20 MHz
+IF.
 
-An earlier run of the target, with the model held at code 3, missed the goal
-on the halved load by +0.51 dB, because bench rx chose code 2 there; the
-design notes give the cause and the fix.
+| change | model, 20 MHz IF | transistors, bench rx at the model's code | rx's own search | model less transistors |
+|---|---|---|---|---|
+| coupling tails doubled, 0.2 to 0.4 mA (blind) | 16.07 dB (code 3, 9.98 MHz from its boundary) | not run yet | | |
+| shared degeneration Ls 0.05 to 0.3 nH (blind) | 15.68 dB (code 3, 7.62 MHz from its boundary) | not run yet | | |
 
 Bench p1db steps the input from -50 to -18 dBm in one run at tt. The gain
 stays within 1 dB of its small-signal 17.09 dB and the quadrature lock holds
