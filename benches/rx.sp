@@ -159,11 +159,13 @@ meas tran tr1 when vlo=0 rise=101 td=$&tread
 let fread = 100 / (tr1 - tr0)
 
 * size the record from the reading
-* With the tone on from the start, the LO over the analysed window sits 0.07 to 0.43 MHz under
-* this reading at every corner, so two periods of the IF read here hold the window. A tone placed
-* from the reading starts at the pause, and the record allows the LO 0.01 MHz of rise after it.
+* With the tone on from the start, the LO over the analysed window sat 0.07 to 0.43 MHz under
+* this reading at every corner, but 0.03 MHz over it with the IF loads halved, and the held LO
+* rises by up to 0.15 MHz after its undershoot. The record therefore allows the LO 0.25 MHz of
+* rise. A tone placed from the reading starts at the pause, and the record allows the LO
+* 0.01 MHz of rise after it.
 let tset = tsettle
-let iflow = frf - fread
+let iflow = frf - fread - 0.25e6
 if fromread
   let frf = fread + fif
   let tset = tpause + ttone
