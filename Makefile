@@ -85,7 +85,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# model predictions on two changed designs, each on its own copy, then bench rx on each copy
+# model predictions on changed designs, each on its own copy, then bench rx on each copy at the model's code
 model-predict:
 	python3 -m study.model_predict
 

@@ -897,6 +897,14 @@ The 4.0 nH row is bench rx on b944163 itself. The search error here is the
 LO over the analysed window less the search's reading, with the tone on. With 4.4 nH the search reads code 1
 at 23 ns, early in the drift after power-up, which gives the largest error.
 
+With the IF loads halved (``make model-predict``, bench rx at code 2 on a
+copy of d956079) the LO over the analysed window sat 0.03 MHz over the main
+run's reading from 60 ns, so the record, sized with no allowance, held two
+IF periods that began 0.14 ns before the settle, and bench rx failed. The
+record now allows the LO 0.25 MHz of rise over the reading, which also
+covers the held LO's rise of up to 0.15 MHz after its undershoot in the
+settled references. It costs about 1.3 ns of record at a 20 MHz IF.
+
 ngspice keeps a vector made with let in the plot that was current, so the
 values computed before the main run's tran were not found after it, and the
 first try of the new deck failed every measure. They now pass to the main

@@ -87,8 +87,20 @@ IF.
 
 | change | model, 20 MHz IF | transistors, bench rx at the model's code | rx's own search | model less transistors |
 |---|---|---|---|---|
-| coupling tails doubled, 0.2 to 0.4 mA (blind) | 16.07 dB (code 3, 9.98 MHz from its boundary) | not run yet | | |
-| shared degeneration Ls 0.05 to 0.3 nH (blind) | 15.68 dB (code 3, 7.62 MHz from its boundary) | not run yet | | |
+| coupling tails doubled, 0.2 to 0.4 mA (blind) | 16.07 dB (code 3, 9.98 MHz from its boundary) | 15.99 dB (IF 20.75 MHz) | code 3 (6.09 MHz from its boundary) | +0.08 dB |
+| shared degeneration Ls 0.05 to 0.3 nH (blind) | 15.68 dB (code 3, 7.62 MHz from its boundary) | 15.60 dB (IF 20.81 MHz) | code 3 (3.66 MHz from its boundary) | +0.08 dB |
+| IF load resistors halved, about 100 ohm | 13.35 dB (code 2, 13.70 MHz from its boundary) | 13.42 dB (IF 19.81 MHz) | code 2 (17.35 MHz from its boundary) | -0.07 dB |
+| gate inductor Lg 20.5 to 15 nH | 16.05 dB (code 3, 7.65 MHz from its boundary) | 15.92 dB (IF 20.82 MHz) | code 3 (3.62 MHz from its boundary) | +0.13 dB |
+
+The last two changes were predicted on copies of d956079 and run on the
+transistors right after, so they do not show prediction. Bench rx ran on every
+copy with the deck of 8424201 (`python3 -m study.model_predict --stage rx`),
+which allows the LO 0.25 MHz of rise over the main record. The first rx stage
+of the blind changes, on the deck of ec2306c, read 15.99 and 15.60 dB as well;
+with that deck the halved load's record came out 0.15 ns short, which the
+design notes give as a design failure. Each model-stage figure is the model
+at a 20 MHz IF, while bench rx shows the IF of its running LO; the model's
+curve moves by about 0.01 dB between 20 and 22 MHz.
 
 Bench p1db steps the input from -50 to -18 dBm in one run at tt. The gain
 stays within 1 dB of its small-signal 17.09 dB and the quadrature lock holds
@@ -131,8 +143,14 @@ if5` runs bench rx with a 5 MHz IF at every corner, `make s11-sweep` runs
 bench s11 with tones across 2.3 to 2.6 GHz for the datasheet (it exits 1,
 because the out-of-band tones miss the in-band limit), `make lock-loss` steps
 the RF level until the quadrature lock is lost, `make model-predict` runs the
-model and bench rx on two changed designs (see above), and `make convergence`
-repeats the integration study of the design notes. After a sign-off run,
+model and then bench rx on four changed designs (see above), and `make convergence`
+repeats the integration study of the design notes. `make rx-if1` runs bench
+model and then bench rx at the specification's 1 MHz IF at the model's code,
+`make search-error` holds bench rx's searched code for 400 ns at every corner
+against the search's reading, and `make model-settle` and `make model-terms`
+repeat the model's settling study and the study of the terms it leaves out.
+Bench rx takes `--at code=N` to run its main run at bank code N whatever its
+search chooses. After a sign-off run,
 `make plots` redraws the datasheet's plots and `make datasheet` its results
 table. `.ci/run` installs the Python packages of
 `requirements.txt` and runs `make test`.
