@@ -268,8 +268,11 @@ planned work, and each names the part that will close it.
        0.15 dB in the ``.ci/run`` of b890e3f); the solver's tests in
        ``tests/test_model.py`` (2/pi, the plain transfer, the tail
        capacitance's closed form, a wrong harmonic count and a singular
-       matrix); ``make model-predict`` on two changed designs (-0.07 and
-       +0.14 dB), recorded in the README.
+       matrix); the block readers' known-answer tests in
+       ``tests/test_blocks.py``; ``make model-predict`` on four changed
+       designs, two of them predicted before any transistor run (+0.08 and
+       +0.08 dB) and two run right after their prediction (-0.07 and
+       +0.13 dB), recorded in the README.
    * - E3
      - The mismatch rows are judged on the extracted core, whose 16 finger
        devices average the kit's unscaled length mismatch, while the
@@ -333,3 +336,102 @@ planned work, and each names the part that will close it.
        and the loop started with the hold's release.
      - Open: the start from en under 100 ns at ss_cold under mismatch, on the
        schematic and the extraction.
+
+Review of the model that predicts
+---------------------------------
+
+The first landing of the predicting model and the shorter CI was read
+against its netlists, decks and measurement code. Rows marked open are
+planned work, and each names the part that will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The model's code search and bench rx's could choose different bank
+       codes, ``make model-predict`` compared them without a check, and both
+       changed designs had run on the transistors before their predictions
+       were recorded.
+     - The prediction runs the model's block runs alone (bench predict of
+       ``signoff/dev_model.toml``, no comparison run) and is kept before
+       bench rx runs the same copy at the model's code (``--at code=N``).
+       Bench rx prints its own search's choice (search_code) beside the code
+       it ran, and both searches print code_margin_mhz.
+     - ``make model-predict`` (README): two blind predictions, doubled
+       coupling tails and a 0.3 nH degeneration inductor, committed in
+       d956079 and run in 8a1f88e, read +0.08 dB each; the margin's
+       known-answer tests in ``tests/test_rx.py`` and
+       ``tests/test_blocks.py``.
+   * - G2
+     - The block runs' readers had no known-answer tests, and the model's
+       document called the bank switches time-variant nodes and left terms
+       out unlisted.
+     - Each reader is split from its run. The document names the held nets
+       only and lists every term left out with its size, from a run or a
+       stated hand estimate.
+     - ``tests/test_blocks.py`` (a state one place late, a reversed ammeter,
+       a transposed entry, a swapped RF sign each fail); ``make
+       model-terms`` for the two gain terms, recorded in the model's
+       document.
+   * - G3
+     - Three claims stood on no run: a code read 8 ns after its step within
+       0.45 MHz of its settled LO, the oscillator block settled within
+       1 percent in 30 ns, and the LO 0.14 percent low at 10 ps.
+     - The first is withdrawn: against a code held 400 ns the search reads
+       1.02 MHz high, 0.10 MHz low and 0.93 MHz high at tt, ss_cold and
+       ff_hot. The second is backed at every corner (0.022 percent at 30 ns
+       against 400 ns) and the block now stops at 40 ns. The third now reads
+       0.20 percent low, 0.14 percent under 5 ps.
+     - ``make search-error`` and ``make model-settle``, recorded in the
+       design notes; the datasheet and the design notes' integration study.
+   * - G4
+     - A start-up lock is read against a final window that may still be
+       settling.
+     - Open. A lock is to count only when the same record cut 20 and 40 ns
+       short reads it within a stated tolerance.
+     - Open: bench startup's rows and a growing-record test.
+   * - G5
+     - The p1db bound rests on a loose lock and on gains at different IFs.
+     - Open. Every cycle is to be held within 5 deg, the LO within 100 kHz
+       of its small-signal value, and the gains compared at one IF.
+     - Open: stretch row p1db.
+   * - H1
+     - A settled window judged by its change from the window before refuses
+       good records and passes growing ones.
+     - Open, with G4.
+     - Open: as G4.
+   * - H2
+     - The 100 kHz LO-shift limit is smaller than the p1db bench's own
+       drift.
+     - Open, with G5. A reference is to be settled until its LO is flat, or
+       a tone-off run subtracted.
+     - Open: as G5.
+   * - H3
+     - The CPU budget left out what the settled start-up records add.
+     - Open. The budget is to be stated as a multiple of one rx run at tt
+       alone.
+     - Open: the README's run time with the settled start-up records.
+   * - H4
+     - At ff_hot the boundary between codes 2 and 3 lies 0.16 MHz from the
+       search's target, so no common search condition can guarantee one
+       code.
+     - ``make model-predict`` runs bench rx at the model's code and prints
+       rx's own choice beside it. Both searches print their margin to the
+       code boundary (0.16 MHz at ff_hot in bench rx's search).
+     - ``make model-predict`` (README); code_margin_mhz of benches rx and
+       model.
+   * - H5
+     - The search error is the receiver's drift after power-up, which a
+       settled reference at the slowest corner alone would measure where it
+       is smallest.
+     - Settled references at every corner. The main run sizes its record
+       from its own LO reading, with 0.25 MHz allowed for the LO's rise, and
+       at an IF of 16 MHz and under places the tone from a reading from
+       250 ns, after which the held LO moves by at most 0.006 MHz.
+     - ``make search-error`` (design notes); ``make rx-if1``, recorded in
+       the README.
