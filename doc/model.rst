@@ -26,7 +26,11 @@ Block runs
 ----------
 
 Every block holds vtune at 0.6 V and the bank code that the code search
-chooses, the one nearest 2.442 GHz, as bench rx chooses its code. Every
+chooses, the one nearest 2.442 GHz. The search has bench rx's timing but
+steps at 5 ps with M1's gate bias held, where bench rx steps at 10 ps with
+the loops closed, so the two read the codes a few MHz apart and can choose
+different codes near a boundary. ``make model-predict`` therefore runs bench
+rx at the model's code. Every
 instance of the oscillator block is taken from the receiver top, so a
 changed coil, device or load reaches every block.
 

@@ -20,8 +20,10 @@ VCM_DROP = 0.19
 VTUNE = 0.6
 IREF = 50e-6
 CODE = 3
-# The code search holds each code 15 ns and reads 10 LO cycles from 8 ns after its step, as
-# bench rx does, and keeps the code nearest its target.
+# The code search holds each code 15 ns and reads 10 LO cycles from 8 ns after its step, with
+# bench rx's timing, and keeps the code nearest its target. It steps at 5 ps with M1's gate bias
+# held, where bench rx steps at 10 ps with the loops closed, so the two read the codes a few MHz
+# apart and can choose different codes near a boundary.
 CODES = 8
 SEARCH_HOLD = 15e-9
 SEARCH_READ = 8e-9
