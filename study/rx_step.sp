@@ -1,20 +1,21 @@
 * kagami-quad bench rx at a given transient step
 .include ../cells/kagami_quad.sp
 
-.param cif=2p rif=50k lbond=1.5n
 * transient step
 .param tstep=5p
 .csparam tstep={tstep}
+
+.param cif=2p rif=50k lbond=1.5n
 * -50 dBm available from 50 ohm
 .param vemf=2m
 .param srch=1 rfon=0 b0m=0 b1m=0 b2m=0 frf=2.462e9
-* IF of the main run, and the settling time before its last two IF periods
-.param fif=20e6 tsettle=60n
+.csparam vemf={vemf}
+* IF of the main run, the settling time before its analysed window, and the bank code of the
+* main run (-1 takes the search's choice)
+.param fif=20e6 tsettle=60n code=-1
 .csparam fif={fif}
 .csparam tsettle={tsettle}
-* The main run holds two periods of an IF 1 MHz under fif, because its LO can sit a few
-* tenths of a MHz above the search's reading of the chosen code.
-.csparam tmain={tsettle+2/(fif-1e6)}
+.csparam code={code}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -61,11 +62,13 @@ set wr_vecnames
 option numdgt=10
 
 * search every code at vtune 0.6 V
-* A code step settles within 0.4 MHz in 4 ns, so each code is read over 10 cycles from 8 ns
-* after its step, which ends by 13 ns at the lowest LO.
+* Each code is read over 10 cycles from 8 ns after its step, which ends by 13 ns at the lowest LO.
+* The reading sits from 0.10 MHz under to 1.02 MHz over the LO that the code settles to when held
+* from power-up, mostly the receiver's own drift after power-up (the search error in the design notes).
 tran $&tstep 120n
 rusage time tranpoints accept rejected
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let fcodes = vector(8)
 let fbest = 0
 let best = 0
 let k = 0
@@ -74,6 +77,7 @@ while k < 8
   meas tran ta when vlo=0 rise=1 td=$&tstart
   meas tran tb when vlo=0 rise=11 td=$&tstart
   let fk = 10 / (tb - ta)
+  let fcodes[k] = fk
   echo "f_code$&k = $&fk" >> rx_search.txt
   if abs(fk - 2.442e9) < abs(fbest - 2.442e9)
     let fbest = fk
@@ -82,39 +86,135 @@ while k < 8
   let k = k + 1
 end
 echo "code = $&best" >> rx_search.txt
-let bit0 = best - 2 * floor(best / 2)
-let bit1 = floor(best / 2) - 2 * floor(best / 4)
-let bit2 = floor(best / 4)
-set code_chosen = "$&best"
-let frf = fbest + fif
-set f_rf_chosen = "$&frf"
+
+* take the code of the main run
+let fixed = 0
+let main = best
+if code >= 0
+  let fixed = 1
+  let main = code
+end
+if main > 7 | main <> floor(main)
+  echo "Error: rx: code $&code is not a bank code (0 to 7)"
+  quit 1
+end
+
+* place the tone
+* A tenth of fif above 1.6 MHz, over the largest search error seen (1.53 MHz with 4.4 nH tank
+* inductors), keeps the tone fif above the search's reading from the start. Otherwise the LO runs free until the main run reads it, and the tone is
+* placed fif above that reading. The main run reads 100 cycles, which end within 50 ns at any LO
+* over 2 GHz: from the settle's end with the tone on, or from 250 ns, after which the held LO moves
+* by at most 0.006 MHz at any corner.
+let flo = fcodes[main]
+let frf = flo + fif
+let fromread = 0
+let tread = tsettle
+let rfon = 1
+if fif <= 16e6
+  let fromread = 1
+  let tread = 250n
+  let rfon = 0
+end
+let tpause = tread + 50n
+
+* The run stops at the longest record that can still be analysed: two periods of half of fif
+* after the settle, or with the tone placed from the reading, two periods of the lowest IF
+* (10 percent under fif) after the tone's settle. The 20 ns settle is nine time constants of the
+* pair gates' 69 MHz coupling corner, the slowest pole in the tone's path.
+let ttone = 20n
+let tceil = tsettle + 4 / fif
+if fromread
+  let tceil = tpause + ttone + 2 / (0.9 * fif)
+end
+let bit0 = main - 2 * floor(main / 2)
+let bit1 = floor(main / 2) - 2 * floor(main / 4)
+let bit2 = floor(main / 4)
 alterparam srch=0
 alterparam b0m=$&bit0
 alterparam b1m=$&bit1
 alterparam b2m=$&bit2
-alterparam rfon=1
+alterparam rfon=$&rfon
 alterparam frf=$&frf
+
+* carry the choices over to the main run's plot
+set main = "$&main"
+set fixed = "$&fixed"
+set frf = "$&frf"
+set fromread = "$&fromread"
+set tread = "$&tread"
+set tpause = "$&tpause"
+set ttone = "$&ttone"
+set tceil = "$&tceil"
 reset
 
-* main run at the chosen code, the RF tone fif above the search's reading of it
-* Its length is the settle, which the settling study in the design notes sets, and two IF periods.
-tran $&tstep $&tmain
+* run to the LO reading
+stop when time > $tpause
+tran $&tstep $tceil
+let main = $main
+let fixed = $fixed
+let frf = $frf
+let fromread = $fromread
+let tread = $tread
+let tpause = $tpause
+let ttone = $ttone
+let tceil = $tceil
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+meas tran tr0 when vlo=0 rise=1 td=$&tread
+meas tran tr1 when vlo=0 rise=101 td=$&tread
+let fread = 100 / (tr1 - tr0)
+
+* size the record from the reading
+* With the tone on from the start, the LO over the analysed window sat 0.07 to 0.43 MHz under
+* this reading at every corner, but 0.03 MHz over it with the IF loads halved, and the held LO
+* rises by up to 0.15 MHz after its undershoot. The record therefore allows the LO 0.25 MHz of
+* rise. A tone placed from the reading starts at the pause, and the record allows the LO
+* 0.01 MHz of rise after it.
+let tset = tsettle
+let iflow = frf - fread - 0.25e6
+if fromread
+  let frf = fread + fif
+  let tset = tpause + ttone
+  let iflow = fif - 0.01e6
+  alter @vs[sin] = [ 0 $&vemf $&frf $&tpause ]
+end
+let tend = tset + 2 / iflow
+if iflow <= 0
+  echo "Error: rx: the LO runs at $&fread Hz, over the RF at $&frf Hz, so the search missed it by more than fif"
+  quit 1
+end
+if tend > tceil
+  echo "Error: rx: the IF of $&iflow Hz needs a record to $&tend s, past the limit of $&tceil s"
+  quit 1
+end
+if tend > tpause
+  delete all
+  stop when time > $&tend
+  resume
+else
+  let tend = tpause
+end
 rusage time tranpoints accept rejected
 echo "step = $&tstep" > step.txt
+
+* main run at the chosen code
 let idd = -i(vvdd)
 let pref = -v(vcmr) * i(vcm)
-meas tran prefw avg pref from=$&tsettle to=$&tmain
-meas tran emf max v(s0) from=$&tsettle to=$&tmain
-meas tran vddm avg v(vdd) from=$&tsettle to=$&tmain
+meas tran prefw avg pref from=$&tset to=$&tend
+meas tran emf max v(s0) from=$&tset to=$&tend
+meas tran vddm avg v(vdd) from=$&tset to=$&tend
 let vavail = emf / 2
-let tstop = tmain
-echo "f_rf = $f_rf_chosen" > rx_main.txt
+echo "f_rf = $&frf" > rx_main.txt
 echo "v_avail = $&vavail" >> rx_main.txt
 echo "vdd = $&vddm" >> rx_main.txt
 echo "p_ref_w = $&prefw" >> rx_main.txt
-echo "code = $code_chosen" >> rx_main.txt
-echo "t_settle = $&tsettle" >> rx_main.txt
-echo "t_stop = $&tstop" >> rx_main.txt
+echo "code = $&main" >> rx_main.txt
+echo "code_fixed = $&fixed" >> rx_main.txt
+echo "fif = $&fif" >> rx_main.txt
+echo "tone_from_reading = $&fromread" >> rx_main.txt
+echo "f_lo_read = $&fread" >> rx_main.txt
+echo "t_read = $&tread" >> rx_main.txt
+echo "t_settle = $&tset" >> rx_main.txt
+echo "t_stop = $&tend" >> rx_main.txt
 let tip = v(xdut.xrx.tip)
 let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
