@@ -102,6 +102,15 @@ design notes give as a design failure. Each model-stage figure is the model
 at a 20 MHz IF, while bench rx shows the IF of its running LO; the model's
 curve moves by about 0.01 dB between 20 and 22 MHz.
 
+`make rx-if1` runs bench model at tt and then bench rx at the specification's
+1 MHz IF at the model's code. At such an IF the main run lets the LO run
+free, reads it over 100 cycles from 250 ns and places the tone 1 MHz above
+that reading at 300 ns. On d956079 the model chose code 3 and gives
+17.32 dB at 1 MHz. Bench rx at code 3 (its own search chose 3 as well, 3.63
+MHz from a boundary) read 17.20 dB at an IF of 1.022 MHz, over a window from
+383 to 2340 ns, so the model reads 0.12 dB high. The whole target took 24
+minutes, and bench rx alone at that IF about 1070 CPU s.
+
 Bench p1db steps the input from -50 to -18 dBm in one run at tt. The gain
 stays within 1 dB of its small-signal 17.09 dB and the quadrature lock holds
 up to -19 dBm, which it prints as a lower bound of the input P1dB (the
