@@ -22,10 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit b890e3f with an empty HOME. After it, 4e673d4 routes the model's
-gain, IF response and noise figure through one sideband helper (the gain read on stored block
-runs at tt is the same to the last digit printed) and 29e4f92 tidies the p1db tests; the 274
-tests passed on 3e75d3d, but the whole `.ci/run` was not repeated. The core lmv_core is drawn, extracted
+on a clean clone of commit 713d758 with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -34,11 +31,11 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | function_tt, conversion gain at typical | at least 15 dB | 17.08 dB | | | rx | met |
 | conv_gain | at least 15 dB | 17.08 dB | 17.80 dB | 16.09 dB | rx | met |
-| iq_phase | at most 3 deg | 0.39 deg | 0.34 deg | 0.43 deg | rx | met |
+| iq_phase | at most 3 deg | 0.35 deg | 0.34 deg | 0.39 deg | rx | met |
 | s11, worse bond wire (0.5 / 2.5 nH) | at most -8 dB | -10.84 dB (0.5 nH) | -10.34 dB (2.5 nH) | -10.23 dB (0.5 nH) | s11 | met |
 | lo_low, best code | at most 2400 MHz | 2329.7 MHz (code 3) | 2325.8 MHz (code 2) | 2339.6 MHz (code 4) | lo | met |
 | lo_high, same code | at least 2483.5 MHz | 2537.0 MHz | 2522.2 MHz | 2552.9 MHz | lo | met |
-| drop across each IF load | at most 200 mV | 188.7 mV | 187.5 mV | 190.9 mV | rx | met |
+| drop across each IF load | at most 200 mV | 188.9 mV | 187.6 mV | 191.1 mV | rx | met |
 | headroom, M1 drain-source | at least 200 mV | | 377.0 mV | | rx | met |
 | power | at most 12 mW | 4.74 mW | | | rx | met |
 | osc_start, lock from en (worse of the two starts) | at most 200 ns | 78.1 ns | 136.5 ns | 91.4 ns | startup | met |
@@ -50,10 +47,10 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | latch_start (project row) | at most 200 ns | 80.2 ns | 116.4 ns | 9.5 ns | latch | met |
 | wrong_sense_start (project row) | at most 200 ns | 44.6 ns | 34.9 ns | 32.4 ns | startup | met |
 | core_lock, lmv_core configuration (start from the operating point and wrong-sense start) | at most 200 ns | 38.3 ns | 34.9 ns | 41.0 ns | startup (core deck) | met |
-| model_gain, model less transistors at the model's bench IF | at most 1 dB | 0.11 dB | 0.09 dB | 0.15 dB | model | met |
-| if_pole (model) | at least 100 MHz | 141.7 MHz | 133.8 MHz | 144.7 MHz | model | met |
+| model_gain, model less transistors at the model's bench IF | at most 1 dB | 0.12 dB | 0.09 dB | 0.15 dB | model | met |
+| if_pole (model) | at least 100 MHz | 141.7 MHz | 133.7 MHz | 144.7 MHz | model | met |
 | nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 4.69 dB | | | model | met |
-| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.1 dBc/Hz | -111.6 dBc/Hz | -110.6 dBc/Hz | model | met |
+| phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.1 dBc/Hz | -111.5 dBc/Hz | -110.5 dBc/Hz | model | met |
 | p1db, lower bound of the input P1dB (stretch) | at least -30 dBm | -19 dBm | | | p1db | met |
 
 The LTV model (bench model, [doc/model.rst](doc/model.rst)) takes every
@@ -61,13 +58,15 @@ parameter from block runs: an operating point, a block transient of the
 oscillator alone, AC runs at 32 frozen switching states and the swept
 time-invariant network, solved as a conversion matrix. Its one transient of
 the whole receiver is the comparison. It reads a conversion gain of 17.20,
-17.89 and 16.25 dB at the comparison IF (21.6, 20.5 and 21.6 MHz) against the
-transistors' 17.09, 17.81 and 16.09 dB in the same bench, and 17.32, 18.04
+17.89 and 16.25 dB at the comparison IF (21.7, 20.6 and 21.7 MHz) against the
+transistors' 17.09, 17.80 and 16.09 dB in the same bench, and 17.32, 18.04
 and 16.39 dB at the 1 MHz IF of the specification (tt, ss_cold, ff_hot, at
-the bank codes 3, 2 and 3 that its own search chose). Its I/Q phase error
-estimate over the 20 drawn receivers is at most 1.95, 2.07 and 1.98 deg. The
+the bank codes 3, 2 and 3 that its own search chose, 7.65, 10.15 and
+4.20 MHz from their code boundaries). Bench rx's search chose the same codes,
+3.63, 14.03 and 0.16 MHz from its own boundaries. The I/Q phase error
+estimate over the 20 drawn receivers is at most 1.95, 2.05 and 1.98 deg. The
 planted fault if_load_mim_tenfold (both IF-load MIMs at ten times their area)
-pulls the model's IF pole to between 33.6 and 45.4 MHz at the three corners
+pulls the model's IF pole to between 33.3 and 45.4 MHz at the three corners
 and is caught by if_pole.
 
 `make model-predict` predicts the gain of changed designs and then measures
