@@ -359,8 +359,10 @@ s11-sweep``. A grey line under each plot names the run it was drawn from.
 Conversion gain against IF frequency from the LTV model at tt, ss_cold and
 ff_hot (bench model), with the transistor figure of each corner at the bench
 IF (the model's own receiver run) and at 5 MHz (``make if5``, whose run is
-named under the plot). The model is described in the model document of this
-folder.
+named under the plot). At the specification's 1 MHz IF, bench rx at tt
+reads 17.20 dB at code 3 against the model's 17.32 dB (``make rx-if1`` on
+d956079, not drawn on the plot). The model is described in the model
+document of this folder.
 
 .. image:: lo_vtune.png
 
