@@ -59,7 +59,10 @@ datasheet:
 	mv build/results.rst doc/results.rst
 
 # measurement tests, then the whole sign-off of every configuration
-test: pytest signoff
+# Run the tests beside the sign-off, so that their two minutes on one core do not delay its
+# runs; each target's output is printed whole when it ends.
+test:
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -139,7 +139,7 @@ On a fresh machine with the tools below, from the repository root:
 
 ```
 make rx      # the receiver's main bench (conversion gain, I/Q phase, drop, headroom, power) at tt
-make test    # the measurement tests, then signoff run on every configuration in signoff/
+make test    # the measurement tests and, beside them, signoff run on every configuration in signoff/
 ```
 
 `make BENCH CORNER=ss_cold` runs any bench (rx, s11, lo, startup, latch, cmfb,
