@@ -309,7 +309,7 @@ planned work, and each names the part that will close it.
        study in the design notes. The core's row runs its own deck. A record
        that never locks prints a lock time of 1 ms, which fails every row
        that judges it, whatever the record's length.
-     - Partly open. The ``.ci/run`` of b890e3f took 35.3 minutes and 234 CPU
+     - Partly open. The ``.ci/run`` of 3aad042 took 33.5 minutes and 236 CPU
        minutes, over the 30-minute aim (README, run time); bench s11, still
        at 5 ps, is the largest remaining cost. ``tests/test_startup.py`` (a
        record that never locks, cut short too, fails).

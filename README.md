@@ -22,7 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 713d758 with an empty HOME. The core lmv_core is drawn, extracted
+on a clean clone of commit 3aad042 with an empty HOME (the run of 713d758 read the same figures). The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -178,34 +178,39 @@ table. `.ci/run` installs the Python packages of
 Benches rx, startup, latch, p1db and the core's start deck step at 10 ps by
 the trapezoidal rule, and benches lo and s11 and the model's block runs at
 5 ps, as the step studies in the design notes chose. The times below are the
-wall time of each run inside the `.ci/run` of commit b890e3f, alone on the
+wall time of each run inside the `.ci/run` of commit 3aad042, alone on the
 machine, from the run folder's first file to its last. Each ngspice run is
 single-threaded, but up to 16 runs shared the 8 cores, so a run's wall time
-exceeds its CPU time and the last column adds up to more than the 234 CPU
+exceeds its CPU time and the last column adds up to more than the 236 CPU
 minutes that the whole run measured.
 
 | bench | transients | each run | runs in CI | run time in CI |
 |---|---|---|---|---|
-| rx | 120 ns code search, 165 ns main run (60 ns settle and two IF periods) | 200 to 250 s | 3 | 12 min |
-| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 552 to 577 s | 6 | 56 min |
-| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 459 to 565 s | 3 | 26 min |
-| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 218 to 245 s | 23, and 3 for a fault | 93 min |
-| latch | .noise, then one 225 ns run | 126 to 144 s | 3 | 7 min |
-| cmfb | .ac, four runs | 5 s | 3 | under 1 min |
-| off | op and a 400 ns run with en low | 3 s | 3 | under 1 min |
-| p1db | 50 ns LO run, then one 892 ns run through six levels | 386 s | 1 | 6 min |
-| model | code search (120 ns) and oscillator (60 ns) blocks, AC and noise blocks, one 160 ns comparison run | 305 to 324 s | 3, and 3 for a fault | 32 min |
-| core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 171 to 180 s | 3, and 6 for two faults | 26 min |
+| rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 246 to 256 s | 3 | 13 min |
+| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 519 to 563 s | 6 | 55 min |
+| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 470 to 555 s | 3 | 26 min |
+| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 194 to 249 s | 23, and 3 for a fault | 84 min, and 10 min for the fault |
+| latch | .noise, then one 225 ns run | 135 to 149 s | 3 | 7 min |
+| cmfb | .ac, four runs | 4 s | 3 | under 1 min |
+| off | op and a 400 ns run with en low | 2 s | 3 | under 1 min |
+| p1db | 50 ns LO run, then one 892 ns run through six levels | 399 s | 1 | 7 min |
+| model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 320 to 335 s | 3, and 3 for a fault | 16 min, and 16 min for the fault |
+| core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 181 to 236 s | 3, and 6 for two faults | 32 min |
 
-The whole `.ci/run` of b890e3f took 35.3 minutes of wall time and 234 CPU
-minutes on 8 cores: 1.6 minutes of tests, then both configurations side by
-side, 27.4 minutes for the rows of kagami_quad and 6.3 minutes for its
-faults, while lmv_core finished within its first 7 minutes. That is over the
-aim of 30 minutes. Bench s11 at 10 ps would save about 28 CPU minutes, but
-it moved the s11 figure at tt by 9 percent of its margin, and the rule for
-such a change is a tenth at every corner; it stays at 5 ps until that is
-shown. The run of commit 76ba9da, before these benches were cut to what
-each measures, took 86 minutes and 454 CPU minutes.
+The whole `.ci/run` of 3aad042 took 33.5 minutes of wall time and 236 CPU
+minutes on 8 cores: the tests beside the sign-off (2.9 minutes), 27.8
+minutes for the rows of kagami_quad and 5.7 minutes for its faults, while
+lmv_core finished within its first 8 minutes. A clean clone of 5966989 took
+37.4 minutes and 249 CPU minutes on the same machine earlier the same day,
+with its tests ahead of the sign-off. The machine's speed drifts: one bench
+rx run at tt alone took 144 CPU s on 5966989 at the start of that day, and
+162 s on 3aad042 and 189 s on 5966989 back to back after these runs, so the
+whole run costs 87 to 98 such runs. CI is still over the aim of 30 minutes.
+Bench s11 at 10 ps would save about 28 CPU minutes, but it moved the s11
+figure at tt by 9 percent of its margin, and the rule for such a change is
+a tenth at every corner; it stays at 5 ps until that is shown. The run of
+commit 76ba9da, before these benches were cut to what each measures, took 86
+minutes and 454 CPU minutes.
 
 ## Layout of the repository
 
