@@ -58,7 +58,6 @@ datasheet:
 	python3 -m kagami.datasheet_table --commit $(RUN_COMMIT) build/signoff/kagami_quad build/signoff/lmv_core > build/results.rst
 	mv build/results.rst doc/results.rst
 
-# measurement tests, then the whole sign-off of every configuration
 # Run the tests beside the sign-off, so that their two minutes on one core do not delay its
 # runs; each target's output is printed whole when it ends.
 test:

@@ -2,30 +2,16 @@
 import argparse
 import glob
 import os
-import re
 import subprocess
 import sys
+
+from study.model_predict import figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_CONFIG = "signoff/kagami_quad.toml"
 RX_CONFIG = "signoff/dev_rx_if1.toml"
 FIF = 1e6
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 LIMIT_DB = 1.0
-
-
-def figures(path):
-    # The 'name = number' lines of a bench's own output
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    return values
 
 
 def simulate(config, bench, out, *options):
