@@ -40,6 +40,9 @@ rlq ifqp ifqn {rif}
 ini xdut.xrx.tip xdut.xrx.tin dc 0 ac 1 trrandom(2 {tsn} 0 {sig} 0)
 inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 
+* I tank swing, which ends the noise seed in run a
+bswing swing 0 v = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+
 * wrong-sense drive for run b, Q leading I, cut at trel
 * The envelope starts at zero so that the operating point is the undriven one.
 bdi xdut.xrx.tip xdut.xrx.tin i = {idrv}*(1-exp(-time/1n))*sin(2*pi*{fdrv}*time)*u({trel}-time)
@@ -61,40 +64,103 @@ set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
 
 * run a: from the operating point with en high, noise seed only
-* The core locks about 10 ns after the start at ss_cold. The 60 ns record leaves room for a lock
-* at 40 ns and the 20 ns final window, and reads the LO for run b over its last 17 ns.
+* The core locks 12 to 15 ns after the start. The record first runs to 100 ns, room for that lock,
+* the 40 ns of the shortest cut, its 20 ns final window and the amplitude's settling, and then on
+* in 25 ns steps, at most to 150 ns, as in bench startup, whose noise cut it shares.
 reset
-tran 10p 60n
+set check = 100e-9
+set last = 150e-9
+set noise = 1
+stop when v(swing) > 0.1
+stop when time > 100n
+tran 10p 150n
+set tranplot = $curplot
+let count = 0
+while count < 12
+  setplot $tranplot
+  let tnow = time[length(time) - 1]
+  if tnow < $check
+    echo "run a: tank swing 100 mV at $&tnow s, noise seed cut"
+    alter @ini[trrandom] = [ 2 1 0 0 0 ]
+    alter @inq[trrandom] = [ 2 1 0 0 0 ]
+    set noise = 0
+    delete all
+    stop when time > $check
+    resume
+  else
+    let tip = v(xdut.xrx.tip)
+    let tin = v(xdut.xrx.tin)
+    let tqp = v(xdut.xrx.tqp)
+    let tqn = v(xdut.xrx.tqn)
+    wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
+    set tstop_a = "$&tnow"
+    shell PYTHONPATH=$ROOT python3 -m kagami.startup settled startup_a.dat 0 decision_a.raw
+    load decision_a.raw
+    set settled = "$&settled"
+    destroy $curplot
+    setplot $tranplot
+    if $settled > 0.5 | tnow > $last - 1e-9
+      break
+    end
+    let next = $check + 25e-9
+    set check = "$&next"
+    delete all
+    stop when time > $check
+    if $noise > 0
+      stop when v(swing) > 0.1
+    end
+    resume
+  end
+  let count = count + 1
+end
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=35n
-meas tran tb when vlo=0 rise=41 td=35n
+meas tran ta when vlo=0 rise=1 td=75n
+meas tran tb when vlo=0 rise=41 td=75n
 let flo = 40 / (tb - ta)
 set f_drive = "$&flo"
-let tip = v(xdut.xrx.tip)
-let tin = v(xdut.xrx.tin)
-let tqp = v(xdut.xrx.tqp)
-let tqn = v(xdut.xrx.tqn)
-wrdata startup_a.dat tip tin tqp tqn ifip ifin ifqp ifqn
 
 * run b: from the operating point, driven into the wrong sense at the LO of run a, then released
-* It records 80 ns after the release, room for a lock 60 ns after the release and the 20 ns final
-* window, where the corners lock 36 to 42 ns after the release.
+* The record first runs 140 ns past the release, room for a lock near 40 ns, the 40 ns of the
+* shortest cut and the 20 ns final window with the phase settling, and then on in 25 ns steps, at
+* most to 210 ns. The drive sets the start, so the noise seed is off.
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-tran 10p 100n
-let tip = v(xdut.xrx.tip)
-let tin = v(xdut.xrx.tin)
-let tqp = v(xdut.xrx.tqp)
-let tqn = v(xdut.xrx.tqn)
-wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
-let ten = 0
-let trel = 20n
-let tstopa = 60n
-let tstopb = 100n
-echo "t_enable_a = $&ten" > startup.txt
-echo "t_release_b = $&trel" >> startup.txt
-echo "t_stop_a = $&tstopa" >> startup.txt
-echo "t_stop_b = $&tstopb" >> startup.txt
+alter @ini[trrandom] = [ 2 1 0 0 0 ]
+alter @inq[trrandom] = [ 2 1 0 0 0 ]
+set check = 160e-9
+set last = 210e-9
+stop when time > 160n
+tran 10p 210n
+set tranplot = $curplot
+let count = 0
+while count < 12
+  setplot $tranplot
+  let tnow = time[length(time) - 1]
+  let tip = v(xdut.xrx.tip)
+  let tin = v(xdut.xrx.tin)
+  let tqp = v(xdut.xrx.tqp)
+  let tqn = v(xdut.xrx.tqn)
+  wrdata startup_b.dat tip tin tqp tqn ifip ifin ifqp ifqn
+  set tstop_b = "$&tnow"
+  shell PYTHONPATH=$ROOT python3 -m kagami.startup settled startup_b.dat 20e-9 decision_b.raw
+  load decision_b.raw
+  set settled = "$&settled"
+  destroy $curplot
+  setplot $tranplot
+  if $settled > 0.5 | tnow > $last - 1e-9
+    break
+  end
+  let next = $check + 25e-9
+  set check = "$&next"
+  delete all
+  stop when time > $check
+  resume
+  let count = count + 1
+end
+echo "t_enable_a = 0" > startup.txt
+echo "t_release_b = 20e-9" >> startup.txt
+echo "t_stop_a = $tstop_a" >> startup.txt
+echo "t_stop_b = $tstop_b" >> startup.txt
 .endc
 .end

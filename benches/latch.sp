@@ -44,6 +44,9 @@ inq xdut.xrx.tqp xdut.xrx.tqn dc 0 trrandom(2 {tsn} 0 {sig} 0)
 .ic v(ifip)={vdd-0.19+0.1125} v(ifin)={vdd-0.19-0.1125} v(xdut.xrx.tip)={vdd-0.19+0.1125} v(xdut.xrx.tin)={vdd-0.19-0.1125}
 .ic v(ifqp)={vdd-0.19+0.1125} v(ifqn)={vdd-0.19-0.1125} v(xdut.xrx.tqp)={vdd-0.19+0.1125} v(xdut.xrx.tqn)={vdd-0.19-0.1125}
 
+* I tank swing, which ends the noise seed
+bswing swing 0 v = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,14 +63,55 @@ alterparam sig=$sigma_seed
 reset
 
 * release the latched state
-* The record holds the 200 ns of the row's limit and the 20 ns final window of the lock judgement.
-tran 10p 225n
-let tip = v(xdut.xrx.tip)
-let tin = v(xdut.xrx.tin)
-let tqp = v(xdut.xrx.tqp)
-let tqn = v(xdut.xrx.tqn)
-wrdata latch.dat tip tin tqp tqn ifip ifin ifqp ifqn
-let tstop = 225n
-echo "t_stop = $&tstop" > latch.txt
+* The record first runs to 225 ns, the 200 ns of the row's limit and the 20 ns final window, and
+* then on in 25 ns steps, at most to 300 ns, until the lock read on it agrees with the locks read on
+* it cut 20 and 40 ns short. The noise seed is cut once the I tank swings 100 mV, as in bench
+* startup, read below zero because the latched state starts it at +225 mV.
+set check = 225e-9
+set last = 300e-9
+set noise = 1
+stop when v(swing) < -0.1
+stop when time > 225n
+tran 10p 300n
+set tranplot = $curplot
+let count = 0
+while count < 12
+  setplot $tranplot
+  let tnow = time[length(time) - 1]
+  if tnow < $check
+    echo "latch: tank swing -100 mV at $&tnow s, noise seed cut"
+    alter @ini[trrandom] = [ 2 1 0 0 0 ]
+    alter @inq[trrandom] = [ 2 1 0 0 0 ]
+    set noise = 0
+    delete all
+    stop when time > $check
+    resume
+  else
+    let tip = v(xdut.xrx.tip)
+    let tin = v(xdut.xrx.tin)
+    let tqp = v(xdut.xrx.tqp)
+    let tqn = v(xdut.xrx.tqn)
+    wrdata latch.dat tip tin tqp tqn ifip ifin ifqp ifqn
+    set tstop = "$&tnow"
+    shell PYTHONPATH=$ROOT python3 -m kagami.startup settled latch.dat 0 decision.raw
+    load decision.raw
+    set settled = "$&settled"
+    destroy $curplot
+    setplot $tranplot
+    if $settled > 0.5 | tnow > $last - 1e-9
+      break
+    end
+    let next = $check + 25e-9
+    set check = "$&next"
+    delete all
+    stop when time > $check
+    if $noise > 0
+      stop when v(swing) < -0.1
+    end
+    resume
+  end
+  let count = count + 1
+end
+echo "t_stop = $tstop" > latch.txt
 .endc
 .end

@@ -1,13 +1,15 @@
 # Start-up and latch bench tests
 import math
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from kagami import startup
 from kagami.records import MeasurementError
-from synthetic import IF_COMMON, parse_figures, run_module, time_grid, write_scalars, write_wave
+from synthetic import ROOT, IF_COMMON, parse_figures, run_module, time_grid, write_scalars, write_wave
 
 F_LO = 2.43e9
 STOP = 200e-9
@@ -42,8 +44,8 @@ def write_run(path, time, amp_i, amp_q, phase, offset=0.0, offset_q=0.0):
 
 
 def write_case(folder, tau_a=8e-9, phase_tau_a=15e-9, phase_tau_b=10e-9, final_phase=-90.0,
-               final_i=FINAL_I, offset=0.0, offset_q=0.0, final_phase_b=None, final_q_b=FINAL_Q):
-    time = time_grid(STOP, step=6e-12)
+               final_i=FINAL_I, offset=0.0, offset_q=0.0, final_phase_b=None, final_q_b=FINAL_Q, stop=STOP):
+    time = time_grid(stop, step=6e-12)
     # Run a: held at the kick until en rises, then the amplitude grows while the phase settles from 60 degrees off
     since = np.clip(time - ENABLE, 0, None)
     phase_a = final_phase + 60 * np.exp(-since / phase_tau_a)
@@ -56,7 +58,7 @@ def write_case(folder, tau_a=8e-9, phase_tau_a=15e-9, phase_tau_b=10e-9, final_p
     write_run(os.path.join(folder, "startup_b.dat"), time, np.full_like(time, final_i),
               np.full_like(time, final_q_b), phase_b, offset, offset_q)
     write_scalars(os.path.join(folder, "startup.txt"),
-                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": STOP})
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": stop, "t_stop_b": stop})
     lock_a = max(growth_lock(final_i, tau_a), growth_lock(FINAL_Q, tau_a), phase_tau_a * math.log(60 / 5))
     lock_b = phase_tau_b * math.log(180 / 5)
     return lock_a, lock_b
@@ -82,7 +84,8 @@ def test_phase_limited_lock(tmp_path):
 
 @pytest.mark.parametrize("phase_tau_b, slower", [(5e-9, "a"), (30e-9, "b")])
 def test_worse_lock_in_both_orders(tmp_path, phase_tau_b, slower):
-    locks = dict(zip("ab", write_case(str(tmp_path), phase_tau_b=phase_tau_b)))
+    # Run b's slow swing locks 107.5 ns after its release, so the records run 260 ns
+    locks = dict(zip("ab", write_case(str(tmp_path), phase_tau_b=phase_tau_b, stop=260e-9)))
     figures = startup.measure(str(tmp_path), "startup")
     assert abs(figures["lock_ns"] * 1e-9 - locks[slower]) <= CYCLE
 
@@ -110,7 +113,7 @@ def cut_record(path, stop):
     return float(rows[-1].split()[0])
 
 
-@pytest.mark.parametrize("stop", [150e-9, 120e-9, 100e-9])
+@pytest.mark.parametrize("stop", [150e-9, 135e-9, 125e-9])
 def test_never_locked_record_cut_shorter_reads_the_same(tmp_path, stop):
     write_case(str(tmp_path), final_phase=-84.0)
     whole = startup.measure(str(tmp_path), "startup")
@@ -123,28 +126,104 @@ def test_never_locked_record_cut_shorter_reads_the_same(tmp_path, stop):
         assert cut[name] == whole[name] == NEVER_LOCKED_NS, name
 
 
-def test_lock_inside_final_window_reads_no_lock(tmp_path, capsys):
-    # Run b locks 35.8 ns after its release at 60 ns; a record cut at 105 ns leaves it inside the last 20 ns
-    _, lock_b = write_case(str(tmp_path))
+def test_record_too_short_for_the_cuts_fails(tmp_path):
+    # Cut at 105 ns, run b leaves no final 20 ns in its record cut 40 ns short
+    write_case(str(tmp_path))
     end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 105e-9)
-    assert end - FINAL_WINDOW < RELEASE + lock_b < end
     write_scalars(os.path.join(tmp_path, "startup.txt"),
                   {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": end})
-    figures = startup.measure(str(tmp_path), "startup")
-    assert figures["lock_b_ns"] == NEVER_LOCKED_NS
-    assert "inside the final 20 ns" in capsys.readouterr().err
+    with pytest.raises(MeasurementError, match="cut 40 ns short"):
+        startup.measure(str(tmp_path), "startup")
 
 
-def test_lock_before_final_window_is_read(tmp_path):
-    # Run b recorded for 120 ns beside a 200 ns run a, as the bench sizes each record to its own lock
+def test_lock_before_shortest_cut_is_read(tmp_path):
+    # Run b recorded for 110 ns past its release beside a 200 ns run a: the record cut 40 ns short
+    # still holds the lock 35.8 ns after the release and its own final 20 ns
     lock_a, lock_b = write_case(str(tmp_path))
-    end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 120e-9)
-    assert RELEASE + lock_b < end - FINAL_WINDOW
+    end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 170e-9)
+    assert RELEASE + lock_b < end - 40e-9 - FINAL_WINDOW
     write_scalars(os.path.join(tmp_path, "startup.txt"),
                   {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": end})
     figures = startup.measure(str(tmp_path), "startup")
     assert abs(figures["lock_a_ns"] * 1e-9 - lock_a) <= CYCLE
     assert abs(figures["lock_b_ns"] * 1e-9 - lock_b) <= CYCLE
+
+
+def test_lock_inside_final_window_of_shortest_cut_reads_no_lock(tmp_path, capsys):
+    # Cut at 130 ns, run b's lock at 95.8 ns falls inside the final 20 ns of the record cut 40 ns short
+    _, lock_b = write_case(str(tmp_path))
+    end = cut_record(os.path.join(tmp_path, "startup_b.dat"), 130e-9)
+    assert end - 40e-9 - FINAL_WINDOW < RELEASE + lock_b < end - FINAL_WINDOW
+    write_scalars(os.path.join(tmp_path, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": STOP, "t_stop_b": end})
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_b_ns"] == NEVER_LOCKED_NS
+    assert "not every cut locks" in capsys.readouterr().err
+
+
+def approach(time, start, tau, final=FINAL_I):
+    # First-order settling of the amplitude after a fast start to a fifth of the final value
+    since = np.clip(time - start, 0, None)
+    return np.maximum(growth(since, 0.2 * final, 2e-9), final * (1 - 0.8 * np.exp(-since / tau)) * (since > 0))
+
+
+def write_settling_a(folder, stop, tau=100e-9):
+    write_case(folder)
+    time = time_grid(stop, step=6e-12)
+    write_run(os.path.join(folder, "startup_a.dat"), time, approach(time, ENABLE, tau),
+              approach(time, ENABLE, tau, FINAL_Q), np.full_like(time, -90.0))
+    write_scalars(os.path.join(folder, "startup.txt"),
+                  {"t_enable_a": ENABLE, "t_release_b": RELEASE, "t_stop_a": stop, "t_stop_b": STOP})
+    return time
+
+
+def test_record_still_growing_never_locks(tmp_path, capsys):
+    # The amplitude settles with a 100 ns time constant and grows by 1 percent per 20 ns over the
+    # last 100 ns of a record that ends 345 ns after en, below any threshold on its final slope
+    stop = ENABLE + 345e-9
+    time = write_settling_a(str(tmp_path), stop)
+    envelope = approach(time, ENABLE, 100e-9)
+    growth_per_20ns = (envelope[-1] / np.interp(stop - 100e-9, time, envelope)) ** 0.2 - 1
+    assert 0.009 < growth_per_20ns < 0.012
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_a_ns"] == NEVER_LOCKED_NS
+    assert "still settling" in capsys.readouterr().err
+
+
+def test_settled_record_locks(tmp_path):
+    # The same start with a 10 ns time constant has settled long before the record ends
+    stop = ENABLE + 345e-9
+    write_settling_a(str(tmp_path), stop, tau=10e-9)
+    figures = startup.measure(str(tmp_path), "startup")
+    assert figures["lock_a_ns"] < 40
+
+
+def load_decision(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    assert lines[lines.index("Values:") + 1].split() [0] == "0"
+    return int(lines[lines.index("Values:") + 1].split()[1])
+
+
+@pytest.mark.parametrize("tau, settled", [(10e-9, 1), (100e-9, 0)])
+def test_checkpoint_decision(tmp_path, tau, settled):
+    write_settling_a(str(tmp_path), ENABLE + 345e-9, tau=tau)
+    decision = os.path.join(tmp_path, "decision.raw")
+    result = subprocess.run([sys.executable, "-m", "kagami.startup", "settled",
+                             os.path.join(tmp_path, "startup_a.dat"), str(ENABLE), decision],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert load_decision(decision) == settled
+
+
+def test_checkpoint_decision_runs_on_without_oscillation(tmp_path):
+    # A record that has not started yet is no error at a checkpoint: the deck runs it on
+    time = time_grid(100e-9, step=6e-12)
+    write_run(os.path.join(tmp_path, "startup_a.dat"), time, np.full_like(time, 1e-4),
+              np.full_like(time, 1e-4), np.full_like(time, -90.0))
+    decision = os.path.join(tmp_path, "decision.raw")
+    startup.decide(os.path.join(tmp_path, "startup_a.dat"), ENABLE, decision)
+    assert load_decision(decision) == 0
 
 
 @pytest.mark.parametrize("name", ["a", "b"])
@@ -162,7 +241,7 @@ def write_latch(folder, final_phase=-90.0, stop=STOP):
     write_scalars(os.path.join(folder, "latch.txt"), {"t_stop": stop})
 
 
-@pytest.mark.parametrize("stop", [STOP, 60e-9])
+@pytest.mark.parametrize("stop", [STOP, 70e-9])
 def test_never_locked_latch_reads_no_lock(tmp_path, capsys, stop):
     write_latch(str(tmp_path), final_phase=-84.0, stop=stop)
     figures = startup.measure(str(tmp_path), "latch")
