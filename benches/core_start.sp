@@ -64,16 +64,16 @@ set sigma_seed = "$&sigma"
 alterparam sig=$sigma_seed
 
 * run a: from the operating point with en high, noise seed only
-* The core locks 12 to 15 ns after the start. The record first runs to 100 ns, room for that lock,
-* the 40 ns of the shortest cut, its 20 ns final window and the amplitude's settling, and then on
-* in 25 ns steps, at most to 150 ns, as in bench startup, whose noise cut it shares.
+* The core locks 12 to 15 ns after the start. The record first runs to 80 ns, room for that lock,
+* the 40 ns of the shortest cut and its 20 ns final window, and then on in 25 ns steps, at most to
+* 155 ns, as in bench startup, whose noise cut it shares.
 reset
-set check = 100e-9
-set last = 150e-9
+set check = 80e-9
+set last = 155e-9
 set noise = 1
 stop when v(swing) > 0.1
-stop when time > 100n
-tran 10p 150n
+stop when time > 80n
+tran 10p 155n
 set tranplot = $curplot
 let count = 0
 while count < 12
@@ -114,24 +114,23 @@ while count < 12
   let count = count + 1
 end
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=75n
-meas tran tb when vlo=0 rise=41 td=75n
+meas tran ta when vlo=0 rise=1 td=55n
+meas tran tb when vlo=0 rise=41 td=55n
 let flo = 40 / (tb - ta)
 set f_drive = "$&flo"
 
 * run b: from the operating point, driven into the wrong sense at the LO of run a, then released
-* The record first runs 140 ns past the release, room for a lock near 40 ns, the 40 ns of the
-* shortest cut and the 20 ns final window with the phase settling, and then on in 25 ns steps, at
-* most to 210 ns. The drive sets the start, so the noise seed is off.
+* The record first runs 100 ns past the release, room for a lock 40 ns after it, the 40 ns of the
+* shortest cut and the 20 ns final window, and then on in 25 ns steps, at most to 220 ns, for a
+* later lock or a slower phase. The seed stays on, because it sets how soon the tanks leave the
+* wrong sense, which they hold unstably after the release.
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-alter @ini[trrandom] = [ 2 1 0 0 0 ]
-alter @inq[trrandom] = [ 2 1 0 0 0 ]
-set check = 160e-9
-set last = 210e-9
-stop when time > 160n
-tran 10p 210n
+set check = 120e-9
+set last = 220e-9
+stop when time > 120n
+tran 10p 220n
 set tranplot = $curplot
 let count = 0
 while count < 12

@@ -124,19 +124,18 @@ let flo = 40 / (tb - ta)
 set f_drive = "$&flo"
 
 * run b: from the operating point with en high, driven into the wrong sense at the LO of run a, then released
-* The record first runs 140 ns past the release, room for a lock near 45 ns, the 40 ns of the
-* shortest cut and the 20 ns final window with the phase settling, and then on in 25 ns steps, at
-* most to 210 ns, as run a. The drive sets the start, so the noise seed is off.
+* The record first runs 100 ns past the release, room for a lock 40 ns after it, the 40 ns of the
+* shortest cut and the 20 ns final window, and then on in 25 ns steps, at most to 220 ns, for a
+* later lock or a slower phase, as run a. The seed stays on, because it sets how soon the tanks
+* leave the wrong sense, which they hold unstably after the release.
 alterparam enoff=0
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-alter @ini[trrandom] = [ 2 1 0 0 0 ]
-alter @inq[trrandom] = [ 2 1 0 0 0 ]
-set check = 160e-9
-set last = 210e-9
-stop when time > 160n
-tran 10p 210n
+set check = 120e-9
+set last = 220e-9
+stop when time > 120n
+tran 10p 220n
 set tranplot = $curplot
 let count = 0
 while count < 12

@@ -239,11 +239,19 @@ for 400 ns and cut at 205, 225, 250, 275, 300 and 400 ns reads 163.1, 172.3,
 178.5, 180.2, 179.4 and 174.8 ns, where 178.5 ns is also the worst figure
 of the sign-off run of 76ba9da with the former 250 ns record. The 225 ns
 record thus reads this sample up to 8 ns earlier than a longer one. A sample that a longer record reads up to about
-8 ns over the limit could therefore pass on the 225 ns record.
+8 ns over the limit could therefore pass on the 225 ns record. The records
+now run on until their reading is settled (see "Start-up read on settled
+records"), which closes this gap.
 
 The planted fault q_coupling_direct, applied to a copy of 26d5bac with its
 layout rebuilt, locks the cells in antiphase at tt (+178.7 deg in run a), and
-bench startup prints 1 ms for both runs, so osc_start fails by its figure.
+bench startup prints 1 ms for both runs, so osc_start fails by its figure. Since
+records run on until they settle, a core that never locks runs every
+start-up record to its last checkpoint, so the fault is now aimed at the
+latch start, one record where bench startup has two. On a copy of 50dc17b
+with the patch applied and the layout rebuilt, bench latch at tt runs to
+300 ns, never locks and prints 1 ms, so latch_start fails by its figure, in
+146 s against about 400 s for bench startup's two records.
 
 Stepped LO readings
 -------------------
@@ -909,3 +917,79 @@ ngspice keeps a vector made with let in the plot that was current, so the
 values computed before the main run's tran were not found after it, and the
 first try of the new deck failed every measure. They now pass to the main
 run as control variables.
+
+Start-up read on settled records
+--------------------------------
+
+A start-up lock is the end of the last LO cycle whose amplitude or phase
+lies outside its band, with the amplitude band taken about the mean of the
+record's last 20 ns. When that mean still moves, the lock moves with the
+record's length. Run a of sample 17 (seed 17 of the sign-off's draw at
+ss_cold), rerun for 400 ns from the sign-off's own run folder of 3aad042 and
+read on records cut every 10 ns, locks at 163.3 ns on a 205 ns record, 172.4 ns
+on the 225 ns record that the sign-off used, 180.4 ns at 275 ns and 174.9 ns
+at 395 ns. Its amplitude overshoots its final value, so the reading rises
+and then falls slowly. The nominal corners and samples 6, 12 and 15 follow
+the same course, and none of them settles before 255 ns.
+
+A lock now counts only when the record and the same record cut 20 and 40 ns
+short all read a lock and the three agree within 2 ns, which is 1 percent of
+the 200 ns limit. A rule that compares the final window with the one before
+measures the slope, not the reading: a window within 2 percent of the one
+before refuses records that a longer run reads the same, and passes a
+record that grows by 1.7 percent per 20 ns, as nominal run a at ss_cold did
+on the 225 ns record. In the 400 ns runs, the cut rule first counts sample
+17 at 290 ns (179.9 ns), samples 6, 12 and 15 at 270 to 275 ns, nominal
+ss_cold at 255 ns, and tt and ff_hot at 225 ns. A record whose amplitude
+settles with a 100 ns time constant, and so grows by about 1 percent per
+20 ns over its last 100 ns, never locks (tests/test_startup.py).
+
+The records are therefore no longer of one length. Each deck stops its
+transient at a first checkpoint, writes the record and runs the same
+judgement on it (``python3 -m kagami.startup settled``), which leaves a
+one-point raw file that the deck loads. An unsettled record resumes for
+another 25 ns, up to a last checkpoint, and the last record is the one the
+bench's measurement judges, so a record still unsettled there reads no lock
+(1 ms). The checkpoints are:
+
+==================  ================  ===============
+record              first and step    last
+==================  ================  ===============
+startup, run a      225 ns, 25 ns     350 ns
+startup, run b      120 ns, 25 ns     220 ns
+latch               225 ns, 25 ns     300 ns
+core start, run a   80 ns, 25 ns      155 ns
+core start, run b   120 ns, 25 ns     220 ns
+==================  ================  ===============
+
+Run b's first checkpoint leaves 100 ns after the release for a lock about
+40 ns after it, the 40 ns of the shortest cut and its 20 ns final window. A
+later lock runs on to the next checkpoint.
+
+The tank noise seed sets 20 breakpoints a nanosecond, which cost a quarter
+of run a (158 against 118 CPU s for run a with the seed and with none, in
+copies of the sign-off's tt run folder of 3aad042). It matters only while the
+oscillation grows out of it, so run a, the latch run and the core's run a
+now cut it once the I tank swings 100 mV (below zero in the latch run,
+which starts at +225 mV), about 250 times the noise the start grew from.
+Against the 400 ns runs with the seed throughout, read on records of the
+same length, the cut moves run a by +0.43 ns at tt, -0.38 ns at ff_hot and
++0.02 to +0.04 ns at ss_cold and in samples 6, 12, 15 and 17, and the final
+phase by at most 0.05 deg. The latch run at ss_cold reads 116.46 against
+116.44 ns, and the core's run a 14.23 ns as before. Each move is under a
+tenth of its row's margin.
+
+Run b keeps its seed. After the release the tanks hold the wrong sense, an
+unstable state, until something pushes them off it, and without the seed
+only the circuit's own asymmetry does. On 50dc17b, where run b had no seed,
+the core's run b at tt locked at 50.9 ns against 38.3 ns with the seed, and
+bench startup's run b at tt at 39.8 against 44.6 ns, so the escape from the
+wrong sense is set by the noise and the seed stays on in both.
+
+Bench startup on 50dc17b at ss_cold with the 20 samples (``signoff sim``
+with ``--samples 20``, runs b then ending at 160 ns with no seed) read a worst lock of
+179.5 ns (sample 17, record 300 ns) and a worst phase error of 2.81 deg
+(sample 18). Sample 10 ran to the last checkpoint, 350 ns, because its
+reading falls by about 1 ns for every 20 ns of record as its amplitude
+decays from the overshoot. Thirteen samples settled at 275 ns, four at
+250 ns and one at 225 ns.
