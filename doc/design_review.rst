@@ -392,9 +392,18 @@ planned work, and each names the part that will close it.
    * - G4
      - A start-up lock is read against a final window that may still be
        settling.
-     - Open. A lock is to count only when the same record cut 20 and 40 ns
-       short reads it within a stated tolerance.
-     - Open: bench startup's rows and a growing-record test.
+     - A lock counts only when the record and the same record cut 20 and
+       40 ns short all read one within 2 ns. Each start-up, latch and core
+       start record stops at checkpoints, runs that judgement there and goes
+       on in 25 ns steps until it holds, up to a last checkpoint, after
+       which it reads no lock.
+     - ``tests/test_startup.py`` (a record settling with a 100 ns time
+       constant, 1 percent per 20 ns over its last 100 ns, never locks; a
+       lock inside the shortest cut's final window reads none; the
+       checkpoint's decision file); the 400 ns runs and the draw at ss_cold
+       in the design notes ("Start-up read on settled records"); rows
+       osc_start, mc_lock, mc_phase, wrong_sense_start, latch_start and
+       core_lock in the ``.ci/run`` of the README.
    * - G5
      - The p1db bound rests on a loose lock and on gains at different IFs.
      - Open. Every cycle is to be held within 5 deg, the LO within 100 kHz
@@ -403,8 +412,11 @@ planned work, and each names the part that will close it.
    * - H1
      - A settled window judged by its change from the window before refuses
        good records and passes growing ones.
-     - Open, with G4.
-     - Open: as G4.
+     - The rule compares the lock read on three cuts of one record, not the
+       final window's slope. Run b's record runs 100 ns past its release at
+       its first checkpoint, and on when its lock or phase needs more.
+     - As G4. In the draw at ss_cold every sample's record settled by its
+       third checkpoint but two (samples 17 and 10, at 300 and 350 ns).
    * - H2
      - The 100 kHz LO-shift limit is smaller than the p1db bench's own
        drift.
