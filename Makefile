@@ -7,7 +7,7 @@ BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
 .PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict \
-	search-error rx-if1
+	search-error rx-if1 p1db-cause
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -115,3 +115,14 @@ search-error: layout
 # bench model at tt, then bench rx at a 1 MHz IF at the model's code, with both gains and codes
 rx-if1: layout
 	python3 -m study.rx_if1
+
+# LO shift under a -30 dBm tone at tt: tone off, 10, 20 and 40 MHz above the LO and 20 MHz below it
+# The commit is taken before the run, because signoff empties the folder first.
+P1DB_CAUSE_OUT ?= build/p1db-cause
+p1db-cause: layout
+	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	signoff sim signoff/dev_p1db_cause.toml p1db_cause --corner tt --samples 0 -j 2 --at offset=0,10e6,20e6,40e6,-20e6 \
+	  --out $(P1DB_CAUSE_OUT); \
+	status=$$?; echo "$$commit" > $(P1DB_CAUSE_OUT)/commit.txt; echo "p1db_cause at tt, commit $$commit:"; \
+	python3 -m study.p1db_cause summary $(P1DB_CAUSE_OUT) || status=1; \
+	exit $$status
