@@ -5,15 +5,16 @@
 * RF tone, off while the LO is measured
 .param rfon=0 frf=2.462e9
 * available power of each level in dBm, the small-signal reference first
-.param p0=-50 p1=-30 p2=-24 p3=-20 p4=-19 p5=-18
-* Each level holds its settle and two periods of an IF 1 MHz under fif. The first settles
-* from power-up as in bench rx. The later settles come from the level-step study in the design
-* notes, where the LO pull of the strong tone settles slowest at -20 and -19 dBm.
+.param p0=-50 p1=-46 p2=-44 p3=-42 p4=-40
+* Each level holds its settle and two periods of an IF 1 MHz under fif. The reference settles
+* 260 ns, because the LO undershoots after power-up by 0.14 MHz near 150 ns and is flat within
+* 4 kHz only from 265 ns. The later steps settle 60 ns, because the tone's pull on the LO
+* settles with a time constant near 45 ns.
 .param fif=20e6 tramp=1n
-.param settle0=60n settle1=20n settle2=20n settle3=80n settle4=60n settle5=20n
+.param settle0=260n settle1=60n settle2=60n settle3=60n settle4=60n
 .param ifwindow={2/(fif-1e6)}
 .param t1={settle0+ifwindow} t2={t1+settle1+ifwindow} t3={t2+settle2+ifwindow}
-.param t4={t3+settle3+ifwindow} t5={t4+settle4+ifwindow} tstop={t5+settle5+ifwindow}
+.param t4={t3+settle3+ifwindow} tstop={t4+settle4+ifwindow}
 .func emf(p) {2*sqrt(2*50*1e-3*pow(10, p/10))}
 .csparam fif={fif}
 .csparam ifwindow={ifwindow}
@@ -23,19 +24,16 @@
 .csparam p2={p2}
 .csparam p3={p3}
 .csparam p4={p4}
-.csparam p5={p5}
 .csparam t0=0
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam t3={t3}
 .csparam t4={t4}
-.csparam t5={t5}
 .csparam settle0={settle0}
 .csparam settle1={settle1}
 .csparam settle2={settle2}
 .csparam settle3={settle3}
 .csparam settle4={settle4}
-.csparam settle5={settle5}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -57,7 +55,7 @@ rb2 bs2 b2 1k
 
 * RF source, its EMF stepped level by level, 50 ohm and bond wire
 venv env 0 pwl(0 {emf(p0)} {t1} {emf(p0)} {t1+tramp} {emf(p1)} {t2} {emf(p1)} {t2+tramp} {emf(p2)}
-+ {t3} {emf(p2)} {t3+tramp} {emf(p3)} {t4} {emf(p3)} {t4+tramp} {emf(p4)} {t5} {emf(p4)} {t5+tramp} {emf(p5)})
++ {t3} {emf(p2)} {t3+tramp} {emf(p3)} {t4} {emf(p3)} {t4+tramp} {emf(p4)})
 bs s0 0 v = {rfon} * v(env) * sin(2 * pi * {frf} * time)
 rs s0 sp 50
 lb sp rfin {lbond}
@@ -94,12 +92,13 @@ alterparam rfon=1
 reset
 
 * step the levels in one run, each analysed over the last two IF periods of its hold
+* The holds set its length: the reference's settle, then each level's settle, and two IF periods each.
 save s0 xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn xdut.xrx.taili xdut.xrx.tailq xdut.xrx.src vvdd#branch
 tran 10p $&tstop
 echo "f_rf = $f_rf" > p1db.txt
-echo "levels = 6" >> p1db.txt
+echo "levels = 5" >> p1db.txt
 echo "t_stop = $&tstop" >> p1db.txt
-foreach index 0 1 2 3 4 5
+foreach index 0 1 2 3 4
   let level = p{$index}
   let tstep = t{$index}
   let tsettled = tstep + settle{$index}

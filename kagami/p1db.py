@@ -8,10 +8,17 @@ import numpy as np
 from kagami import spectra
 from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
 from kagami.rx import LOCK_SPREAD, WAVE, analysed_window, check_operating_point, conversion, tanks
+from kagami.startup import PHASE_BAND, TARGET_PHASE
 
 Z0 = 50.0
 POWER_TOLERANCE_DB = 0.1
 COMPRESSION_DB = 1.0
+# A tenth of the specification's 1 MHz IF, past which the wanted signal leaves its channel
+LO_SHIFT_LIMIT = 100e3
+# The reference LO must hold within a tenth of the shift limit between its two IF periods
+FLATNESS_LIMIT = 10e3
+# IF periods of the reference's hold shown ahead of its analysed window
+SHOWN_PERIODS = 4
 
 
 def available_dbm(v_avail):
@@ -22,7 +29,7 @@ def available_dbm(v_avail):
 def quadrature_lock(wave, start, stop, label):
     # Call a window locked when both tanks keep one frequency, as bench rx asks, and Q lags I in every
     # cycle. A strong tone swings the phase within each IF period, so a single cycle outside -180 to
-    # 0 degrees is a slipped cycle.
+    # 0 degrees is a slipped cycle. The lock-loss study judges the sense of the lock with it.
     time = wave["time"]
     tank_i, tank_q = tanks(wave)
     f_i = spectra.crossing_frequency(time, tank_i, start, stop)
@@ -39,6 +46,65 @@ def quadrature_lock(wave, start, stop, label):
              f"to {known.max():.1f} deg, {'locked' if locked else 'not locked'}")
     return {"f_i_mhz": f_i / 1e6, "f_q_mhz": f_q / 1e6, "phase_mean_deg": mean,
             "phase_least_deg": float(known.min()), "phase_most_deg": float(known.max()), "locked": int(locked)}
+
+
+def strict_lock(wave, start, stop, f_reference, label):
+    # Count a window only when every LO cycle lies within the start-up's phase band of quadrature
+    # and the LO over each of its two IF periods stays within LO_SHIFT_LIMIT of the reference's.
+    # Judging each period, not their mean, keeps a level whose pull is still growing from counting.
+    time = wave["time"]
+    tank_i, tank_q = tanks(wave)
+    f_i = spectra.crossing_frequency(time, tank_i, start, stop)
+    f_q = spectra.crossing_frequency(time, tank_q, start, stop)
+    middle = (start + stop) / 2
+    halves = [spectra.crossing_frequency(time, tank_i, begin, end) for begin, end in ((start, middle), (middle, stop))]
+    _, _, phase = spectra.cycle_phases(time, tank_i, tank_q, start, stop)
+    known = phase[~np.isnan(phase)]
+    if len(known) < 2:
+        raise MeasurementError(f"{label}: fewer than two cycles with a phase")
+    error = np.abs(spectra.wrap_degrees(known - TARGET_PHASE))
+    shift = f_i - f_reference
+    worst = max((value - f_reference for value in halves), key=abs)
+    reasons = []
+    if abs(f_q - f_i) > LOCK_SPREAD * f_i:
+        reasons.append(f"Q tank at {f_q / 1e6:.3f} MHz")
+    if len(known) < len(phase):
+        reasons.append(f"{len(phase) - len(known)} cycles without one Q crossing")
+    outside = int(np.count_nonzero(error > PHASE_BAND))
+    if outside:
+        reasons.append(f"{outside} of {len(phase)} cycles beyond {PHASE_BAND:g} deg of quadrature")
+    if abs(worst) > LO_SHIFT_LIMIT:
+        reasons.append(f"LO shifted by {worst / 1e3:+.1f} kHz")
+    locked = not reasons
+    progress(f"{label}: window {start * 1e9:.1f} to {stop * 1e9:.1f} ns, LO {f_i / 1e6:.4f} MHz, shift "
+             f"{shift / 1e3:+.1f} kHz (" + ", ".join(f"{(value - f_reference) / 1e3:+.1f}" for value in halves)
+             + f" kHz over each IF period), cycles from {known.min():.1f} to {known.max():.1f} deg, "
+             + ("locked" if locked else "not locked: " + ", ".join(reasons)))
+    return {"f_lo": f_i, "shift": shift, "worst_shift": worst, "phase_least_deg": float(known.min()),
+            "phase_most_deg": float(known.max()), "worst_phase_error_deg": float(error.max()), "locked": int(locked)}
+
+
+def period_frequencies(wave, f_if, stop, periods):
+    # LO over each IF period, the last one ending at stop
+    time = wave["time"]
+    tank_i = tanks(wave)[0]
+    ends = stop - np.arange(periods)[::-1] / f_if
+    return np.array([spectra.crossing_frequency(time, tank_i, end - 1 / f_if, end) for end in ends])
+
+
+def settled_reference(wave, f_if, stop, step, label):
+    # Show the reference LO period by period up to its window, and refuse one that still moves
+    shown = max(2, min(SHOWN_PERIODS, int((stop - step) * f_if + 1e-6)))
+    readings = period_frequencies(wave, f_if, stop, shown)
+    progress(f"{label}: LO over the last {shown} IF periods of its hold, up to {stop * 1e9:.1f} ns: "
+             + ", ".join(f"{value / 1e6:.4f}" for value in readings) + " MHz")
+    drift = readings[-1] - readings[-2]
+    progress(f"{label}: LO moves {drift / 1e3:+.1f} kHz between the two IF periods of its window")
+    if abs(drift) > FLATNESS_LIMIT:
+        raise MeasurementError(
+            f"{label}: reference LO moves {drift / 1e3:+.1f} kHz between its two IF periods, more than "
+            f"{FLATNESS_LIMIT / 1e3:g} kHz, so it is not settled")
+    return drift
 
 
 def compression_bound(levels):
@@ -76,6 +142,9 @@ def measure(folder):
         for key in keys:
             if f"{key}_{index}" not in scalars:
                 raise MeasurementError(f"{scalar_path}: no {key}_{index}")
+    powers = [scalars[f"p_dbm_{index}"] for index in range(int(count))]
+    if len(set(powers)) != len(powers):
+        raise MeasurementError(f"{scalar_path}: two levels at one power")
 
     wave_path = os.path.join(folder, "p1db.dat")
     progress(f"p1db: reading {wave_path}")
@@ -83,7 +152,8 @@ def measure(folder):
     check_span(wave, wave_path, scalars["t_stop"])
     check_operating_point(wave, wave_path)
 
-    levels = []
+    # Find each level's window, the last two IF periods of its hold
+    windows = []
     for index in range(int(count)):
         p_dbm, v_avail, step, settled, end = (scalars[f"{key}_{index}"] for key in keys)
         label = f"p1db level {index} at {p_dbm:g} dBm"
@@ -101,30 +171,54 @@ def measure(folder):
             raise MeasurementError(
                 f"{label}: two IF periods at {f_if / 1e6:.3f} MHz reach back to {start * 1e9:.2f} ns, "
                 f"before the level settles at {settled * 1e9:.2f} ns")
-        judged = quadrature_lock(part, start, stop, label)
-        level = {"p_dbm": p_dbm, "locked": judged["locked"]}
-        if judged["locked"]:
-            level["gain"] = conversion(part, scalars["f_rf"], v_avail, label)["gain"]
-        else:
-            progress(f"{label}: lock lost, no gain taken")
-        levels.append(level)
+        windows.append({"index": index, "p_dbm": p_dbm, "v_avail": v_avail, "step": step, "settled": settled, "part": part,
+                        "start": start, "stop": stop, "f_if": f_if, "label": label})
 
-    if len({level["p_dbm"] for level in levels}) != len(levels):
-        raise MeasurementError(f"{scalar_path}: two levels at one power")
+    # Settle the reference first, because its LO is what every later level is held to
+    windows.sort(key=lambda window: window["p_dbm"])
+    reference = windows[0]
+    if any(window["settled"] < reference["settled"] for window in windows[1:]):
+        raise MeasurementError(f"{scalar_path}: the reference level {reference['p_dbm']:g} dBm is not the first held")
+    time = reference["part"]["time"]
+    f_reference = spectra.crossing_frequency(time, tanks(reference["part"])[0], reference["start"], reference["stop"])
+    drift = settled_reference(reference["part"], reference["f_if"], reference["stop"], reference["step"],
+                              reference["label"])
+
+    # Judge every level against the reference LO and take the gain of those counted
+    levels = []
+    figures = {}
+    for window in windows:
+        judged = strict_lock(window["part"], window["start"], window["stop"], f_reference, window["label"])
+        level = {"p_dbm": window["p_dbm"], "locked": judged["locked"]}
+        if judged["locked"]:
+            level["gain"] = conversion(window["part"], scalars["f_rf"], window["v_avail"], window["label"])["gain"]
+        progress(f"{window['label']}: IF {window['f_if'] / 1e6:.4f} MHz, "
+                 f"{(window['f_if'] - reference['f_if']) / 1e3:+.1f} kHz from the reference IF, "
+                 + (f"gain {level['gain']:.3f} dB" if judged["locked"] else "no gain taken"))
+        levels.append(level)
+        index = window["index"]
+        figures.update({f"lo_shift_khz_{index}": judged["worst_shift"] / 1e3, f"if_mhz_{index}": window["f_if"] / 1e6,
+                        f"phase_error_deg_{index}": judged["worst_phase_error_deg"],
+                        f"counted_{index}": judged["locked"]})
+        if judged["locked"]:
+            figures[f"gain_db_{index}"] = level["gain"]
+
     found = compression_bound(levels)
     progress(f"p1db: small-signal gain {found['small_signal']:.2f} dB, {found['ended']}")
 
-    # Print the highest level that keeps the gain within 1 dB and the lock held. The receiver loses
-    # its quadrature lock before the gain falls by 1 dB, so this is a lower bound of the input P1dB.
+    # Every counted level keeps its LO, and so its IF, within 100 kHz of the reference's, so the gains
+    # compared sit at one IF. The lock is lost before the gain falls by 1 dB, so the bound is a lower bound.
     progress(f"p1db: ip1db_dbm {found['bound']:g} dBm is a lower bound of the input P1dB, the highest "
-             "level with the gain within 1 dB of the reference and the quadrature lock held")
-    figures = {"ip1db_dbm": found["bound"], "small_signal_gain_db": found["small_signal"]}
+             f"level with the gain within 1 dB of the reference, every LO cycle within {PHASE_BAND:g} deg of "
+             f"quadrature and the LO within {LO_SHIFT_LIMIT / 1e3:g} kHz of the reference's")
+    figures.update({"ip1db_dbm": found["bound"], "small_signal_gain_db": found["small_signal"],
+                    "reference_lo_mhz": f_reference / 1e6, "reference_drift_khz": drift / 1e3})
     if found["lost"] is None:
         top = max(level["p_dbm"] for level in levels)
         progress(f"p1db: lock loss not reached, the lock held at every level up to {top:g} dBm, "
                  "so lock_lost_dbm is not printed")
     else:
-        progress(f"p1db: lock first lost at {found['lost']:g} dBm")
+        progress(f"p1db: strict lock first lost at {found['lost']:g} dBm")
         figures["lock_lost_dbm"] = found["lost"]
     return figures
 
