@@ -14,12 +14,14 @@ WAVE = ("time", "tip", "tin", "tqp", "tqn", "ifip", "ifin", "ifqp", "ifqn", "tai
 SCALARS = ("f_rf", "offset", "level", "rfon", "t_on", "t_stop")
 BEFORE = 50e-9
 READ = 100e-9
+# Two periods of the beat, which the IF phasors need, may reach back to 250 ns at a 10 MHz offset
+LONGEST = 150e-9
 EARLIER = 50e-9
 ESTIMATES = 4
 
 
 def read_window(wave, f_rf, stop, tone):
-    # Whole beat periods within READ before stop, with the LO read over the same window
+    # Whole beat periods within READ before stop, two at least, with the LO read over the same window
     time = wave["time"]
     tank_i = tanks(wave)[0]
     start = stop - READ
@@ -28,10 +30,10 @@ def read_window(wave, f_rf, stop, tone):
         return start, stop, f_lo, None
     for _ in range(ESTIMATES):
         beat = abs(f_rf - f_lo)
-        periods = math.floor(READ * beat + 1e-3)
-        if periods < 1:
-            raise MeasurementError(f"beat of {beat / 1e6:.3f} MHz has no whole period in {READ * 1e9:.0f} ns")
+        periods = max(2, math.floor(READ * beat + 1e-3))
         start = stop - periods / beat
+        if stop - start > LONGEST:
+            raise MeasurementError(f"two periods of a {beat / 1e6:.3f} MHz beat are longer than {LONGEST * 1e9:.0f} ns")
         f_lo = spectra.crossing_frequency(time, tank_i, start, stop)
     return start, stop, f_lo, abs(f_rf - f_lo)
 
