@@ -232,85 +232,105 @@ capacitive input and a pole below 100 MHz does both.
 Input level and compression
 ---------------------------
 
-The receiver stays within 0.5 dB of its small-signal gain until the RF input
-pulls the two oscillators out of quadrature lock, so it has no 1 dB
-compression point while it is locked. Bench p1db therefore prints, as the
-figure of the stretch row p1db, the highest input level at which the gain is
-within 1 dB of its small-signal figure and the lock holds. That figure is a
-lower bound of the input P1dB, -19 dBm at tt. The bench also prints the level
-at which the lock is lost, -18 dBm. You should keep the available input power
-at or below -19 dBm. The lock was studied at tt only.
+A strong RF tone moves the LO long before it compresses the gain. With the
+tone above the LO, the LO falls by an amount that grows about tenfold for
+every 10 dB of input power. The wanted signal leaves its channel once the LO
+has moved by a tenth of the 1 MHz IF, so bench p1db counts an input level only
+while the LO stays within 100 kHz of its small-signal value and every LO
+cycle keeps Q within 5 degrees of its 90-degree lag behind I, the band of the
+start-up rows. The figure of the stretch row p1db is the highest counted
+level at which the gain is also within 1 dB of its small-signal figure. The
+receiver does not compress by 1 dB below the level where the LO moves, so the
+figure is a lower bound of the input P1dB.
 
-In the sign-off run of the ``.ci/run`` of commit b890e3f, bench p1db steps the
-available power within one run at tt, with the tone placed 20 MHz above the
-LO measured with no RF. Each level is analysed over the last two IF periods
-of its hold. The conversion gain is the lesser of I and Q.
+At tt the row reads -44 dBm, and the strict lock is first lost at -42 dBm,
+where the LO has moved by 0.11 MHz. The row's limit of at least -30 dBm is
+not met. It gates nothing, because it is a stretch row, and it is listed in
+``signoff/pending``. You can rely on an available input power up to -44 dBm.
+Up to that level the gain stays within 0.01 dB of its small-signal figure and
+the IF within 0.1 MHz of its small-signal value, so the gains below are
+compared at one IF. The level was stepped at tt only, with the tone above
+the LO.
+
+The table is bench p1db at tt (``signoff sim signoff/kagami_quad.toml p1db
+--corner tt --samples 0``) on commit dbb8c48. The LO shift is the larger of
+the readings over the two IF periods of each level's window, and the phase
+is the worst LO cycle's distance from a 90-degree lag.
 
 .. list-table::
    :header-rows: 1
 
    * - Available power
+     - LO shift
+     - IF
+     - Worst LO cycle
      - Conversion gain
-     - LO
-     - LO phase of Q against I, mean
-     - LO phase of Q against I, cycle by cycle
+     - Counted
    * - -50 dBm
+     - reference, 2419.539 MHz
+     - 22.101 MHz
+     - 1.39 deg
      - 17.09 dB
-     - 2419.6 MHz
-     - -90.4 deg
-     - -91.4 to -89.4 deg
-   * - -30 dBm
-     - 17.24 dB
-     - 2418.0 MHz
-     - -90.4 deg
-     - -106.5 to -82.4 deg
-   * - -24 dBm
-     - 17.52 dB
-     - 2413.4 MHz
-     - -89.7 deg
-     - -136.0 to -66.6 deg
-   * - -20 dBm
-     - 17.03 dB
-     - 2408.3 MHz
-     - -88.6 deg
-     - -168.4 to -47.0 deg
-   * - -19 dBm
-     - 16.71 dB
-     - 2408.6 MHz
-     - -86.3 deg
-     - -176.2 to -42.6 deg
-   * - -18 dBm
-     - lock lost
-     - 2411.0 MHz (I tank)
-     - -85.8 deg
-     - -180.0 to +179.0 deg
+     - yes
+   * - -46 dBm
+     - -39.8 kHz
+     - 22.139 MHz
+     - 2.04 deg
+     - 17.09 dB
+     - yes
+   * - -44 dBm
+     - -74.5 kHz
+     - 22.172 MHz
+     - 2.52 deg
+     - 17.09 dB
+     - yes
+   * - -42 dBm
+     - -113.6 kHz
+     - 22.214 MHz
+     - 3.16 deg
+     - not taken
+     - no, LO
+   * - -40 dBm
+     - -192.5 kHz
+     - 22.288 MHz
+     - 4.00 deg
+     - not taken
+     - no, LO
+
+The bench places the tone 20 MHz above the LO that a 50 ns run with no RF
+reads from 25 ns, and the LO then settles about 2 MHz lower, so the IF is
+near 22 MHz. The -50 dBm reference is held for 260 ns from power-up, because
+the LO undershoots by about 0.14 MHz near 150 ns and is flat from about
+265 ns. The bench prints the reference's LO over the last four IF periods of
+its hold (2419.461, 2419.522, 2419.542 and 2419.538 MHz in the run above) and
+fails when the two IF periods of its window differ by more than 10 kHz
+(3.6 kHz here). Each later level settles for 60 ns after its step. The pull
+settles with a time constant near 60 ns, so the bench judges the larger of
+the shifts over the two IF periods of each window, which is the later one
+while the pull grows.
+
+The LO is not pulled toward the tone, and it is not moved by the bias shift
+that the tone's rectified current causes. At -30 dBm a tone 13.8, 24.2 and
+44.4 MHz above the LO moves it down by 1.75, 2.10 and 2.35 MHz, while a tone
+17.9 MHz below the LO moves it by 0.01 MHz. The tails, the M1 gate bias and
+the IF amplitude move alike on both sides, and what differs is the sense in
+which the IF of Q follows the IF of I. The shift therefore comes from the IF
+that the tone makes, which returns to the tanks and the coupled pairs. The
+design notes give the runs. A strong signal on the low side of the LO therefore moves the
+LO far less, but only the high side was stepped in level.
 
 The bench steps at 10 ps. The trapezoidal rule then reads the LO about
 0.20 percent low, as f (2 pi f h)^2 / 12 gives at 2.44 GHz, and 0.14 percent
 lower than at 5 ps (the integration study of the design notes, whose LO
-readings at 2.5, 5 and 10 ps extrapolate to 0.196 percent at 10 ps). The gains
-agree within 0.01 dB with the bench's run at 5 ps on commit 26d5bac.
+readings at 2.5, 5 and 10 ps extrapolate to 0.196 percent at 10 ps). The same
+study reads the pull of a -50 dBm tone as -0.02 MHz at both 10 and 5 ps, so
+the step does not make the shift.
 
-Every column is from the bench's progress output, over the window that the
-gain is taken on. Note that a strong tone pulls both
-LOs toward it and swings the LO phase of Q against I within every IF period,
-although the mean stays within 1.6 degrees of -90 up to -20 dBm (3.7 degrees
-at -19 dBm). In the bench's run on 26d5bac, the IF phase of Q against I,
-taken by the bench's conversion measurement, stayed within 0.8 degrees of
-90 at every locked level.
-The quadrature of the LO that a large signal sees is therefore far worse than
-row iq_phase, which is measured at -50 dBm.
-
-``make lock-loss`` runs the levels from -20 to -15 dBm in 1 dB steps at tt,
-each in a separate 200 ns run. A level counts as locked when both tanks keep one frequency over
-the last two IF periods (within 0.1 percent, as bench rx asks) and Q lags I
-in every LO cycle. In its run at commit 3147cbe, whose circuits and benches
-equal those of commit 44042ee, the lock holds at -20 dBm (17.01 dB)
-and at -19 dBm (16.71 dB, cycles from -176.2 to
--42.6 degrees). From -18 dBm on, Q slips cycles against I and the two tanks
-run up to 6.5 MHz apart (at -17 dBm). The gain taken on the unlocked records
-is 15.83 dB at -17 dBm and 14.89 dB at -15 dBm, and the records at -18 and
--16 dBm are not coherent enough for a gain.
+An earlier bound of -19 dBm is withdrawn. It counted a level as locked while
+Q lagged I by anything from 0 to 180 degrees in every cycle, and at -19 dBm
+the cycles ran from -176 to -43 degrees and the LO had moved by 11 MHz.
+``make lock-loss`` still judges that loose sense of the lock in separate
+runs from -20 to -15 dBm, where Q first slips cycles against I at -18 dBm.
 
 Device voltages
 ---------------

@@ -297,6 +297,10 @@ their 0.13 um units.
 Input compression not measurable
 --------------------------------
 
+This note and the bound of -19 dBm in it are withdrawn. They rest on a lock
+that accepted any lag of Q from 0 to 180 degrees, and on gains read at IFs
+from 21.4 to 32.7 MHz. See "Input level under a strict lock" below.
+
 Bench p1db steps the RF from -50 to -20 dBm at tt, and the gain moves by
 +0.35 to -0.06 dB, so there is no 1 dB compression. The study ``make
 lock-loss`` continues in 1 dB steps to -15 dBm. The lock holds at -19 dBm
@@ -909,3 +913,93 @@ ngspice keeps a vector made with let in the plot that was current, so the
 values computed before the main run's tran were not found after it, and the
 first try of the new deck failed every measure. They now pass to the main
 run as control variables.
+
+Input level under a strict lock
+-------------------------------
+
+Bench p1db now counts a level only when every LO cycle of its window keeps Q
+within 5 degrees of a 90-degree lag and the LO over each of the window's two
+IF periods stays within 100 kHz of the -50 dBm reference's LO. Two failures
+had to be met first.
+
+The reference drifted more than the limit. Read from 74 ns after a 60 ns
+settle, the reference LO differed by 0.45 MHz between its two IF periods. An
+exploratory run of the bench with a 300 ns reference settle and levels -46,
+-43, -40, -37, -34 and -30 dBm, 60 ns settle each (``signoff sim
+signoff/kagami_quad.toml p1db --corner tt --samples 0 -j 1`` on daabacf with
+that deck in the worktree, not committed), showed why. After power-up the LO
+falls from +0.63 MHz over 60 to 105 ns to -0.14 MHz near 150 ns, against its
+final value, and is flat within 4 kHz only from 265 ns. The reference now
+settles for 260 ns, and the bench fails when the two IF periods of its window
+differ by more than 10 kHz. No tone-off run is subtracted, because one as
+long as the stepped run would double its cost.
+
+The pull settles slowly after each step. Read over single IF periods in the
+same run, the shift at -43 dBm grew from -28 to -89 kHz over the 160 ns after
+its step. In the +20 MHz run of the cause study below, the step from no tone
+to -30 dBm settles with a time constant near 60 ns and reaches -2.07 of its
+-2.11 MHz after 125 ns. With 2 dB steps and 60 ns of settle, each level's
+window still misses a few percent of its shift (at -44 dBm the two IF periods
+read -70.6 and -74.5 kHz), so the bench judges the larger of the two
+readings, and the margins to the 100 kHz limit at -44 and -42 dBm are
+several times what is left.
+
+The exploratory run also placed the levels. The LO limit is crossed between
+-43 and -40 dBm, well before the phase band, which the swing of Q against I
+first leaves between -40 and -37 dBm.
+
+======  =============  ================
+level   LO shift       worst LO cycle
+======  =============  ================
+-46     -39.0 kHz      2.04 deg
+-43     -89.2 kHz      2.82 deg
+-40     -179.5 kHz     4.00 deg
+-37     -383.4 kHz     5.85 deg
+-34     -772.1 kHz     8.89 deg
+-30     -1980.2 kHz    16.5 deg
+======  =============  ================
+
+The bench therefore steps -50, -46, -44, -42 and -40 dBm. On dbb8c48
+(``signoff sim signoff/kagami_quad.toml p1db --corner tt --samples 0 -j 1``)
+it reads -39.8, -74.5, -113.6 and -192.5 kHz of shift, counts -46 and
+-44 dBm at 17.09 dB, within 0.01 dB of the reference, and loses the strict
+lock at -42 dBm by the LO. It prints -44 dBm as the lower bound of the input
+P1dB, so the stretch row p1db is not met. The run took 571 CPU s for 1076 ns
+of transients, with other runs sharing the machine.
+
+The shift is not the tank's common mode, which moves by about 0.1 mV at
+-30 dBm. ``make p1db-cause`` tells injection pulling, whose mean shift falls
+as one over the offset and moves the LO toward the tone, from a bias shift by
+the tone's rectified current, which does not depend on the offset or on the
+side. Each run holds the tone off until 150 ns, steps it to -30 dBm and reads
+the LO over whole beat periods, at least two, in the last 100 to 145 ns of a
+400 ns record. A tone-off run over the same windows gives the drift, 0.03 MHz,
+which each shift below has taken off. The runs are the sweep of that target
+on 692b1ba (run as its ``signoff sim`` line with ``-j 1``), read by
+``python3 -m study.p1db_cause summary`` of dbb8c48.
+
+=========  =========  ===========  ==============  ===============  ============
+tone       beat       LO shift     tail DC change  M1 gate change   pair gate IF
+=========  =========  ===========  ==============  ===============  ============
++10 MHz    13.8 MHz   -1.752 MHz   +2.2 mV         -3.3 mV          11.9 mV
++20 MHz    24.2 MHz   -2.097 MHz   +2.0 mV         -3.2 mV          20.1 mV
++40 MHz    44.4 MHz   -2.353 MHz   +1.9 mV         -3.2 mV          33.9 mV
+-20 MHz    17.9 MHz   -0.013 MHz   +2.6 mV         -3.7 mV          16.2 mV
+=========  =========  ===========  ==============  ===============  ============
+
+The tone is placed from the LO read at 25 ns, so each beat is about 2 MHz
+above the nominal offset, or below it for the tone under the LO. Pulling is
+ruled out, because the LO moves away from the tone and the shift grows with
+the beat (shift times beat from 24 to 105 MHz squared). A bias shift is ruled
+out as well. The tails rise by 1.9 to 2.6 mV and the common-mode loop lowers the
+M1 gate bias by 3.2 to 3.7 mV on both sides alike, the tank amplitude moves by
+under 0.2 percent and the tank common mode by under 0.05 mV, yet the tone
+below the LO moves it by only 0.013 MHz. The IF at the load (72 to 77 mV) and
+across the tanks (75 to 80 mV) is also alike on both sides, and the pair gates
+carry a part of it through their 0.4 pF coupling MIMs. What differs between
+the two sides is the sense in which the IF of Q follows the IF of I, so the
+shift comes from the IF returning into the coupled oscillators, whose
+quadrature coupling tells the two senses apart. Which device turns it into a
+frequency shift was not isolated. The datasheet gives the input range that
+follows.
+

@@ -320,7 +320,7 @@ planned work, and each names the part that will close it.
        1 dB of its small-signal figure and the lock holds, as a lower bound
        of the input P1dB, and the level at which the lock is lost.
      - Stretch row p1db (-19 dBm, lock lost at -18 dBm, in the ``.ci/run``
-       of b890e3f); ``tests/test_p1db.py``.
+       of b890e3f); ``tests/test_p1db.py``. That bound is withdrawn (G5).
    * - E8
      - The datasheet left out the bank code that covers the band at each
        corner, the LO pushing, the LO at the RF port and the enable timing.
@@ -397,9 +397,22 @@ planned work, and each names the part that will close it.
      - Open: bench startup's rows and a growing-record test.
    * - G5
      - The p1db bound rests on a loose lock and on gains at different IFs.
-     - Open. Every cycle is to be held within 5 deg, the LO within 100 kHz
-       of its small-signal value, and the gains compared at one IF.
-     - Open: stretch row p1db.
+     - Bench p1db counts a level only when every LO cycle of its window
+       keeps Q within 5 deg of quadrature and the LO over each of its two
+       IF periods stays within 100 kHz of the reference's. It prints each
+       level's LO shift and IF. The 100 kHz limit holds every counted level
+       within 0.1 MHz of the reference IF, so the gains are compared at one
+       IF. Levels step by 2 dB about the loss. The bound is -44 dBm, the
+       strict lock is first lost at -42 dBm by the LO, and the stretch row
+       is unmet and listed in ``signoff/pending`` under a project key,
+       because an unmet stretch row fails nothing. The -19 dBm bound is
+       withdrawn. ``make p1db-cause`` finds that the tone moves the LO
+       through the IF it makes, not by pulling or by a bias shift.
+     - ``tests/test_p1db.py`` (a cycle at -96 deg, a 12 deg swing and a LO
+       120 kHz off are not counted, 80 kHz off is, a shift growing within
+       the window is judged by its worse period, the bound is the last
+       counted level under the first lost one); bench p1db at tt on
+       dbb8c48 and ``make p1db-cause``, both recorded in the design notes.
    * - H1
      - A settled window judged by its change from the window before refuses
        good records and passes growing ones.
@@ -408,9 +421,16 @@ planned work, and each names the part that will close it.
    * - H2
      - The 100 kHz LO-shift limit is smaller than the p1db bench's own
        drift.
-     - Open, with G5. A reference is to be settled until its LO is flat, or
-       a tone-off run subtracted.
-     - Open: as G5.
+     - The reference settles 260 ns from power-up, past the LO's undershoot
+       after power-up, and the bench prints its LO over the last four IF
+       periods of its hold and fails when the two periods of its window
+       differ by more than 10 kHz. Every shift is read against that
+       reference's LO. No tone-off run is subtracted, so no corrected
+       shift is printed, because such a run would double the bench's cost.
+     - ``tests/test_p1db.py`` (a reference drifting 20 kHz an IF period
+       fails, one drifting 5 kHz is shown and kept, the shift is read
+       against a reference 30 kHz off); bench p1db at tt on dbb8c48
+       (reference flat within 3.6 kHz).
    * - H3
      - The CPU budget left out what the settled start-up records add.
      - Open. The budget is to be stated as a multiple of one rx run at tt

@@ -51,7 +51,7 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | if_pole (model) | at least 100 MHz | 141.7 MHz | 133.7 MHz | 144.7 MHz | model | met |
 | nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 4.69 dB | | | model | met |
 | phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.1 dBc/Hz | -111.5 dBc/Hz | -110.5 dBc/Hz | model | met |
-| p1db, lower bound of the input P1dB (stretch) | at least -30 dBm | -19 dBm | | | p1db | met |
+| p1db, lower bound of the input P1dB under a strict lock (stretch) | at least -30 dBm | -44 dBm | | | p1db | not met, pending: the tone moves the LO |
 
 The LTV model (bench model, [doc/model.rst](doc/model.rst)) takes every
 parameter from block runs: an operating point, a block transient of the
@@ -110,17 +110,33 @@ MHz from a boundary) read 17.20 dB at an IF of 1.022 MHz, over a window from
 383 to 2340 ns, so the model reads 0.12 dB high. The whole target took 24
 minutes, and bench rx alone at that IF about 1070 CPU s.
 
-Bench p1db steps the input from -50 to -18 dBm in one run at tt. The gain
-stays within 1 dB of its small-signal 17.09 dB and the quadrature lock holds
-up to -19 dBm, which it prints as a lower bound of the input P1dB (the
-receiver has no 1 dB compression while it is locked). The lock is lost at
--18 dBm, the top of the input range. The operating-point offset between the
-IF nodes under mismatch is at most 11.9 mV, against the 63 mV that marks a
-latched pair. The drawn core has no DRC error and matches its schematic,
+Row p1db is from bench p1db on dbb8c48 alone (`signoff sim
+signoff/kagami_quad.toml p1db --corner tt --samples 0`), not from the
+`.ci/run` of 3aad042. A strong tone above the LO moves the LO down, about
+tenfold for every 10 dB, long before the gain compresses. The bench counts a
+level only while the LO stays within 100 kHz of its small-signal value (a
+tenth of the 1 MHz IF) and every LO cycle keeps Q within 5 deg of
+quadrature. It steps -50, -46, -44, -42 and -40 dBm at tt and reads LO
+shifts of -39.8, -74.5, -113.6 and -192.5 kHz, with the gain at 17.09 dB and
+the IF within 0.1 MHz of the reference's on every counted level. It prints
+-44 dBm as the lower bound of the input P1dB and -42 dBm as the level where
+the strict lock is first lost, so the stretch row is not met and stands in
+`signoff/pending`. You can rely on an available input up to -44 dBm at tt.
+The shift comes from the IF that the tone makes, returning into the coupled
+oscillators: a -30 dBm tone 24 MHz above the LO moves it by 2.1 MHz, one
+18 MHz below by 0.01 MHz (`make p1db-cause`, design notes). The earlier
+figure of -19 dBm rested on a lock that accepted any lag of Q from 0 to
+180 deg and is withdrawn.
+
+The operating-point offset between the IF nodes under mismatch is at most
+11.9 mV, against the 63 mV that marks a latched pair. The drawn core has no DRC error and matches its schematic,
 with 190 fF of extracted wiring on 6345 um2.
 
-The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF PASS: every
-row is met, and the two stretch rows are printed and gate nothing. Both
+The verdict of `signoff run signoff/kagami_quad.toml` on 3aad042 is SIGNOFF
+PASS: every row is met, and the two stretch rows are printed and gate
+nothing. With the strict lock of bench p1db the stretch row p1db is unmet.
+It still gates nothing, so the verdict should stay the same, but no whole
+run has been made since. Both
 planted circuit faults are caught: q_coupling_direct (cell Q's coupling gates
 wired direct, in the schematic and the layout) by osc_start, where both
 starts never lock and print the lock time of 1 ms that stands for no lock,
@@ -150,7 +166,9 @@ and extracted. Bench model is the LTV model of
 if5` runs bench rx with a 5 MHz IF at every corner, `make s11-sweep` runs
 bench s11 with tones across 2.3 to 2.6 GHz for the datasheet (it exits 1,
 because the out-of-band tones miss the in-band limit), `make lock-loss` steps
-the RF level until the quadrature lock is lost, `make model-predict` runs the
+the RF level until the sense of the quadrature lock is lost, `make
+p1db-cause` runs the study of the LO shift under a -30 dBm tone at four
+offsets and with no tone, `make model-predict` runs the
 model and then bench rx on four changed designs (see above), and `make convergence`
 repeats the integration study of the design notes. `make rx-if1` runs bench
 model and then bench rx at the specification's 1 MHz IF at the model's code,
@@ -193,7 +211,7 @@ minutes that the whole run measured.
 | latch | .noise, then one 225 ns run | 135 to 149 s | 3 | 7 min |
 | cmfb | .ac, four runs | 4 s | 3 | under 1 min |
 | off | op and a 400 ns run with en low | 2 s | 3 | under 1 min |
-| p1db | 50 ns LO run, then one 892 ns run through six levels | 399 s | 1 | 7 min |
+| p1db | 50 ns LO run, then one 1026 ns run through five levels (260 ns reference settle, 60 ns after each step, two IF periods each) | 571 CPU s on dbb8c48, beside other runs, not yet timed in CI | 1 | about 10 min |
 | model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 320 to 335 s | 3, and 3 for a fault | 16 min, and 16 min for the fault |
 | core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 181 to 236 s | 3, and 6 for two faults | 32 min |
 
