@@ -211,7 +211,7 @@ minutes that the whole run measured.
 | latch | .noise, then one 225 ns run | 135 to 149 s | 3 | 7 min |
 | cmfb | .ac, four runs | 4 s | 3 | under 1 min |
 | off | op and a 400 ns run with en low | 2 s | 3 | under 1 min |
-| p1db | 50 ns LO run, then one 1026 ns run through five levels (260 ns reference settle, 60 ns after each step, two IF periods each) | 571 CPU s on dbb8c48, beside other runs, not yet timed in CI | 1 | about 10 min |
+| p1db | 50 ns LO run, then one 1026 ns run through five levels (260 ns reference settle, 60 ns after each step, two IF periods each) | 571 CPU s on dbb8c48, 3.6 times one rx run at tt (160 CPU s) timed the same hour, not yet timed in CI | 1 | about 10 min |
 | model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 320 to 335 s | 3, and 3 for a fault | 16 min, and 16 min for the fault |
 | core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 181 to 236 s | 3, and 6 for two faults | 32 min |
 
