@@ -3,7 +3,6 @@ import math
 import os
 import sys
 
-import numpy as np
 
 from kagami import spectra
 from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run

@@ -4,8 +4,8 @@
 .param cif=2p rif=50k lbond=1.5n
 * Tone offset from the LO reading in Hz; 0 leaves the tone off for the drift reference.
 .param offset=20e6 level=-30 frf=2.44e9
-* The tone starts at 150 ns and the record runs 250 ns more: 150 ns for the pull to settle
-* and 100 ns of read window, a whole number of beat periods at 10, 20 and 40 MHz.
+* The tone starts at 150 ns and the record runs 250 ns more: at least 105 ns for the pull to
+* settle and a read window of the whole beat periods in the last 100 ns, two at least.
 .param ton=150n tramp=1n tstop=400n
 .param rfon={abs(offset) > 0 ? 1 : 0}
 .func emf(p) {2*sqrt(2*50*1e-3*pow(10, p/10))}
