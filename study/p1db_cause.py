@@ -3,7 +3,6 @@ import math
 import os
 import sys
 
-
 from kagami import spectra
 from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
 from kagami.rx import check_operating_point, tanks
