@@ -9,7 +9,8 @@
 * Each level holds its settle and two periods of an IF 1 MHz under fif. The reference settles
 * 260 ns, because the LO undershoots after power-up by 0.14 MHz near 150 ns and is flat within
 * 4 kHz only from 265 ns. The later steps settle 60 ns. The tone's pull on the LO settles
-* with a time constant near 60 ns, which the measurement allows for by judging the larger shift of the two IF periods.
+* with a time constant of 40 to 50 ns, which the measurement allows for by judging the larger shift
+* of the two IF periods.
 .param fif=20e6 tramp=1n
 .param settle0=260n settle1=60n settle2=60n settle3=60n settle4=60n
 .param ifwindow={2/(fif-1e6)}

@@ -240,8 +240,8 @@ while the LO stays within 100 kHz of its small-signal value and every LO
 cycle keeps Q within 5 degrees of its 90-degree lag behind I, the band of the
 start-up rows. The figure of the stretch row p1db is the highest counted
 level at which the gain is also within 1 dB of its small-signal figure. The
-receiver does not compress by 1 dB below the level where the LO moves, so the
-figure is a lower bound of the input P1dB.
+LO ends the count well before the gain falls by 1 dB, so the figure is a
+lower bound of the input P1dB.
 
 At tt the row reads -44 dBm, and the strict lock is first lost at -42 dBm,
 where the LO has moved by 0.11 MHz. The row's limit of at least -30 dBm is
@@ -305,7 +305,7 @@ the LO undershoots by about 0.14 MHz near 150 ns and is flat from about
 its hold (2419.461, 2419.522, 2419.542 and 2419.538 MHz in the run above) and
 fails when the two IF periods of its window differ by more than 10 kHz
 (3.6 kHz here). Each later level settles for 60 ns after its step. The pull
-settles with a time constant near 60 ns, so the bench judges the larger of
+settles with a time constant of 40 to 50 ns, so the bench judges the larger of
 the shifts over the two IF periods of each window, which is the later one
 while the pull grows.
 

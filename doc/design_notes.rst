@@ -922,8 +922,9 @@ within 5 degrees of a 90-degree lag and the LO over each of the window's two
 IF periods stays within 100 kHz of the -50 dBm reference's LO. Two failures
 had to be met first.
 
-The reference drifted more than the limit. Read from 74 ns after a 60 ns
-settle, the reference LO differed by 0.45 MHz between its two IF periods. An
+The reference drifted more than the limit. The old bench read it from 74 ns
+after a 60 ns settle, and its LO differed by 0.45 MHz between its two IF
+periods (design review, H2). An
 exploratory run of the bench with a 300 ns reference settle and levels -46,
 -43, -40, -37, -34 and -30 dBm, 60 ns settle each (``signoff sim
 signoff/kagami_quad.toml p1db --corner tt --samples 0 -j 1`` on daabacf with
@@ -936,9 +937,10 @@ long as the stepped run would double its cost.
 
 The pull settles slowly after each step. Read over single IF periods in the
 same run, the shift at -43 dBm grew from -28 to -89 kHz over the 160 ns after
-its step. In the +20 MHz run of the cause study below, the step from no tone
-to -30 dBm settles with a time constant near 60 ns and reaches -2.07 of its
--2.11 MHz after 125 ns. With 2 dB steps and 60 ns of settle, each level's
+its step. In the +20 MHz run of the cause study below, read over single beat
+periods against the tone-off run, the step from no tone to -30 dBm settles
+with a time constant of 40 to 50 ns and is within 5 percent of its final
+-2.10 MHz from 125 ns after the step. With 2 dB steps and 60 ns of settle, each level's
 window still misses a few percent of its shift (at -44 dBm the two IF periods
 read -70.6 and -74.5 kHz), so the bench judges the larger of the two
 readings, and the margins to the 100 kHz limit at -44 and -42 dBm are
@@ -967,8 +969,7 @@ lock at -42 dBm by the LO. It prints -44 dBm as the lower bound of the input
 P1dB, so the stretch row p1db is not met. The run took 571 CPU s for 1076 ns
 of transients, with other runs sharing the machine.
 
-The shift is not the tank's common mode, which moves by about 0.1 mV at
--30 dBm. ``make p1db-cause`` tells injection pulling, whose mean shift falls
+``make p1db-cause`` tells injection pulling, whose mean shift falls
 as one over the offset and moves the LO toward the tone, from a bias shift by
 the tone's rectified current, which does not depend on the offset or on the
 side. Each run holds the tone off until 150 ns, steps it to -30 dBm and reads
@@ -994,7 +995,8 @@ the beat (shift times beat from 24 to 105 MHz squared). A bias shift is ruled
 out as well. The tails rise by 1.9 to 2.6 mV and the common-mode loop lowers the
 M1 gate bias by 3.2 to 3.7 mV on both sides alike, the tank amplitude moves by
 under 0.2 percent and the tank common mode by under 0.05 mV, yet the tone
-below the LO moves it by only 0.013 MHz. The IF at the load (72 to 77 mV) and
+below the LO moves it by only 0.013 MHz. The tank's common mode is not the
+path either. The IF at the load (72 to 77 mV) and
 across the tanks (75 to 80 mV) is also alike on both sides, and the pair gates
 carry a part of it through their 0.4 pF coupling MIMs. What differs between
 the two sides is the sense in which the IF of Q follows the IF of I, so the
