@@ -17,7 +17,7 @@ $(BENCHES): layout
 convergence:
 	signoff sim signoff/dev_convergence.toml convergence --corner tt --samples 0 -j 2 --at trap=0,1
 
-# quadrature lock at tt from -20 to -15 dBm in separate runs, past the lock loss that bench p1db finds
+# quadrature lock at tt from -20 to -15 dBm in separate runs, by the loose lock that bench p1db no longer uses
 lock-loss: layout
 	signoff sim signoff/dev_lock_loss.toml lock_loss --corner tt --samples 0 -j 1 --out build/lock-loss
 

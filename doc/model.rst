@@ -268,10 +268,10 @@ is one by which the model reads high.
      - run
    * - Compression and pulling by the RF tone. The states come from the
        oscillator with no RF.
-     - None at the -50 dBm of the comparison. Bench p1db moves the gain by
-       +0.35 to -0.06 dB up to -20 dBm, where the model's figure no longer
-       applies.
-     - run (the design notes, "Input compression not measurable")
+     - None at the -50 dBm of the comparison. Bench p1db holds the gain
+       within 0.01 dB up to -44 dBm, the highest level at which the tone
+       leaves the LO within 0.1 MHz, and the model does not apply above it.
+     - run (the design notes, "Input level under a strict lock")
    * - The bank switches. Their nets sit behind the bank MIMs, so they keep
        their DC level in every frozen state and enter the time-invariant
        part.

@@ -82,7 +82,8 @@ def study_p1db(folder, settles):
     scalars = read_scalars(os.path.join(folder, "p1db.txt"), ("levels", "f_rf"))
     wave = read_wave(os.path.join(folder, "p1db.dat"), rx.WAVE)
 
-    # Cut each level where a hold of each settle would end, and judge it as bench p1db does
+    # Cut each level where a hold of each settle would end, and judge it by the loose lock that bench
+    # p1db used when this study sized its holds
     print(f"{'level':>7} {'settle':>7} {'window':>8} {'lock':>6} {'gain':>16} {'LO':>10}")
     for index in range(int(scalars["levels"])):
         step, p_dbm = scalars[f"t_step_{index}"], scalars[f"p_dbm_{index}"]
