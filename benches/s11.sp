@@ -2,7 +2,13 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-.param vtrim=0.5
+* trim timing: the lead before the first LO reading, the length of each reading, the wait
+* after each vtune step and the settle before the analysed window
+.param tlead=25n tread=22n tstep=8n tsettle=10n
+.csparam tlead={tlead}
+.csparam tread={tread}
+.csparam tstep={tstep}
+.csparam tsettle={tsettle}
 
 * Tones on the 4 MHz bin grid of the 250 ns window. While the LO stays between 2454
 * and 2460 MHz every tone lies 20 MHz or more from it, and every image about the LO
@@ -27,7 +33,7 @@ vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 {vdd}
 ren ens en 1k
-vtn vts 0 {vtrim}
+vtn vts 0 0.5
 rtn vts vtune 1k
 
 * bank code 3
@@ -64,70 +70,91 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* measure the LO at vtune 0.5 V and 0.7 V, 50 cycles after 25 ns
+* place the trim steps and the analysed window in one transient
+* The lead is the old separate trim runs' 25 ns from power-up. A reading holds 50 LO cycles
+* down to 2.27 GHz. The LO follows a vtune step of 55 to 65 MHz through rtn and the varactors
+* to within about 1 MHz in 5 ns, under the tones' swing of the LO, so each step waits 8 ns.
+* The worst tone's reflection read from the last step on is within 0.01 dB of its reading after
+* a 100 ns settle, so the settle only lets the LO follow that step. The window is 250 ns, the
+* 4 MHz bin grid of the tones.
+let tfirst = tlead + tread
+let tsecond = tfirst + tstep + tread
+let tthird = tsecond + tstep + tread
+let tstart = tthird + tsettle
+let tstop = tstart + 250n
+set tfirst = "$&tfirst"
+set tsecond = "$&tsecond"
+set tthird = "$&tthird"
+set tstart = "$&tstart"
+set tstop = "$&tstop"
+
+* read the LO at vtune 0.5 V from the lead
 * Keep the tones on while trimming, because they pull the LO down by a few MHz.
-save xdut.xrx.tip xdut.xrx.tin
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_first = "$&flo"
-echo "trim: LO $f_first Hz at vtune 0.5 V"
-
-alterparam vtrim=0.7
-reset
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_second = "$&flo"
-echo "trim: LO $f_second Hz at vtune 0.7 V"
-
-* step vtune linearly to the target and measure again
-* Aim 1 MHz above the middle of the range, because the LO falls by up to 1.5 MHz
-* between the trim window and the analysed window.
-let vset = 0.5 + 0.2 * (2458e6 - $f_first) / ($f_second - $f_first)
-if vset < 0.1
-  let vset = 0.1
-end
-if vset > 1.1
-  let vset = 1.1
-end
-set v_step = "$&vset"
-alterparam vtrim=$v_step
-reset
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_third = "$&flo"
-echo "trim: LO $f_third Hz at vtune $v_step V"
-
-* Step once more along the slope of the parabola through the three points, because the
-* varactor curve bends by several MHz over 0.2 V.
-let secant = ($f_second - $f_first) / 0.2
-let slope = secant
-if abs($v_step - 0.5) > 0.005 & abs($v_step - 0.7) > 0.005
-  let bend = (($f_third - $f_first) / ($v_step - 0.5) - secant) / ($v_step - 0.7)
-  let slope = secant + bend * (2 * $v_step - 1.2)
-end
-let vset = $v_step + (2458e6 - $f_third) / slope
-if vset < 0.1
-  let vset = 0.1
-end
-if vset > 1.1
-  let vset = 1.1
-end
-echo "trim: vtune set to $&vset V"
-alterparam vtrim=$&vset
-reset
-
-* run the main record, 60 ns to settle and 250 ns to analyse
 save port xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn lb#branch
-tran 5p 310n
+stop when time > $tfirst
+tran 5p $tstop
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = tlead
+meas tran ta1 when vlo=0 rise=1 td=$&tfrom
+meas tran tb1 when vlo=0 rise=51 td=$&tfrom
+let ffirst = 50 / (tb1 - ta1)
+echo "trim: LO $&ffirst Hz at vtune 0.5 V from $&tfrom s"
+
+* step vtune to 0.7 V and read again
+alter @vtn[dc] = 0.7
+delete all
+stop when time > $tsecond
+resume
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = $tfirst + tstep
+meas tran ta2 when vlo=0 rise=1 td=$&tfrom
+meas tran tb2 when vlo=0 rise=51 td=$&tfrom
+let fsecond = 50 / (tb2 - ta2)
+echo "trim: LO $&fsecond Hz at vtune 0.7 V from $&tfrom s"
+
+* step vtune along the secant to the target and read again
+* Aim 1 MHz above the middle of the range, because the tones swing the LO by a few MHz at
+* 8 to 60 MHz and a 50-cycle reading reads it up to 3.3 MHz high against the analysed window.
+let vthird = 0.5 + 0.2 * (2458e6 - ffirst) / (fsecond - ffirst)
+if vthird < 0.1
+  let vthird = 0.1
+end
+if vthird > 1.1
+  let vthird = 1.1
+end
+alter @vtn[dc] = $&vthird
+delete all
+stop when time > $tthird
+resume
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = $tsecond + tstep
+meas tran ta3 when vlo=0 rise=1 td=$&tfrom
+meas tran tb3 when vlo=0 rise=51 td=$&tfrom
+let fthird = 50 / (tb3 - ta3)
+echo "trim: LO $&fthird Hz at vtune $&vthird V from $&tfrom s"
+
+* step once more along the slope of the parabola through the three points
+* The varactor curve bends by several MHz over 0.2 V. Take the secant instead when the third
+* point lies within 50 mV of another, because the readings' errors then swamp the bend.
+let secant = (fsecond - ffirst) / 0.2
+let slope = secant
+if abs(vthird - 0.5) > 0.05 & abs(vthird - 0.7) > 0.05
+  let bend = ((fthird - ffirst) / (vthird - 0.5) - secant) / (vthird - 0.7)
+  let slope = secant + bend * (2 * vthird - 1.2)
+end
+let vset = vthird + (2458e6 - fthird) / slope
+if vset < 0.1
+  let vset = 0.1
+end
+if vset > 1.1
+  let vset = 1.1
+end
+echo "trim: vtune set to $&vset V at $tthird s"
+alter @vtn[dc] = $&vset
+
+* settle and record the analysed window
+delete all
+resume
 let vport = v(port)
 let iport = i(lb)
 let tip = v(xdut.xrx.tip)
@@ -135,13 +162,15 @@ let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata s11.dat vport iport tip tin tqp tqn ifip ifin ifqp ifqn
-let tstart = 60n
-let tstop = 310n
 echo "f_tone1 = $&ftone1" > s11.txt
 echo "f_tone2 = $&ftone2" >> s11.txt
 echo "f_tone3 = $&ftone3" >> s11.txt
 echo "f_tone4 = $&ftone4" >> s11.txt
-echo "t_start = $&tstart" >> s11.txt
-echo "t_stop = $&tstop" >> s11.txt
+echo "t_step1 = $tfirst" >> s11.txt
+echo "t_step2 = $tsecond" >> s11.txt
+echo "t_step3 = $tthird" >> s11.txt
+echo "vtune = $&vset" >> s11.txt
+echo "t_start = $tstart" >> s11.txt
+echo "t_stop = $tstop" >> s11.txt
 .endc
 .end
