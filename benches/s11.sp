@@ -2,12 +2,12 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-* trim timing: the lead before the first LO reading, the length of each reading, the wait
-* after each vtune step and the settle before the analysed window
-.param tlead=25n tread=22n tstep=8n tsettle=10n
-.csparam tlead={tlead}
+* trim timing: the start of each LO reading, its length, and the settle after the last step
+.param tread1=25n tread2=62n tread3=112n tread=22n tsettle=10n
+.csparam tread1={tread1}
+.csparam tread2={tread2}
+.csparam tread3={tread3}
 .csparam tread={tread}
-.csparam tstep={tstep}
 .csparam tsettle={tsettle}
 
 * Tones on the 4 MHz bin grid of the 250 ns window. While the LO stays between 2454
@@ -71,17 +71,23 @@ set wr_singlescale
 set wr_vecnames
 
 * place the trim steps and the analysed window in one transient
-* The lead is the old separate trim runs' 25 ns from power-up. A reading holds 50 LO cycles
-* down to 2.27 GHz. The LO follows a vtune step of 55 to 65 MHz through rtn and the varactors
-* to within about 1 MHz in 5 ns, under the tones' swing of the LO, so each step waits 8 ns.
-* The worst tone's reflection read from the last step on is within 0.01 dB of its reading after
-* a 100 ns settle, so the settle only lets the LO follow that step. The window is 250 ns, the
-* 4 MHz bin grid of the tones.
-let tfirst = tlead + tread
-let tsecond = tfirst + tstep + tread
-let tthird = tsecond + tstep + tread
+* Reading 1 keeps the former trim runs' 25 ns lead from power-up. A reading holds 50 LO cycles
+* down to 2.27 GHz, and vtune steps at its end. The tones repeat every 125 ns, and their
+* envelope swings the LO by up to 3 MHz at 8 to 16 MHz in step with them, so a 50-cycle reading
+* errs by up to 3.3 MHz depending on where in that period it starts. Readings 2 and 3 start 62
+* and 112 ns into a period, where the error stayed within 0.5 MHz at every corner, because
+* reading 3 sets where the LO lands. The LO follows a step through rtn and the varactors within
+* about 1 MHz in 5 ns, so the settle of 10 ns only waits for it after the last step. The window
+* is 250 ns, the 4 MHz bin grid of the tones.
+let tfirst = tread1 + tread
+let tsecond = tread2 + tread
+let tthird = tread3 + tread
 let tstart = tthird + tsettle
 let tstop = tstart + 250n
+if tread2 < tfirst + 5n | tread3 < tsecond + 5n
+  echo "Error: s11: a reading starts less than 5 ns after the step before it"
+  quit 1
+end
 set tfirst = "$&tfirst"
 set tsecond = "$&tsecond"
 set tthird = "$&tthird"
@@ -94,7 +100,7 @@ save port xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifq
 stop when time > $tfirst
 tran 5p $tstop
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-let tfrom = tlead
+let tfrom = tread1
 meas tran ta1 when vlo=0 rise=1 td=$&tfrom
 meas tran tb1 when vlo=0 rise=51 td=$&tfrom
 let ffirst = 50 / (tb1 - ta1)
@@ -106,16 +112,14 @@ delete all
 stop when time > $tsecond
 resume
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-let tfrom = $tfirst + tstep
+let tfrom = tread2
 meas tran ta2 when vlo=0 rise=1 td=$&tfrom
 meas tran tb2 when vlo=0 rise=51 td=$&tfrom
 let fsecond = 50 / (tb2 - ta2)
 echo "trim: LO $&fsecond Hz at vtune 0.7 V from $&tfrom s"
 
-* step vtune along the secant to the target and read again
-* Aim 1 MHz above the middle of the range, because the tones swing the LO by a few MHz at
-* 8 to 60 MHz and a 50-cycle reading reads it up to 3.3 MHz high against the analysed window.
-let vthird = 0.5 + 0.2 * (2458e6 - ffirst) / (fsecond - ffirst)
+* step vtune along the secant to the middle of the range and read again
+let vthird = 0.5 + 0.2 * (2457e6 - ffirst) / (fsecond - ffirst)
 if vthird < 0.1
   let vthird = 0.1
 end
@@ -127,7 +131,7 @@ delete all
 stop when time > $tthird
 resume
 let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-let tfrom = $tsecond + tstep
+let tfrom = tread3
 meas tran ta3 when vlo=0 rise=1 td=$&tfrom
 meas tran tb3 when vlo=0 rise=51 td=$&tfrom
 let fthird = 50 / (tb3 - ta3)
@@ -142,7 +146,7 @@ if abs(vthird - 0.5) > 0.05 & abs(vthird - 0.7) > 0.05
   let bend = ((fthird - ffirst) / (vthird - 0.5) - secant) / (vthird - 0.7)
   let slope = secant + bend * (2 * vthird - 1.2)
 end
-let vset = vthird + (2458e6 - fthird) / slope
+let vset = vthird + (2457e6 - fthird) / slope
 if vset < 0.1
   let vset = 0.1
 end

@@ -7,6 +7,7 @@ import pytest
 
 from kagami import s11
 from kagami.records import MeasurementError
+from study import s11_settle
 from synthetic import IF_COMMON, parse_figures, run_module, tank_columns, time_grid, write_scalars, write_wave
 
 F_LO = 2.4573e9
@@ -33,17 +34,36 @@ def port(time, tones, loads, f_lo, emf=2e-3, lo_leak=0.5e-3, image=0.0):
 
 
 def write_case(folder, loads, tones=TONES, start=START, stop=STOP, f_lo=F_LO, swing=0.6, lo_phase=-90.0,
-               image=0.0):
-    time = time_grid(STOP, step=5e-12)
+               image=0.0, record=STOP, lo_phase_of=None, extra=None):
+    time = time_grid(record, step=5e-12)
     vport, iport = port(time, tones, loads, f_lo, image=image)
-    tanks, _, _ = tank_columns(time, 2 * np.pi * f_lo * time, swing, swing, lo_phase)
+    phase = 2 * np.pi * f_lo * time if lo_phase_of is None else lo_phase_of(time)
+    tanks, _, _ = tank_columns(time, phase, swing, swing, lo_phase)
     columns = {"time": time, "vport": vport, "iport": iport, **tanks}
     for node in ("ifip", "ifin", "ifqp", "ifqn"):
         columns[node] = np.full_like(time, IF_COMMON)
     write_wave(os.path.join(folder, "s11.dat"), columns)
     scalars = {f"f_tone{index}": tone for index, tone in enumerate(tones, 1)}
+    scalars.update(extra or {})
     scalars.update({"t_start": start, "t_stop": stop})
     write_scalars(os.path.join(folder, "s11.txt"), scalars)
+
+
+# the one-transient trim: steps at 47, 77 and 107 ns, window from 117 to 367 ns
+STEPS = (47e-9, 77e-9, 107e-9)
+TRIM_LO = (2.380e9, 2.460e9, 2.452e9, 2.458e9)
+TRIM_RECORD = (117e-9, 367e-9)
+TRIM_SCALARS = {"t_step1": STEPS[0], "t_step2": STEPS[1], "t_step3": STEPS[2], "vtune": 0.69}
+
+
+def stepped_phase(time, tau=1.2e-9):
+    # The LO moves to each trim frequency with one time constant, as vtune does through rtn
+    frequency = np.full_like(time, TRIM_LO[0])
+    for step, before, after in zip(STEPS, TRIM_LO, TRIM_LO[1:]):
+        late = time > step
+        frequency[late] += (after - before) * (1 - np.exp(-(time[late] - step) / tau))
+    steps = np.diff(time)
+    return 2 * np.pi * np.concatenate(([0.0], np.cumsum(steps * (frequency[1:] + frequency[:-1]) / 2)))
 
 
 def expected_db(load):
@@ -70,6 +90,53 @@ def test_worst_tone_in_both_orders(tmp_path, loads):
     for index, load in enumerate(loads, 1):
         assert figures[f"s11_db_{index}"] == pytest.approx(expected_db(load), abs=0.05)
     assert figures["s11_db"] == pytest.approx(expected_db(100.0), abs=0.01)
+
+
+def test_trimmed_record(tmp_path):
+    # The analysed window starts after the trim steps, and the steps' scalars are read past
+    write_case(str(tmp_path), [100.0] * 4, start=TRIM_RECORD[0], stop=TRIM_RECORD[1], f_lo=TRIM_LO[-1],
+               record=TRIM_RECORD[1], lo_phase_of=stepped_phase, extra=TRIM_SCALARS)
+    figures = s11.measure(str(tmp_path))
+    assert figures["s11_db"] == pytest.approx(-9.542, abs=0.01)
+    assert figures["lo_mhz"] == pytest.approx(TRIM_LO[-1] / 1e6, abs=1e-3)
+
+
+def test_settle_study_follows_the_steps(tmp_path, capsys):
+    write_case(str(tmp_path), [100.0] * 4, start=TRIM_RECORD[0], stop=TRIM_RECORD[1], f_lo=TRIM_LO[-1],
+               record=TRIM_RECORD[1], lo_phase_of=stepped_phase, extra=TRIM_SCALARS)
+    s11_settle.study(str(tmp_path), None)
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+
+    # Read each wait's 50 cycles against the known LO after the step
+    for index, target in ((1, TRIM_LO[1]), (2, TRIM_LO[2])):
+        head = next(number for number, line in enumerate(lines) if line.startswith(f"step {index} at"))
+        assert f"{STEPS[index - 1] * 1e9:.1f} ns" in lines[head]
+        waits = []
+        for line in lines[head + 1:]:
+            if not line.startswith("  wait"):
+                break
+            waits.append(line.split())
+        last_wait = next(fields for fields in waits if fields[1] == "8")
+        assert float(last_wait[3]) == pytest.approx(target / 1e6, abs=0.05)
+        errors = [abs(float(fields[3]) - target / 1e6) for fields in waits]
+        assert waits[0][1] == "2"
+        assert errors == sorted(errors, reverse=True)
+        assert errors[0] > 0.05
+
+    # Measure every window from the last step as bench s11 does
+    head = next(number for number, line in enumerate(lines) if line.startswith("  settle"))
+    settles = [line.split() for line in lines[head + 1:head + 4]]
+    assert [fields[0] for fields in settles] == ["0", "5", "10"]
+    for fields in settles:
+        assert float(fields[-2]) == pytest.approx(-9.542, abs=0.01)
+    assert lines[-1] == "bench window 117.0 to 367.0 ns: LO 2458.000 MHz"
+
+
+def test_settle_study_needs_the_steps(tmp_path):
+    write_case(str(tmp_path), [100.0] * 4)
+    with pytest.raises(MeasurementError, match="give the step times with --steps"):
+        s11_settle.study(str(tmp_path), None)
 
 
 def test_reactive_load(tmp_path):
