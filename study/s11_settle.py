@@ -14,6 +14,9 @@ READ_CYCLES = 50
 WAIT_STEP = 2e-9
 SETTLE_STEP = 5e-9
 DRIFT_WINDOW = 20e-9
+TONE_PERIOD = 125e-9
+PHASE_BIN = 1e-9
+SETTLE_MARGIN = 8e-9
 
 
 def cycles_frequency(time, values, start, cycles):
@@ -89,6 +92,35 @@ def study_drift(time, tank, final, stop):
         start += DRIFT_WINDOW
 
 
+def phase_errors(folder, given):
+    # Error of a 50-cycle reading against the window's LO, by its start within the tones' period
+    scalar_path = os.path.join(folder, "s11.txt")
+    scalars = read_scalars(scalar_path, ("t_start", "t_stop"))
+    final = step_times(scalars, given, scalar_path)[2]
+    progress(f"s11 study: reading {folder}")
+    wave = read_wave(os.path.join(folder, "s11.dat"), s11.WAVE)
+    time = wave["time"]
+    tank = tanks(wave)[0]
+    window_lo = spectra.crossing_frequency(time, tank, scalars["t_start"], scalars["t_stop"])
+    crossings = spectra.rising_crossings(time, tank, final + SETTLE_MARGIN, time[-1])
+    starts = crossings[:-READ_CYCLES]
+    errors = READ_CYCLES / (crossings[READ_CYCLES:] - starts) - window_lo
+    bins = np.floor((starts % TONE_PERIOD) / PHASE_BIN).astype(int)
+    count = int(round(TONE_PERIOD / PHASE_BIN))
+    return [errors[bins == index].mean() if np.any(bins == index) else np.nan for index in range(count)]
+
+
+def print_phases(folders, given):
+    columns = [phase_errors(folder, given) for folder in folders]
+    print("error of a 50-cycle reading against the window's LO (MHz), by its start within the 125 ns "
+          "period of the tones, from 8 ns after the last step")
+    for index, folder in enumerate(folders):
+        print(f"  column {index + 1}: {folder}")
+    print("  start  " + " ".join(f"{index + 1:>7d}" for index in range(len(folders))))
+    for row in range(len(columns[0])):
+        print(f"  {row * PHASE_BIN * 1e9:3.0f} ns " + " ".join(f"{column[row] / 1e6:+7.2f}" for column in columns))
+
+
 def study(folder, given):
     scalar_path = os.path.join(folder, "s11.txt")
     scalars = read_scalars(scalar_path, ("t_start", "t_stop"))
@@ -112,7 +144,16 @@ def main():
     parser = argparse.ArgumentParser(description="Settling of bench s11's trim steps and analysed window")
     parser.add_argument("folders", nargs="+", help="run folders of bench s11")
     parser.add_argument("--steps", help="the three vtune step times in s, for a record whose s11.txt lacks them")
+    parser.add_argument("--phases", action="store_true",
+                        help="print the 50-cycle reading error by its start within the tones' period instead")
     arguments = parser.parse_args()
+    if arguments.phases:
+        try:
+            print_phases(arguments.folders, arguments.steps)
+        except MeasurementError as error:
+            print(error, file=sys.stderr)
+            return 1
+        return 0
     status = 0
     for folder in arguments.folders:
         try:
