@@ -37,6 +37,19 @@ def step_times(scalars, given, path):
     return [scalars[name] for name in names]
 
 
+def study_follow(time, tank, steps):
+    # Show the LO cycle by cycle, averaged over each nanosecond, from 4 ns before each step
+    for index, step in enumerate(steps, 1):
+        crossings = spectra.rising_crossings(time, tank, step - 4e-9, step + 12e-9)
+        frequency = 1 / np.diff(crossings)
+        middle = (crossings[1:] + crossings[:-1]) / 2 - step
+        values = []
+        for offset in range(-4, 12):
+            chosen = (middle >= offset * 1e-9) & (middle < (offset + 1) * 1e-9)
+            values.append(f"{frequency[chosen].mean() / 1e6:.1f}" if np.any(chosen) else "-")
+        print(f"step {index} at {step * 1e9:.1f} ns, LO in MHz each ns from -4 ns: " + " ".join(values))
+
+
 def study_waits(time, tank, steps):
     # Read 50 cycles from each wait after the first two steps, against the longest wait that the record holds
     for index, step in enumerate(steps[:2], 1):
@@ -132,6 +145,7 @@ def study(folder, given):
     tank = tanks(wave)[0]
     stop = scalars["t_stop"]
     print(f"== {folder}")
+    study_follow(time, tank, steps)
     study_waits(time, tank, steps)
     study_settle(wave, tones, steps[2], stop)
     study_drift(time, tank, steps[2], stop)

@@ -110,7 +110,8 @@ def test_settle_study_follows_the_steps(tmp_path, capsys):
 
     # Read each wait's 50 cycles against the known LO after the step
     for index, target in ((1, TRIM_LO[1]), (2, TRIM_LO[2])):
-        head = next(number for number, line in enumerate(lines) if line.startswith(f"step {index} at"))
+        head = next(number for number, line in enumerate(lines)
+                    if line.startswith(f"step {index} at") and "50-cycle reading" in line)
         assert f"{STEPS[index - 1] * 1e9:.1f} ns" in lines[head]
         waits = []
         for line in lines[head + 1:]:
@@ -123,6 +124,12 @@ def test_settle_study_follows_the_steps(tmp_path, capsys):
         assert waits[0][1] == "2"
         assert errors == sorted(errors, reverse=True)
         assert errors[0] > 0.05
+
+    # Follow the LO across the last step, from 2452 to 2458 MHz
+    follow = next(line for line in lines if line.startswith("step 3 at") and "each ns" in line)
+    values = [float(value) for value in follow.split(": ")[1].split()]
+    assert values[0] == pytest.approx(2452.0, abs=0.05)
+    assert values[-1] == pytest.approx(2458.0, abs=0.05)
 
     # Measure every window from the last step as bench s11 does
     head = next(number for number, line in enumerate(lines) if line.startswith("  settle"))
