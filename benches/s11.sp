@@ -73,12 +73,12 @@ set wr_vecnames
 * place the trim steps and the analysed window in one transient
 * Reading 1 keeps the former trim runs' 25 ns lead from power-up. A reading holds 50 LO cycles
 * down to 2.27 GHz, and vtune steps at its end. The tones repeat every 125 ns, and their
-* envelope swings the LO by up to 3 MHz at 8 to 16 MHz in step with them, so a 50-cycle reading
-* errs by up to 3.3 MHz depending on where in that period it starts. Readings 2 and 3 start 62
+* envelope swings the LO at 8 MHz and its low multiples, so a 50-cycle reading errs by up to
+* 3.3 MHz depending on where in that period it starts. Readings 2 and 3 start 62
 * and 112 ns into a period, where the error stayed within 0.5 MHz at every corner, because
 * reading 3 sets where the LO lands. The LO follows a step through rtn and the varactors within
-* about 1 MHz in 5 ns, so the settle of 10 ns only waits for it after the last step. The window
-* is 250 ns, the 4 MHz bin grid of the tones.
+* about 1.5 MHz in 5 ns, so the settle of 10 ns only waits for it after the last step. The
+* window is 250 ns, the 4 MHz bin grid of the tones.
 let tfirst = tread1 + tread
 let tsecond = tread2 + tread
 let tthird = tread3 + tread
