@@ -909,3 +909,137 @@ ngspice keeps a vector made with let in the plot that was current, so the
 values computed before the main run's tran were not found after it, and the
 first try of the new deck failed every measure. They now pass to the main
 run as control variables.
+
+Bench s11 in one transient
+--------------------------
+
+Bench s11 trimmed vtune in three separate 50 ns runs, each started again
+from the kick and read over 50 LO cycles from 25 ns, and then ran a 310 ns
+main record, 460 ns at 5 ps in all. The trim and the record now share one
+transient of 394 ns. The deck pauses at the end of each reading with ``stop
+when``, steps vtune with ``alter @vtn[dc]`` and continues with ``resume``.
+``alterparam`` cannot be used there, because it needs a reset. The tones
+stay on throughout.
+
+=====================  ==============  ========  ========  ========================================
+part                   vtune           from      to        length set by
+=====================  ==============  ========  ========  ========================================
+start from the kick    0.5 V           0         25 ns     the former trim runs' lead
+reading 1              0.5 V           25 ns     47 ns     50 LO cycles down to 2.27 GHz
+wait                   0.7 V           47 ns     62 ns     reading 2's place in the tones' period
+reading 2              0.7 V           62 ns     84 ns     50 LO cycles
+wait                   secant value    84 ns     112 ns    reading 3's place in the tones' period
+reading 3              secant value    112 ns    134 ns    50 LO cycles
+settle                 final value     134 ns    144 ns    the LO following the last step
+analysed window        final value     144 ns    394 ns    the 4 MHz bin grid of the tones
+=====================  ==============  ========  ========  ========================================
+
+The waits were sized from a run with 30 ns after each step and a 100 ns
+settle (``signoff sim signoff/kagami_quad.toml s11 --corner ss_cold,ff_hot
+--samples 0 -j 2 --at lbond=0.5e-9``, with the deck of 8f8dcb3 as drafted
+before its commit, with those waits and a parabola guard of 5 mV, read by
+``python3 -m study.s11_settle FOLDER --steps 47e-9,99e-9,151e-9``). The LO
+followed the 55 to 65 MHz step to 0.7 V to within about 1.5 MHz in 5 ns,
+after which the tones' swing (below) is larger than what remains. From the last
+step on, the worst tone's reflection over a 250 ns window stayed within
+0.01 dB of its value after a 100 ns settle, so the settle only has to let
+the LO follow the step.
+
+Tones swing the LO during the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut (8f8dcb3) read 8 ns after each step, so readings 2 and 3
+began at 55 and 85 ns. Its study (``signoff sim signoff/kagami_quad.toml s11
+--corner tt,ss_cold,ff_hot --samples 0 -j 2``) failed at ff_hot. The LO
+landed at 2452.15 and 2452.28 MHz, below the image-free range, and the
+measurement refused the image of 2416 MHz that fell 2.07 Hann bins from
+2480 MHz. Reading 3 had read high, as a reading started there does (below).
+
+Every tone lies on the 8 MHz grid, so the tones repeat every 125 ns. Their
+envelope swings the LO at 8 MHz and its low multiples, beside faster swings
+at the LO's offsets from the tones (40 to 56 MHz). A 50-cycle
+reading averages the fast swings out, but not the slow one, so its error
+against the analysed window's LO depends on where in the 125 ns period it
+starts. The former trim runs all read from 25 ns, the same place, so the
+error was alike in all three readings. ``python3 -m study.s11_settle
+--phases`` gives the error by the reading's start within the period, for
+readings taken from 8 ns after the last step of the six runs of 8f8dcb3:
+
+==============  ========  ========  ========  ========  ========  ========
+start (mod      tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+125 ns)         0.5 nH    2.5 nH    0.5 nH    2.5 nH    0.5 nH    2.5 nH
+==============  ========  ========  ========  ========  ========  ========
+25 ns           -0.67     -0.48     +0.11     -0.20     -1.09     -1.05
+62 ns           +0.15     +0.06     -0.20     -0.21     +0.03     -0.01
+85 ns           +1.09     +1.22     +0.34     +0.14     +2.48     +2.33
+112 ns          +0.06     +0.10     -0.16     -0.13     -0.08     +0.13
+==============  ========  ========  ========  ========  ========  ========
+
+Errors in MHz, each the mean over start times within 1 ns. The sizing run
+gave the same pattern (+0.30 and -0.29 MHz at 62 ns, +0.42 and -0.04 MHz
+at 112 ns, for ss_cold and ff_hot). Readings 2 and 3 therefore start 62 and
+112 ns into a period, where the slow swing crosses its mean at every
+corner. Reading 3 sets where the LO lands, and a reading started there errs
+by under 0.5 MHz. A reading over a whole period would average the slow
+swing out wherever it started, but it costs 100 ns more, as much as the
+change saves. The trim now aims at the middle of the image-free range,
+2457 MHz, because the reading no longer needs the old allowance for the
+drift after power-up.
+
+In the sizing run reading 3 lay 12 mV from the 0.7 V point at ff_hot, and
+the parabola through such close readings gave a slope of 820 MHz/V at the
+third point against the secant's 294 MHz/V. Since 8f8dcb3 the last step
+takes the secant slope when the third point lies within 50 mV of 0.5 or
+0.7 V, as it does at tt and ff_hot. At ff_hot the secant is below the local
+slope, and the LO lands about 1 MHz above the aim.
+
+Note that the placing depends on tone set 0. The sweep sets of ``make
+s11-sweep`` repeat every 250 ns with another envelope, and they were not
+run with this deck. A reading that errs outside the range still stops the
+measurement with the image it found.
+
+Study against the separate trim runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench of 3346071 ran at every corner and both bond wires
+(``signoff sim signoff/kagami_quad.toml s11 --corner tt,ss_cold,ff_hot
+--samples 0 -j 2``). The former figures are those of the ``.ci/run`` of
+3aad042, the same circuit and measurement. The change may land when every
+figure moves by less than a tenth of its margin to the -8 dB limit.
+
+=========  ======  =========  =========  ==========  ======  ======  =========  =========
+corner     bond    3aad042    3346071    difference  margin  share   LO,        LO,
+           wire    (dB)       (dB)       (dB)        (dB)            3aad042    3346071
+=========  ======  =========  =========  ==========  ======  ======  =========  =========
+tt         0.5 nH  -10.840    -10.852    -0.012      2.840   0.4 %   2457.12    2456.56
+tt         2.5 nH  -11.237    -11.243    -0.006      3.237   0.2 %   2457.19    2456.61
+ss_cold    0.5 nH  -11.703    -11.810    -0.107      3.703   2.9 %   2457.73    2456.07
+ss_cold    2.5 nH  -10.342    -10.375    -0.033      2.342   1.4 %   2457.37    2456.04
+ff_hot     0.5 nH  -10.228    -10.110    +0.118      2.228   5.3 %   2455.38    2458.09
+ff_hot     2.5 nH  -12.104    -12.064    +0.040      4.104   1.0 %   2455.29    2457.99
+=========  ======  =========  =========  ==========  ======  ======  =========  =========
+
+LO in MHz, over the analysed window. Every figure moves by at most 5.3
+percent of its margin, and the worse bond wire reads -10.85, -10.37 and
+-10.11 dB at tt, ss_cold and ff_hot. The LO lands 1.9 MHz or more inside the
+image-free range, where the separate runs left 1.29 MHz at ff_hot.
+
+Most of each move follows the LO. The worst tone at 0.5 nH reads -11.64,
+-11.70 and -11.81 dB at ss_cold with the LO at 2458.18, 2457.73 and
+2456.07 MHz (8f8dcb3, 3aad042, 3346071), about 0.08 dB per MHz, and at
+ff_hot -10.23, -10.19 and -10.11 dB at 2455.38, 2456.12 and 2458.09 MHz
+(3aad042, the sizing run, 3346071), about 0.04 dB per MHz. The trim's
+placing therefore bears on the figure by up to about 0.25 dB over the
+image-free range.
+
+Run time
+~~~~~~~~
+
+At tt with the 0.5 nH bond wire, the bench of 3346071 and the former bench
+of 3aad042 ran side by side on an otherwise quiet machine (``signoff sim
+signoff/kagami_quad.toml s11 --corner tt --samples 0 -j 1 --at
+lbond=0.5e-9``, timed with ``/usr/bin/time``). They took 347.6 and 418.1 CPU
+s and read -10.852 and -10.840 dB, the figures of the study and of the
+``.ci/run``. The change saves 70.5 CPU s a run, 17 percent, and about
+7 CPU minutes over the six runs of the sign-off. The six runs of the study
+took 2211 CPU s in all, two at a time beside other work.

@@ -187,7 +187,7 @@ minutes that the whole run measured.
 | bench | transients | each run | runs in CI | run time in CI |
 |---|---|---|---|---|
 | rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 246 to 256 s | 3 | 13 min |
-| s11 | for each bond wire, three 50 ns trim runs and a 310 ns main run | 519 to 563 s | 6 | 55 min |
+| s11 | for each bond wire, one 394 ns run: three LO readings between vtune steps, then the 250 ns analysed window | not yet timed in CI (519 to 563 s with the former three trim runs and 310 ns main run) | 6 | not yet timed in CI (55 min before) |
 | lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 470 to 555 s | 3 | 26 min |
 | startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 194 to 249 s | 23, and 3 for a fault | 84 min, and 10 min for the fault |
 | latch | .noise, then one 225 ns run | 135 to 149 s | 3 | 7 min |
@@ -208,7 +208,11 @@ rx run at tt alone took 144 CPU s on 5966989 at the start of that day, and
 whole run costs 87 to 98 such runs. CI is still over the aim of 30 minutes.
 Bench s11 at 10 ps would save about 28 CPU minutes, but it moved the s11
 figure at tt by 9 percent of its margin, and the rule for such a change is
-a tenth at every corner; it stays at 5 ps until that is shown. The run of
+a tenth at every corner; it stays at 5 ps until that is shown. Bench s11
+now trims and records in one transient. Beside its former deck at tt with
+the 0.5 nH bond wire, on a quiet machine, it took 347.6 CPU s against
+418.1 s, so it saves about 7 CPU minutes over its six runs (see the design
+notes). The run of
 commit 76ba9da, before these benches were cut to what each measures, took 86
 minutes and 454 CPU minutes.
 
