@@ -2,7 +2,13 @@
 .include ../cells/kagami_quad.sp
 
 .param cif=2p rif=50k lbond=1.5n
-.param vtrim=0.5
+* trim timing: the start of each LO reading, its length, and the settle after the last step
+.param tread1=25n tread2=62n tread3=112n tread=22n tsettle=10n
+.csparam tread1={tread1}
+.csparam tread2={tread2}
+.csparam tread3={tread3}
+.csparam tread={tread}
+.csparam tsettle={tsettle}
 
 * Tones on the 4 MHz bin grid of the 250 ns window. While the LO stays between 2454
 * and 2460 MHz every tone lies 20 MHz or more from it, and every image about the LO
@@ -27,7 +33,7 @@ vcm vcmr 0 {vdd-0.19}
 rcm vcmr vcmref 50
 ven ens 0 {vdd}
 ren ens en 1k
-vtn vts 0 {vtrim}
+vtn vts 0 0.5
 rtn vts vtune 1k
 
 * bank code 3
@@ -64,70 +70,95 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* measure the LO at vtune 0.5 V and 0.7 V, 50 cycles after 25 ns
+* place the trim steps and the analysed window in one transient
+* Reading 1 keeps the former trim runs' 25 ns lead from power-up. A reading holds 50 LO cycles
+* down to 2.27 GHz, and vtune steps at its end. The tones repeat every 125 ns, and their
+* envelope swings the LO at 8 MHz and its low multiples, so a 50-cycle reading errs by up to
+* 3.3 MHz depending on where in that period it starts. Readings 2 and 3 start 62
+* and 112 ns into a period, where the error stayed within 0.5 MHz at every corner, because
+* reading 3 sets where the LO lands. The LO follows a step through rtn and the varactors within
+* about 1.5 MHz in 5 ns, so the settle of 10 ns only waits for it after the last step. The
+* window is 250 ns, the 4 MHz bin grid of the tones.
+let tfirst = tread1 + tread
+let tsecond = tread2 + tread
+let tthird = tread3 + tread
+let tstart = tthird + tsettle
+let tstop = tstart + 250n
+if tread2 < tfirst + 5n | tread3 < tsecond + 5n
+  echo "Error: s11: a reading starts less than 5 ns after the step before it"
+  quit 1
+end
+set tfirst = "$&tfirst"
+set tsecond = "$&tsecond"
+set tthird = "$&tthird"
+set tstart = "$&tstart"
+set tstop = "$&tstop"
+
+* read the LO at vtune 0.5 V from the lead
 * Keep the tones on while trimming, because they pull the LO down by a few MHz.
-save xdut.xrx.tip xdut.xrx.tin
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_first = "$&flo"
-echo "trim: LO $f_first Hz at vtune 0.5 V"
-
-alterparam vtrim=0.7
-reset
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_second = "$&flo"
-echo "trim: LO $f_second Hz at vtune 0.7 V"
-
-* step vtune linearly to the target and measure again
-* Aim 1 MHz above the middle of the range, because the LO falls by up to 1.5 MHz
-* between the trim window and the analysed window.
-let vset = 0.5 + 0.2 * (2458e6 - $f_first) / ($f_second - $f_first)
-if vset < 0.1
-  let vset = 0.1
-end
-if vset > 1.1
-  let vset = 1.1
-end
-set v_step = "$&vset"
-alterparam vtrim=$v_step
-reset
-tran 5p 50n
-let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
-meas tran ta when vlo=0 rise=1 td=25n
-meas tran tb when vlo=0 rise=51 td=25n
-let flo = 50 / (tb - ta)
-set f_third = "$&flo"
-echo "trim: LO $f_third Hz at vtune $v_step V"
-
-* Step once more along the slope of the parabola through the three points, because the
-* varactor curve bends by several MHz over 0.2 V.
-let secant = ($f_second - $f_first) / 0.2
-let slope = secant
-if abs($v_step - 0.5) > 0.005 & abs($v_step - 0.7) > 0.005
-  let bend = (($f_third - $f_first) / ($v_step - 0.5) - secant) / ($v_step - 0.7)
-  let slope = secant + bend * (2 * $v_step - 1.2)
-end
-let vset = $v_step + (2458e6 - $f_third) / slope
-if vset < 0.1
-  let vset = 0.1
-end
-if vset > 1.1
-  let vset = 1.1
-end
-echo "trim: vtune set to $&vset V"
-alterparam vtrim=$&vset
-reset
-
-* run the main record, 60 ns to settle and 250 ns to analyse
 save port xdut.xrx.tip xdut.xrx.tin xdut.xrx.tqp xdut.xrx.tqn ifip ifin ifqp ifqn lb#branch
-tran 5p 310n
+stop when time > $tfirst
+tran 5p $tstop
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = tread1
+meas tran ta1 when vlo=0 rise=1 td=$&tfrom
+meas tran tb1 when vlo=0 rise=51 td=$&tfrom
+let ffirst = 50 / (tb1 - ta1)
+echo "trim: LO $&ffirst Hz at vtune 0.5 V from $&tfrom s"
+
+* step vtune to 0.7 V and read again
+alter @vtn[dc] = 0.7
+delete all
+stop when time > $tsecond
+resume
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = tread2
+meas tran ta2 when vlo=0 rise=1 td=$&tfrom
+meas tran tb2 when vlo=0 rise=51 td=$&tfrom
+let fsecond = 50 / (tb2 - ta2)
+echo "trim: LO $&fsecond Hz at vtune 0.7 V from $&tfrom s"
+
+* step vtune along the secant to the middle of the range and read again
+let vthird = 0.5 + 0.2 * (2457e6 - ffirst) / (fsecond - ffirst)
+if vthird < 0.1
+  let vthird = 0.1
+end
+if vthird > 1.1
+  let vthird = 1.1
+end
+alter @vtn[dc] = $&vthird
+delete all
+stop when time > $tthird
+resume
+let vlo = v(xdut.xrx.tip) - v(xdut.xrx.tin)
+let tfrom = tread3
+meas tran ta3 when vlo=0 rise=1 td=$&tfrom
+meas tran tb3 when vlo=0 rise=51 td=$&tfrom
+let fthird = 50 / (tb3 - ta3)
+echo "trim: LO $&fthird Hz at vtune $&vthird V from $&tfrom s"
+
+* step once more along the slope of the parabola through the three points
+* The varactor curve bends by several MHz over 0.2 V. Take the secant instead when the third
+* point lies within 50 mV of another, because the readings' errors then swamp the bend.
+let secant = (fsecond - ffirst) / 0.2
+let slope = secant
+if abs(vthird - 0.5) > 0.05 & abs(vthird - 0.7) > 0.05
+  let bend = ((fthird - ffirst) / (vthird - 0.5) - secant) / (vthird - 0.7)
+  let slope = secant + bend * (2 * vthird - 1.2)
+end
+let vset = vthird + (2457e6 - fthird) / slope
+if vset < 0.1
+  let vset = 0.1
+end
+if vset > 1.1
+  let vset = 1.1
+end
+echo "trim: vtune set to $&vset V at $tthird s"
+alter @vtn[dc] = $&vset
+
+* settle and record the analysed window
+delete all
+resume
 let vport = v(port)
 let iport = i(lb)
 let tip = v(xdut.xrx.tip)
@@ -135,13 +166,15 @@ let tin = v(xdut.xrx.tin)
 let tqp = v(xdut.xrx.tqp)
 let tqn = v(xdut.xrx.tqn)
 wrdata s11.dat vport iport tip tin tqp tqn ifip ifin ifqp ifqn
-let tstart = 60n
-let tstop = 310n
 echo "f_tone1 = $&ftone1" > s11.txt
 echo "f_tone2 = $&ftone2" >> s11.txt
 echo "f_tone3 = $&ftone3" >> s11.txt
 echo "f_tone4 = $&ftone4" >> s11.txt
-echo "t_start = $&tstart" >> s11.txt
-echo "t_stop = $&tstop" >> s11.txt
+echo "t_step1 = $tfirst" >> s11.txt
+echo "t_step2 = $tsecond" >> s11.txt
+echo "t_step3 = $tthird" >> s11.txt
+echo "vtune = $&vset" >> s11.txt
+echo "t_start = $tstart" >> s11.txt
+echo "t_stop = $tstop" >> s11.txt
 .endc
 .end
