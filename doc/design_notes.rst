@@ -275,7 +275,9 @@ range that is free of images, and the measurement fails outside it. The aim
 sits 1 MHz above the middle because the LO falls by up to 1.5 MHz between
 the trim window and the analysed window, and the trim's second step follows
 the slope of a parabola through its three points, because a straight secant
-left the LO 0.1 MHz from the limit at ff_hot.
+left the LO 0.1 MHz from the limit at ff_hot. Since the trim and the record
+share one transient, the trim aims at 2457 MHz (see "Bench s11 in one
+transient").
 
 Operating-point offset under mismatch
 -------------------------------------
@@ -1088,7 +1090,6 @@ shift comes from the IF returning into the coupled oscillators, whose
 quadrature coupling tells the two senses apart. Which device turns it into a
 frequency shift was not isolated. The datasheet gives the input range that
 follows.
-
 
 Bench s11 in one transient
 --------------------------

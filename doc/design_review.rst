@@ -115,7 +115,7 @@ The runs named here are the benches of ``signoff/kagami_quad.toml``.
      - The tone rule of the S11 bench could drop the band edges, where the
        match is worst.
      - can hide an s11 miss
-     - Bench s11 trims vtune to put the LO near 2458 MHz (see D14) and always
+     - Bench s11 trims vtune to put the LO near 2457 MHz (see D14) and always
        drives 2.40 and 2.48 GHz. Its measurement fails when either is missing.
      - ``tests/test_s11.py``; bench s11 at both bond wires.
 
