@@ -7,7 +7,7 @@ BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
 .PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict \
-	search-error rx-if1 p1db-cause
+	search-error rx-if1 p1db-cause startup-settle
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -125,4 +125,14 @@ p1db-cause: layout
 	  --out $(P1DB_CAUSE_OUT); \
 	status=$$?; echo "$$commit" > $(P1DB_CAUSE_OUT)/commit.txt; echo "p1db_cause at tt, commit $$commit:"; \
 	python3 -m study.p1db_cause summary $(P1DB_CAUSE_OUT) || status=1; \
+	exit $$status
+
+# start-up records of 400 ns at ss_cold with the mismatch draw, each read on 5 ns cuts
+STARTUP_SETTLE_OUT ?= build/startup-settle
+startup-settle: layout
+	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	signoff sim signoff/kagami_quad.toml startup --corner ss_cold --samples 20 -j $(JOBS) \
+	  --at first_a=400e-9 --at last_a=400e-9 --out $(STARTUP_SETTLE_OUT); \
+	status=$$?; echo "startup-settle, commit $$commit:"; \
+	python3 -m study.startup_settle $(STARTUP_SETTLE_OUT)/spec/startup || status=1; \
 	exit $$status

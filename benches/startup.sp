@@ -5,6 +5,12 @@
 .param sig=1u tsn=50p idrv=0 fdrv=2.44e9 trel=20n
 * en: held high with enoff=0, low until ten with enoff=1
 .param enoff=0 ten=5n
+* first and last checkpoints of each record, 25 ns apart between them
+.param first_a=225n last_a=350n first_b=120n last_b=220n
+.csparam first_a={first_a}
+.csparam last_a={last_a}
+.csparam first_b={first_b}
+.csparam last_b={last_b}
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -72,12 +78,12 @@ alterparam sig=$sigma_seed
 * from, because its 50 ps breakpoints cost a quarter of the run.
 alterparam enoff=1
 reset
-set check = 225e-9
-set last = 350e-9
+set check = "$&first_a"
+set last = "$&last_a"
 set noise = 1
 stop when v(swing) > 0.1
-stop when time > 225n
-tran 10p 350n
+stop when time > $check
+tran 10p $last
 set tranplot = $curplot
 let count = 0
 while count < 12
@@ -132,10 +138,10 @@ alterparam enoff=0
 alterparam idrv=2m
 alterparam fdrv=$f_drive
 reset
-set check = 120e-9
-set last = 220e-9
-stop when time > 120n
-tran 10p 220n
+set check = "$&first_b"
+set last = "$&last_b"
+stop when time > $check
+tran 10p $last
 set tranplot = $curplot
 let count = 0
 while count < 12
