@@ -402,12 +402,13 @@ is the in-band limit.
 Start from en at tt (bench startup, run a): the tank envelopes, the IF
 differential of each cell averaged over each LO cycle (about 169 mV of LO
 ripple removed), and the phase of Q against I. The red line is the lock
-instant, 77.5 ns after en rises at 5 ns.
+instant, 78.6 ns after en rises at 5 ns (the sign-off run of 3ab5336).
 
 .. image:: mismatch.png
 
 Lock time against final phase error of the 20 mismatch samples at ss_cold
-(bench startup). Run a starts from en and run b is released from the wrong
+(bench startup, the sign-off run of 3ab5336). Each lock is read on a settled
+record. Run a starts from en and run b is released from the wrong
 sense. The dotted lines are the 200 ns and 5 degree limits.
 
 .. image:: lmv_core_layout.png

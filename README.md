@@ -22,7 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 3aad042 with an empty HOME (the run of 713d758 read the same figures). The core lmv_core is drawn, extracted
+on a clean clone of commit 3ab5336 with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -32,21 +32,21 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | function_tt, conversion gain at typical | at least 15 dB | 17.08 dB | | | rx | met |
 | conv_gain | at least 15 dB | 17.08 dB | 17.80 dB | 16.09 dB | rx | met |
 | iq_phase | at most 3 deg | 0.35 deg | 0.34 deg | 0.39 deg | rx | met |
-| s11, worse bond wire (0.5 / 2.5 nH) | at most -8 dB | -10.84 dB (0.5 nH) | -10.34 dB (2.5 nH) | -10.23 dB (0.5 nH) | s11 | met |
+| s11, worse bond wire (0.5 / 2.5 nH) | at most -8 dB | -10.85 dB (0.5 nH) | -10.37 dB (2.5 nH) | -10.11 dB (0.5 nH) | s11 | met |
 | lo_low, best code | at most 2400 MHz | 2329.7 MHz (code 3) | 2325.8 MHz (code 2) | 2339.6 MHz (code 4) | lo | met |
 | lo_high, same code | at least 2483.5 MHz | 2537.0 MHz | 2522.2 MHz | 2552.9 MHz | lo | met |
 | drop across each IF load | at most 200 mV | 188.9 mV | 187.6 mV | 191.1 mV | rx | met |
 | headroom, M1 drain-source | at least 200 mV | | 377.0 mV | | rx | met |
 | power | at most 12 mW | 4.74 mW | | | rx | met |
-| osc_start, lock from en (worse of the two starts) | at most 200 ns | 78.1 ns | 136.5 ns | 91.4 ns | startup | met |
-| mc_lock, 20 samples | at most 200 ns | | worst 172.4 ns | | startup | met |
-| mc_phase, 20 samples | at most 5 deg | | worst 2.84 deg | | startup | met |
+| osc_start, lock from en (worse of the two starts), on a settled record | at most 200 ns | 78.6 ns | 136.5 ns | 91.0 ns | startup | met |
+| mc_lock, 20 samples | at most 200 ns | | worst 179.5 ns | | startup | met |
+| mc_phase, 20 samples | at most 5 deg | | worst 2.81 deg | | startup | met |
 | cm_loop_pm | at least 45 deg | 64.4 deg | 62.4 deg | 66.9 deg | cmfb | met |
 | cm_loop_gain (project row) | at least 30 dB | 32.7 dB | 32.3 dB | 32.4 dB | cmfb | met |
 | off_current, en low, iref excluded (project row) | at most 5 uA | 0.98 uA | 0.56 uA | 2.49 uA | off | met |
-| latch_start (project row) | at most 200 ns | 80.2 ns | 116.4 ns | 9.5 ns | latch | met |
-| wrong_sense_start (project row) | at most 200 ns | 44.6 ns | 34.9 ns | 32.4 ns | startup | met |
-| core_lock, lmv_core configuration (start from the operating point and wrong-sense start) | at most 200 ns | 38.3 ns | 34.9 ns | 41.0 ns | startup (core deck) | met |
+| latch_start (project row) | at most 200 ns | 80.2 ns | 116.5 ns | 9.5 ns | latch | met |
+| wrong_sense_start (project row) | at most 200 ns | 40.7 ns | 34.1 ns | 31.6 ns | startup | met |
+| core_lock, lmv_core configuration (start from the operating point and wrong-sense start) | at most 200 ns | 44.8 ns | 34.1 ns | 35.3 ns | startup (core deck) | met |
 | model_gain, model less transistors at the model's bench IF | at most 1 dB | 0.12 dB | 0.09 dB | 0.15 dB | model | met |
 | if_pole (model) | at least 100 MHz | 141.7 MHz | 133.7 MHz | 144.7 MHz | model | met |
 | nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 4.69 dB | | | model | met |
@@ -110,9 +110,7 @@ MHz from a boundary) read 17.20 dB at an IF of 1.022 MHz, over a window from
 383 to 2340 ns, so the model reads 0.12 dB high. The whole target took 24
 minutes, and bench rx alone at that IF about 1070 CPU s.
 
-Row p1db is from bench p1db on dbb8c48 alone (`signoff sim
-signoff/kagami_quad.toml p1db --corner tt --samples 0`), not from the
-`.ci/run` of 3aad042. A strong tone above the LO moves the LO down, about
+A strong tone above the LO moves the LO down, about
 tenfold for every 10 dB, long before the gain compresses. The bench counts a
 level only while the LO stays within 100 kHz of its small-signal value (a
 tenth of the 1 MHz IF) and every LO cycle keeps Q within 5 deg of
@@ -132,15 +130,22 @@ The operating-point offset between the IF nodes under mismatch is at most
 11.9 mV, against the 63 mV that marks a latched pair. The drawn core has no DRC error and matches its schematic,
 with 190 fF of extracted wiring on 6345 um2.
 
-The verdict of `signoff run signoff/kagami_quad.toml` on 3aad042 is SIGNOFF
-PASS: every row is met, and the two stretch rows are printed and gate
-nothing. With the strict lock of bench p1db the stretch row p1db is unmet.
-It still gates nothing, so the verdict should stay the same, but no whole
-run has been made since. Both
+Bench startup, bench latch and the core's start deck count a lock only when
+the record and the same record cut 20 and 40 ns short read it within 2 ns,
+and each record runs on in 25 ns steps until they do (design notes, "Start-up
+read on settled records"). In the draw at ss_cold, 18 of the 20 records of
+the start from en settled by 275 ns, sample 17 (the worst lock) at 300 ns and
+sample 10 at 350 ns, and 18 of the 20 wrong-sense records at their first
+checkpoint, 120 ns. `make startup-settle` runs the same draw for 400 ns and
+reads every record's lock on 5 ns cuts.
+
+The verdict of `signoff run signoff/kagami_quad.toml` is SIGNOFF PASS: every
+row is met. The two stretch rows are printed and gate nothing: phase_noise is
+met and p1db is not (above). Both
 planted circuit faults are caught: q_coupling_direct (cell Q's coupling gates
-wired direct, in the schematic and the layout) by osc_start, where both
-starts never lock and print the lock time of 1 ms that stands for no lock,
-and if_load_mim_tenfold by if_pole. The verdict of `signoff run
+wired direct, in the schematic and the layout) by latch_start, where the
+start never locks at any corner and prints the lock time of 1 ms that stands
+for no lock, and if_load_mim_tenfold by if_pole (33.3 to 45.4 MHz). The verdict of `signoff run
 signoff/lmv_core.toml` is SIGNOFF OPEN: DRC, LVS and extraction pass,
 core_lock is met at every corner, and the layout fault q_dummies_on_tank
 (cell Q's end dummies on its tank bus) is caught by core_lock. The layout
@@ -196,43 +201,52 @@ table. `.ci/run` installs the Python packages of
 Benches rx, startup, latch, p1db and the core's start deck step at 10 ps by
 the trapezoidal rule, and benches lo and s11 and the model's block runs at
 5 ps, as the step studies in the design notes chose. The times below are the
-wall time of each run inside the `.ci/run` of commit 3aad042, alone on the
+wall time of each run inside the `.ci/run` of commit 3ab5336, alone on the
 machine, from the run folder's first file to its last. Each ngspice run is
-single-threaded, but up to 16 runs shared the 8 cores, so a run's wall time
-exceeds its CPU time and the last column adds up to more than the 236 CPU
+single-threaded, but the two configurations run at once, so for the first
+15 minutes up to 16 runs and the tests shared the 8 cores. A run's wall time
+therefore exceeds its CPU time (bench s11 took 348 CPU s alone against 717
+to 810 s here), and the last column adds up to more than the 300 CPU
 minutes that the whole run measured.
 
 | bench | transients | each run | runs in CI | run time in CI |
 |---|---|---|---|---|
-| rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 246 to 256 s | 3 | 13 min |
-| s11 | for each bond wire, one 394 ns run: three LO readings between vtune steps, then the 250 ns analysed window | not yet timed in CI (519 to 563 s with the former three trim runs and 310 ns main run) | 6 | not yet timed in CI (55 min before) |
-| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 470 to 555 s | 3 | 26 min |
-| startup | .noise, then a 225 ns start from en and a 100 ns wrong-sense start | 194 to 249 s | 23, and 3 for a fault | 84 min, and 10 min for the fault |
-| latch | .noise, then one 225 ns run | 135 to 149 s | 3 | 7 min |
-| cmfb | .ac, four runs | 4 s | 3 | under 1 min |
-| off | op and a 400 ns run with en low | 2 s | 3 | under 1 min |
-| p1db | 50 ns LO run, then one 1026 ns run through five levels (260 ns reference settle, 60 ns after each step, two IF periods each) | 571 CPU s on dbb8c48, 3.6 times one rx run at tt (160 CPU s) timed the same hour, not yet timed in CI | 1 | about 10 min |
-| model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 320 to 335 s | 3, and 3 for a fault | 16 min, and 16 min for the fault |
-| core start (lmv_core) | .noise, then a 60 ns start from the operating point and a 100 ns wrong-sense start | 181 to 236 s | 3, and 6 for two faults | 32 min |
+| rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 292 to 323 s | 3 | 15 min |
+| s11 | for each bond wire, one 394 ns run: three LO readings, a 10 ns settle and the 250 ns record | 717 to 810 s | 6 | 75 min |
+| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 599 to 824 s | 3 | 37 min |
+| startup | .noise, then a start from en recorded to 225 to 350 ns and a wrong-sense start to 120 to 220 ns, each until its lock has settled | 257 to 340 s | 23 | 111 min |
+| latch | .noise, then one run recorded to 225 to 300 ns | 114 to 127 s | 3, and 3 for a fault | 6 min, and 8 min for the fault |
+| cmfb | .ac, four runs | 5 to 7 s | 3 | under 1 min |
+| off | op and a 400 ns run with en low | 2 to 4 s | 3 | under 1 min |
+| p1db | 50 ns LO run, then one 1025 ns run through a 260 ns reference settle and four levels | 577 s | 1 | 10 min |
+| model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 367 to 396 s | 3, and 3 for a fault | 19 min, and 19 min for the fault |
+| core start (lmv_core) | .noise, then a start from the operating point recorded to 80 to 155 ns and a wrong-sense start to 120 to 220 ns | 276 to 323 s, faults 368 to 575 s | 3, and 6 for two faults | 15 min, and 47 min for the faults |
 
-The whole `.ci/run` of 3aad042 took 33.5 minutes of wall time and 236 CPU
-minutes on 8 cores: the tests beside the sign-off (2.9 minutes), 27.8
-minutes for the rows of kagami_quad and 5.7 minutes for its faults, while
-lmv_core finished within its first 8 minutes. A clean clone of 5966989 took
-37.4 minutes and 249 CPU minutes on the same machine earlier the same day,
-with its tests ahead of the sign-off. The machine's speed drifts: one bench
-rx run at tt alone took 144 CPU s on 5966989 at the start of that day, and
-162 s on 3aad042 and 189 s on 5966989 back to back after these runs, so the
-whole run costs 87 to 98 such runs. CI is still over the aim of 30 minutes.
-Bench s11 at 10 ps would save about 28 CPU minutes, but it moved the s11
-figure at tt by 9 percent of its margin, and the rule for such a change is
-a tenth at every corner; it stays at 5 ps until that is shown. Bench s11
-now trims and records in one transient. Beside its former deck at tt with
-the 0.5 nH bond wire, on a quiet machine, it took 347.6 CPU s against
-418.1 s, so it saves about 7 CPU minutes over its six runs (see the design
-notes). The run of
-commit 76ba9da, before these benches were cut to what each measures, took 86
-minutes and 454 CPU minutes.
+The whole `.ci/run` of 3ab5336 took 44.7 minutes of wall time and 300 CPU
+minutes on 8 cores: the tests beside the sign-off (3.9 minutes), 38.0
+minutes for the rows of kagami_quad and 6.7 minutes for its faults, while
+lmv_core finished within its first 15 minutes. One bench rx run at tt alone
+took 182 CPU s on 6c0b303 twelve minutes before the run and 150 CPU s on
+3ab5336 right after it, so the whole run costs 99 to 120 such runs.
+
+CI is therefore over both of its budgets, 30 minutes and 85 rx runs, by
+about 15 minutes and 14 to 35 rx runs. The clone of 3aad042 took 33.5
+minutes and 236 CPU minutes on the same machine, about 87 rx runs. Against
+it the sign-off's records of the start now run on until their locks have
+settled, the wrong-sense starts keep their noise seed, the core's deck has
+room for its shortest cut (80 and 120 ns against 60 and 100 ns), bench p1db
+settles its reference for 260 ns, and the faulty core of q_dummies_on_tank
+runs every record to its last checkpoint (544 to 575 s). Bench s11 in one
+transient (348 against 418 CPU s a run) and the fault q_coupling_direct
+aimed at the latch start (150 to 163 s against about 400 s for bench
+startup) took back part of it. Shared out by each bench's part of the
+runs' wall time, the start-up draw grew by about 17 CPU minutes and the
+core's deck with its faults by about 22, so these two account for about 40
+of the 64 added CPU minutes. The faster start from en, with the worst start
+under 100 ns, would let run a's first checkpoint move from 225 ns to about
+125 ns, about 20 CPU minutes less over the draw, which alone does not bring
+CI within its budgets. The run of commit 76ba9da, before these benches were cut to what
+each measures, took 86 minutes and 454 CPU minutes.
 
 ## Layout of the repository
 
