@@ -309,10 +309,12 @@ planned work, and each names the part that will close it.
        study in the design notes. The core's row runs its own deck. A record
        that never locks prints a lock time of 1 ms, which fails every row
        that judges it, whatever the record's length.
-     - Partly open. The ``.ci/run`` of 3aad042 took 33.5 minutes and 236 CPU
-       minutes, over the 30-minute aim (README, run time); bench s11, still
-       at 5 ps, is the largest remaining cost. ``tests/test_startup.py`` (a
-       record that never locks, cut short too, fails).
+     - Open, listed as ci_time in ``signoff/pending``. The ``.ci/run`` of
+       3ab5336 took 44.7 minutes and 300 CPU minutes, 99 to 120 runs of
+       bench rx at tt alone, against 30 minutes and 85 runs (README, run
+       time), mostly for the settled start-up records and the core deck's
+       longer records. ``tests/test_startup.py`` (a record that never locks,
+       cut short too, fails).
    * - E7
      - No 1 dB compression up to -19 dBm, and the quadrature lock is lost at
        -18 dBm, so the p1db row read "not measured".
@@ -413,15 +415,17 @@ planned work, and each names the part that will close it.
        within 0.1 MHz of the reference IF, so the gains are compared at one
        IF. Levels step by 2 dB about the loss. The bound is -44 dBm, the
        strict lock is first lost at -42 dBm by the LO, and the stretch row
-       is unmet and listed in ``signoff/pending`` under a project key,
-       because an unmet stretch row fails nothing. The -19 dBm bound is
+       is unmet and listed in ``signoff/pending`` under its bare name, as
+       the stretch rows were before, because an unmet stretch row fails
+       nothing. The -19 dBm bound is
        withdrawn. ``make p1db-cause`` finds that the tone moves the LO
        through the IF it makes, not by pulling or by a bias shift.
      - ``tests/test_p1db.py`` (a cycle at -96 deg, a 12 deg swing and a LO
        120 kHz off are not counted, 80 kHz off is, a shift growing within
        the window is judged by its worse period, the bound is the last
        counted level under the first lost one); bench p1db at tt on
-       dbb8c48 and ``make p1db-cause``, both recorded in the design notes.
+       dbb8c48 and ``make p1db-cause``, both recorded in the design notes;
+       stretch row p1db in the ``.ci/run`` of 3ab5336 (-44 dBm).
    * - H1
      - A settled window judged by its change from the window before refuses
        good records and passes growing ones.
@@ -445,9 +449,14 @@ planned work, and each names the part that will close it.
        (reference flat within 3.6 kHz).
    * - H3
      - The CPU budget left out what the settled start-up records add.
-     - Open. The budget is to be stated as a multiple of one rx run at tt
-       alone.
-     - Open: the README's run time with the settled start-up records.
+     - The budget is stated as 85 runs of bench rx at tt alone, timed on the
+       machine of the run. Only records not yet settled run on, 25 ns at a
+       time, and the cost was first read on the worst samples (sample 17 and
+       three others, run for 400 ns). The noise seed of the start from en is
+       cut once the tank swings, which takes back a quarter of those runs.
+     - Open as ci_time: the ``.ci/run`` of 3ab5336 (README, run time) with
+       the settled records, 99 to 120 runs against 85; ``make
+       startup-settle``.
    * - H4
      - At ff_hot the boundary between codes 2 and 3 lies 0.16 MHz from the
        search's target, so no common search condition can guarantee one
