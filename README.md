@@ -228,6 +228,11 @@ minutes for the rows of kagami_quad and 6.7 minutes for its faults, while
 lmv_core finished within its first 15 minutes. One bench rx run at tt alone
 took 182 CPU s on 6c0b303 twelve minutes before the run and 150 CPU s on
 3ab5336 right after it, so the whole run costs 99 to 120 such runs.
+Alone, or with one other run beside it, a run took: rx 150 to 182 CPU s,
+s11 348 CPU s (6a64488's deck, the same as 3ab5336's), p1db 571 to 617 CPU s
+(dbb8c48 and fb936dd), startup at tt about 212 s and latch at ss_cold about
+125 s of wall time (50dc17b), and the core's deck at ss_cold about 144 s of
+wall time (50dc17b).
 
 CI is therefore over both of its budgets, 30 minutes and 85 rx runs, by
 about 15 minutes and 14 to 35 rx runs. The clone of 3aad042 took 33.5
