@@ -229,7 +229,7 @@ lmv_core finished within its first 15 minutes. One bench rx run at tt alone
 took 182 CPU s on 6c0b303 twelve minutes before the run and 150 CPU s on
 3ab5336 right after it, so the whole run costs 99 to 120 such runs.
 Alone, or with one other run beside it, a run took: rx 150 to 182 CPU s,
-s11 348 CPU s (6a64488's deck, the same as 3ab5336's), p1db 571 to 617 CPU s
+s11 348 CPU s (the deck of 3ab5336, whose comments only differ from the timed one), p1db 571 to 617 CPU s
 (dbb8c48 and fb936dd), startup at tt about 212 s and latch at ss_cold about
 125 s of wall time (50dc17b), and the core's deck at ss_cold about 144 s of
 wall time (50dc17b).
