@@ -972,6 +972,14 @@ Run b's first checkpoint leaves 100 ns after the release for a lock about
 40 ns after it, the 40 ns of the shortest cut and its 20 ns final window. A
 later lock runs on to the next checkpoint.
 
+The first try of the checkpoints kept them as vectors made with let before
+the transient, which ngspice files under the plot that was current then, so
+after the first stop the deck found none of them and never cut the seed or
+ran on. It now keeps them as control variables, as bench rx does. The same
+trap hides the decision's one point once the deck has loaded it, so the
+value is copied into a variable before the deck returns to the transient's
+plot.
+
 The tank noise seed sets 20 breakpoints a nanosecond, which cost a quarter
 of run a (158 against 118 CPU s for run a with the seed and with none, in
 copies of the sign-off's tt run folder of 3aad042). It matters only while the

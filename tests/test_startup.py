@@ -201,7 +201,7 @@ def test_settled_record_locks(tmp_path):
 def load_decision(path):
     with open(path) as handle:
         lines = handle.read().splitlines()
-    assert lines[lines.index("Values:") + 1].split() [0] == "0"
+    assert lines[lines.index("Values:") + 1].split()[0] == "0"
     return int(lines[lines.index("Values:") + 1].split()[1])
 
 
