@@ -74,9 +74,10 @@ changed coil, device or load reaches every block.
        short-circuit current at f_LO, 3 f_LO and 5 f_LO
      - the tail noise that the pair folds to the IF
    * - ``noise``
-     - each state held, M1 off and the tails fed noiselessly, ``.noise`` of
+     - each state held, the switching gates at their state's DC only
+       (through 1 H), M1 off and the tails fed noiselessly, ``.noise`` of
        the held tank current at 1 MHz
-     - the IF noise of the pairs and loads
+     - the IF noise of the pairs, their gate-bias resistors and the loads
    * - ``tank_noise``, ``tank_noise_off``
      - the tank's noise at f_LO + 1 MHz at each state, and with the pairs
        off
@@ -195,7 +196,10 @@ sidebands, :math:`n f_{LO} + f_{IF}` (order n - 1) and
 :math:`n f_{LO} - f_{IF}` (order -n - 1), each through the conversion matrix.
 The pairs' and loads' IF noise at each state (``noise``, equal weights) is
 a differential current at the tank nodes, carried to the IF voltage by the
-same matrix at m = -1. The reference is the source's own noise from
+same matrix at m = -1. It counts the gate-bias resistors of the pairs and
+coupling pairs: each state holds the gates at their DC only, so a gate
+carries its resistor's noise at 1 MHz (its 0.4 pF coupling MIM is about
+400 kohm there) and the pair turns that voltage into IF current. The reference is the source's own noise from
 :math:`f_{LO} \pm f_{IF}` through the RF path. The noise figure is the total
 IF noise over the reference.
 
@@ -306,6 +310,17 @@ is one by which the model reads high.
        ff_hot (bench model on 2ce9813) that is at most 0.48, 0.43 and
        0.50 dB.
      - hand, with s from the bench
+   * - The gate-bias resistors' noise held the same over the LO period.
+       Each state counts it through that state's own gain from gate to IF
+       current, as if it were new at every state.
+     - Reads high for that share of the IF noise. At 1 MHz a gate's noise
+       is the same over an LO period, so the running pair passes it through
+       the period's mean gain, while the states' mean of each state's power
+       takes the mean square gain. A pair gate moves the tail's split only
+       while both sides conduct, so the gain is a pulse at each crossing
+       and the mean square exceeds the squared mean about as the inverse of
+       the fraction of the period that both sides conduct.
+     - hand
    * - Flicker noise in the phase-noise estimate, and the tail noise folded
        from 2 f_LO counted at f_LO.
      - A 1/f^3 corner f_c adds 10 log(1 + f_c / 1 MHz) dB, 1 dB for a

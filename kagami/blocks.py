@@ -587,11 +587,13 @@ def noise_over_states(name, text, site, states, source, frequency, nets=HELD):
 
 def state_noise(site, op, oscillator_run, frequency):
     # IF noise current of the pairs, coupling pairs and loads at each state, M1 off, tails fed noiselessly
+    # The gates are held at DC through 1 H chokes, so that the noise of their bias resistors
+    # reaches the pairs, which carry a gate's low-frequency voltage to the IF as they do when running.
     states = oscillator_run["states"]
     held = {net: states[0][net] for net in TANK_NODES + GATES}
     text = prelude("model block: frozen switching states, IF noise", site)
     text += supplies(oscillator_run["code"])
-    text += receiver_instance(op, held=held, gm_off=True)
+    text += receiver_instance(op, held=held, gm_off=True, choked=True)
     currents = oscillator_run["currents"]
     text += f"iti xdut.taili 0 dc {currents['taili']:.6e} ac 1\nitq xdut.tailq 0 dc {currents['tailq']:.6e}\n"
     return noise_over_states("noise", text, site, states, "iti", frequency, TANK_NODES + GATES)

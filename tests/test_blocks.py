@@ -1,6 +1,7 @@
 # Known answers of the model's block readers
 import inspect
 import math
+import re
 import textwrap
 
 import numpy as np
@@ -420,3 +421,85 @@ def test_comparison_beyond_its_offset_limit_fails():
     wave, block = comparison_record(blocks.COMPARISON_LO_ABOVE + 0.3e6)
     with pytest.raises(MeasurementError, match="holds two IF periods"):
         blocks.comparison_reading(wave, block, block + blocks.COMPARISON_IF)
+
+
+# the noise blocks leave the switching gates free at the frequency they read
+
+# A gate's own network at the IF is its bias resistor, 5 kohm for the pairs (its 0.4 pF coupling
+# MIM is about 400 kohm at 1 MHz). A hold of 1 Mohm or more takes under half a percent of that
+# resistor's noise current away from the gate.
+GATE_HOLD_LEAST = 1e6
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class DeckBuilt(Exception):
+    pass
+
+
+def first_deck(monkeypatch, tmp_path, block, *arguments):
+    # The text of the first deck that a noise block builds, from synthetic operating points
+    decks = []
+
+    def keep(name, text, site):
+        decks.append(text)
+        raise DeckBuilt(name)
+
+    monkeypatch.setattr(blocks, "simulate", keep)
+    state = {net: 0.6 for net in blocks.HELD}
+    run = {"states": [state, dict(state, gia=0.9, gib=0.3)], "means": state, "code": 3, "f_lo": F_LO,
+           "currents": {"taili": 1e-3, "tailq": 1e-3}}
+    site = {"header": "corner.spice", "netlist": "netlist.spice", "folder": str(tmp_path), "vdd": 1.2, "temp": 27.0}
+    with pytest.raises(DeckBuilt):
+        block(site, {"bi": 0.55, "bq": 0.55}, run, *arguments)
+    return decks[0]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[tgkmunpf])?\w*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def gate_holds(deck, frequency):
+    # The impedance at the frequency of each top-level element on a core gate: a voltage source
+    # holds it outright, an inductor or resistor by its impedance
+    holds = {}
+    for line in deck.split(".control")[0].splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0].lower() not in "vlrc":
+            continue
+        for gate in blocks.GATES:
+            if f"xdut.xcore.{gate}" in fields[1:3]:
+                kind = fields[0][0].lower()
+                value = 0.0 if kind == "v" else spice_number(fields[3])
+                impedance = {"v": 0.0, "l": 2 * math.pi * frequency * value, "r": value,
+                             "c": 1 / (2 * math.pi * frequency * value) if value else math.inf}[kind]
+                holds[gate] = min(holds.get(gate, math.inf), impedance)
+    return holds
+
+
+def check_gates_free(deck, frequency):
+    holds = gate_holds(deck, frequency)
+    assert sorted(holds) == sorted(blocks.GATES), "a gate is not held at its state's DC"
+    tight = {gate: hold for gate, hold in holds.items() if hold < GATE_HOLD_LEAST}
+    assert not tight, f"gates held at {frequency / 1e6:.6g} MHz through {tight} ohm"
+
+
+def test_state_noise_leaves_the_gates_free_at_the_if(monkeypatch, tmp_path):
+    # The pairs carry their gates' low-frequency noise to the IF, so the state noise must let the
+    # gate-bias resistors' noise reach the gates
+    deck = first_deck(monkeypatch, tmp_path, blocks.state_noise, 1e6)
+    check_gates_free(deck, 1e6)
+
+
+def test_tank_noise_leaves_the_gates_free_at_the_offset(monkeypatch, tmp_path):
+    deck = first_deck(monkeypatch, tmp_path, blocks.tank_noise, 1e6)
+    check_gates_free(deck, F_LO + 1e6)
+
+
+def test_gate_held_by_a_voltage_source_is_refused():
+    deck = "vfgia xdut.xcore.gia 0 dc 0.6\n" + "".join(
+        f"vf{gate} x{gate} 0 dc 0.6\nlc{gate} xdut.xcore.{gate} x{gate} 1\n" for gate in blocks.GATES[1:])
+    with pytest.raises(AssertionError, match="gia"):
+        check_gates_free(deck, 1e6)
