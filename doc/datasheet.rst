@@ -121,7 +121,7 @@ Ports
    * - en
      - input
      - 0 or vdd
-     - enable, high is on
+     - enable, high is on; raise it once vdd is up (see Enable)
    * - iref
      - input
      - 50 uA into the pin
@@ -215,6 +215,17 @@ and about 30 ns later an internal delayed enable starts both common-mode
 amplifiers and releases the gate hold. The tanks start from the noise and
 lock in quadrature within the time that row osc_start gives, counted from
 the en edge (bench startup).
+
+Raise en only once vdd is within its operating range, because osc_start
+counts from that edge. With en tied to vdd the receiver starts, but it locks
+later than osc_start: the internal delayed enable is high from the first
+instant, so neither the vgp pulse nor the gate hold acts.
+
+osc_start holds for an en edge after the IP has been off long enough for its
+bias to discharge. After a low time of a few tens of ns the bias nodes are
+still charged when the vgp pulse fires again, the LO overshoots, and the
+lock comes later than osc_start. No bench characterises the restart after a
+short low time.
 
 LO at the IF pins
 -----------------
@@ -339,13 +350,19 @@ The kit's process specification gives a gate-source limit of 1.65 V at 125 C
 for the sg13_lv devices and a drain-source breakdown of at least 2.0 V, and
 the kit's device models flag any terminal pair above 1.6 V. Bench rx prints
 the largest gate-oxide, drain-source and junction voltage of each device
-class, and bench lo the varactor's over every tuning state. In the sign-off
-runs of commits 44042ee and 6a501f7 at ff_hot (1.32 V, 85 C) the largest is 1.58 V in bench
-rx, on an off bank bit whose MIM plate, held at vdd by its pull-up, swings
-against its gate at 0 V, and 1.56 V in bench lo, from a varactor gate to its
-bulk at the top of the tuning range. Both stay under both limits, with 0.02
-to 0.04 V to the models' flag, so you should keep the supply within the
-operating range.
+class at vtune 0.6 V, and bench lo prints the varactors' alone over every
+code and both tuning ends. In the sign-off runs of commits 44042ee and
+6a501f7 at ff_hot (1.32 V, 85 C), the largest in bench rx is 1.58 V, on the
+switch of an off bank bit: its MIM plates are held at vdd by their pull-ups
+and carry the tank swing, while its gate is at 0 V. The largest in bench lo
+is 1.56 V, on a varactor from gate to bulk at the top of the tuning range.
+
+These figures do not bound the whole operating range, and no bench prints
+the bank switches away from vtune 0.6 V. At 1.32 V with vtune near 1.1 V, or
+at a low code, the switch of an off bank bit sees more than the models'
+1.6 V flag between its terminals. At 1.32 V and -20 C it also exceeds the
+1.65 V gate-source limit at code 0, even at the bottom of the tuning range,
+and the varactors' gate to bulk exceeds 1.6 V there too.
 
 Changes from the published 90 nm design
 ---------------------------------------

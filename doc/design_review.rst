@@ -201,10 +201,12 @@ was fixed at its cause, and no limit was eased.
      - At 1.32 V the tank nodes reach 1.62 V and the varactors see up to
        1.47 V from gate to vtune.
      - Bench rx prints the largest gate-oxide, drain-source and junction
-       voltage of each device class, and bench lo the varactor's over every
-       state. The stress and its reason are stated in the datasheet.
+       voltage of each device class at vtune 0.6 V, and bench lo the
+       varactors' over every state. The datasheet states those figures, and
+       that an off bank bit's switch exceeds the 1.6 V flag at 1.32 V with
+       vtune near 1.1 V or at low codes, and the 1.65 V limit at -20 C.
      - ``tests/test_rx.py`` and ``tests/test_lo.py``; benches rx and lo at
-       ff_hot.
+       ff_hot. No bench prints the bank switches away from vtune 0.6 V.
    * - D11
      - About 81 mV peak per IF pin at f_LO at tt.
      - Stated in the datasheet with what it asks of the next stage.
