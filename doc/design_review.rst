@@ -312,7 +312,7 @@ planned work, and each names the part that will close it.
        that never locks prints a lock time of 1 ms, which fails every row
        that judges it, whatever the record's length.
      - Open, listed as ci_time in ``signoff/pending``. The ``.ci/run`` of
-       3ab5336 took 44.7 minutes and 300 CPU minutes, 99 to 120 runs of
+       bbdf698 took 38.0 minutes and 250 CPU minutes, 101 to 110 runs of
        bench rx at tt alone, against 30 minutes and 85 runs (README, run
        time), mostly for the settled start-up records and the core deck's
        longer records. ``tests/test_startup.py`` (a record that never locks,
@@ -456,8 +456,8 @@ planned work, and each names the part that will close it.
        time, and the cost was first read on the worst samples (sample 17 and
        three others, run for 400 ns). The noise seed of the start from en is
        cut once the tank swings, which takes back a quarter of those runs.
-     - Open as ci_time: the ``.ci/run`` of 3ab5336 (README, run time) with
-       the settled records, 99 to 120 runs against 85; ``make
+     - Open as ci_time: the ``.ci/run`` of bbdf698 (README, run time) with
+       the settled records, 101 to 110 runs against 85; ``make
        startup-settle``.
    * - H4
      - At ff_hot the boundary between codes 2 and 3 lies 0.16 MHz from the

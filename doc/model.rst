@@ -199,9 +199,13 @@ a differential current at the tank nodes, carried to the IF voltage by the
 same matrix at m = -1. It counts the gate-bias resistors of the pairs and
 coupling pairs: each state holds the gates at their DC only, so a gate
 carries its resistor's noise at 1 MHz (its 0.4 pF coupling MIM is about
-400 kohm there) and the pair turns that voltage into IF current. The reference is the source's own noise from
-:math:`f_{LO} \pm f_{IF}` through the RF path. The noise figure is the total
-IF noise over the reference.
+400 kohm there) and the pair turns that voltage into IF current. The
+reference is the source's own noise from :math:`f_{LO} \pm f_{IF}` through
+the RF path. The noise figure is the total
+IF noise over the reference. Bench model in the ``.ci/run`` of bbdf698 reads
+8.21 dB at tt, and 7.57 and 8.78 dB at ss_cold and ff_hot, against the
+specification's 12 dB at typical; the pairs, their gate-bias resistors and
+the loads give 0.78 of the IF noise at tt (``nf_pairs_share``).
 
 Phase noise estimate
 --------------------
@@ -306,9 +310,9 @@ is one by which the model reads high.
      - At most 10 log(1 + 0.23 s) dB of noise figure, with s the pairs' and
        loads' share of the IF noise (``nf_pairs_share``); 0.23 is what the
        odd harmonics of an ideal switch add to the fundamental's folding
-       (pi^2/8 - 1). With s at 0.51, 0.45 and 0.54 at tt, ss_cold and
-       ff_hot (bench model on 2ce9813) that is at most 0.48, 0.43 and
-       0.50 dB.
+       (pi^2/8 - 1). With s at 0.78, 0.74 and 0.80 at tt, ss_cold and
+       ff_hot (bench model in the ``.ci/run`` of bbdf698) that is at most
+       0.72, 0.68 and 0.73 dB.
      - hand, with s from the bench
    * - The gate-bias resistors' noise held the same over the LO period.
        Each state counts it through that state's own gain from gate to IF

@@ -22,7 +22,7 @@ are described in [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below, from the transistors or from the model, is from the run that `.ci/run` makes,
 `signoff run signoff/kagami_quad.toml` and `signoff run signoff/lmv_core.toml`,
-on a clean clone of commit 3ab5336 with an empty HOME. The core lmv_core is drawn, extracted
+on a clean clone of commit bbdf698 with an empty HOME. The core lmv_core is drawn, extracted
 (capacitance only) and simulated in every row; every other block is its
 schematic, with estimated wire loads only on routes outside the core. Rows
 not met, and parts not built yet, are listed in `signoff/pending`.
@@ -49,7 +49,7 @@ not met, and parts not built yet, are listed in `signoff/pending`.
 | core_lock, lmv_core configuration (start from the operating point and wrong-sense start) | at most 200 ns | 44.8 ns | 34.1 ns | 35.3 ns | startup (core deck) | met |
 | model_gain, model less transistors at the model's bench IF | at most 1 dB | 0.12 dB | 0.09 dB | 0.15 dB | model | met |
 | if_pole (model) | at least 100 MHz | 141.7 MHz | 133.7 MHz | 144.7 MHz | model | met |
-| nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 4.69 dB | | | model | met |
+| nf, DSB estimate at 1 MHz IF (model) | at most 12 dB | 8.21 dB | | | model | met |
 | phase_noise at 1 MHz offset, estimate (stretch, model) | at most -105 dBc/Hz | -111.1 dBc/Hz | -111.5 dBc/Hz | -110.5 dBc/Hz | model | met |
 | p1db, lower bound of the input P1dB under a strict lock (stretch) | at least -30 dBm | -44 dBm | | | p1db | not met, pending: the tone moves the LO |
 
@@ -201,43 +201,45 @@ table. `.ci/run` installs the Python packages of
 Benches rx, startup, latch, p1db and the core's start deck step at 10 ps by
 the trapezoidal rule, and benches lo and s11 and the model's block runs at
 5 ps, as the step studies in the design notes chose. The times below are the
-wall time of each run inside the `.ci/run` of commit 3ab5336, alone on the
+wall time of each run inside the `.ci/run` of commit bbdf698, alone on the
 machine, from the run folder's first file to its last. Each ngspice run is
 single-threaded, but the two configurations run at once, so for the first
-15 minutes up to 16 runs and the tests shared the 8 cores. A run's wall time
-therefore exceeds its CPU time (bench s11 took 348 CPU s alone against 717
-to 810 s here), and the last column adds up to more than the 300 CPU
-minutes that the whole run measured.
+12 minutes up to 16 runs and the tests shared the 8 cores. A run's wall time
+therefore exceeds its CPU time (bench s11 took 348 CPU s alone on an earlier
+day against 541 to 636 s here), and the last column adds up to more than the
+250 CPU minutes that the whole run measured.
 
 | bench | transients | each run | runs in CI | run time in CI |
 |---|---|---|---|---|
-| rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 292 to 323 s | 3 | 15 min |
-| s11 | for each bond wire, one 394 ns run: three LO readings, a 10 ns settle and the 250 ns record | 717 to 810 s | 6 | 75 min |
-| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 599 to 824 s | 3 | 37 min |
-| startup | .noise, then a start from en recorded to 225 to 350 ns and a wrong-sense start to 120 to 220 ns, each until its lock has settled | 257 to 340 s | 23 | 111 min |
-| latch | .noise, then one run recorded to 225 to 300 ns | 114 to 127 s | 3, and 3 for a fault | 6 min, and 8 min for the fault |
-| cmfb | .ac, four runs | 5 to 7 s | 3 | under 1 min |
-| off | op and a 400 ns run with en low | 2 to 4 s | 3 | under 1 min |
-| p1db | 50 ns LO run, then one 1025 ns run through a 260 ns reference settle and four levels | 577 s | 1 | 10 min |
-| model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 367 to 396 s | 3, and 3 for a fault | 19 min, and 19 min for the fault |
-| core start (lmv_core) | .noise, then a start from the operating point recorded to 80 to 155 ns and a wrong-sense start to 120 to 220 ns | 276 to 323 s, faults 368 to 575 s | 3, and 6 for two faults | 15 min, and 47 min for the faults |
+| rx | 120 ns code search, main run of a 60 ns settle and two IF periods sized from its own LO reading (159 to 163 ns) | 220 to 236 s | 3 | 11 min |
+| s11 | for each bond wire, one 394 ns run: three LO readings, a 10 ns settle and the 250 ns record | 541 to 636 s | 6 | 58 min |
+| lo | 380 ns through 16 states, then the best code held 100 ns at each tuning end | 488 to 637 s | 3 | 29 min |
+| startup | .noise, then a start from en recorded to 225 to 350 ns and a wrong-sense start to 120 to 220 ns, each until its lock has settled | 217 to 295 s | 23 | 92 min |
+| latch | .noise, then one run recorded to 225 to 300 ns | 122 to 131 s | 3, and 3 for a fault | 6 min, and 8 min for the fault |
+| cmfb | .ac, four runs | 4 s | 3 | under 1 min |
+| off | op and a 400 ns run with en low | 3 s | 3 | under 1 min |
+| p1db | 50 ns LO run, then one 1025 ns run through a 260 ns reference settle and four levels | 544 s | 1 | 9 min |
+| model | code search (120 ns) and oscillator (40 ns) blocks, AC and noise blocks, one 165 ns comparison run | 352 to 367 s | 3, and 3 for a fault | 18 min, and 18 min for the fault |
+| core start (lmv_core) | .noise, then a start from the operating point recorded to 80 to 155 ns and a wrong-sense start to 120 to 220 ns | 208 to 244 s, faults 257 to 455 s | 3, and 6 for two faults | 11 min, and 36 min for the faults |
 
-The whole `.ci/run` of 3ab5336 took 44.7 minutes of wall time and 300 CPU
-minutes on 8 cores: the tests beside the sign-off (3.9 minutes), 38.0
-minutes for the rows of kagami_quad and 6.7 minutes for its faults, while
-lmv_core finished within its first 15 minutes. One bench rx run at tt alone
-took 182 CPU s on 6c0b303 twelve minutes before the run and 150 CPU s on
-3ab5336 right after it, so the whole run costs 99 to 120 such runs.
-Alone, or with one other run beside it, a run took: rx 150 to 182 CPU s,
+The whole `.ci/run` of bbdf698 took 38.0 minutes of wall time and 250 CPU
+minutes on 8 cores: the tests beside the sign-off (3.3 minutes), 31.7
+minutes for the rows of kagami_quad and 6.2 minutes for its faults, while
+lmv_core finished within its first 12 minutes. One bench rx run at tt alone
+took 136 CPU s on bbdf698 just before the run and 149 CPU s right after it,
+so the whole run costs 101 to 110 such runs. The `.ci/run` of 3ab5336, on
+the same design on an earlier day, took 44.7 minutes and 300 CPU minutes,
+with the rx run at 150 to 182 CPU s, 99 to 120 such runs.
+Alone, or with one other run beside it, a run took: rx 136 to 182 CPU s,
 s11 348 CPU s (the deck of 3ab5336, whose comments only differ from the timed one), p1db 571 to 617 CPU s
 (dbb8c48 and fb936dd), startup at tt about 212 s and latch at ss_cold about
 125 s of wall time (50dc17b), and the core's deck at ss_cold about 144 s of
 wall time (50dc17b).
 
 CI is therefore over both of its budgets, 30 minutes and 85 rx runs, by
-about 15 minutes and 14 to 35 rx runs. The clone of 3aad042 took 33.5
-minutes and 236 CPU minutes on the same machine, about 87 rx runs. Against
-it the sign-off's records of the start now run on until their locks have
+about 8 minutes and 16 to 25 rx runs. The clone of 3aad042 took 33.5
+minutes and 236 CPU minutes on the machine of 3ab5336, about 87 rx runs.
+Against it, in the run of 3ab5336, the sign-off's records of the start now run on until their locks have
 settled, the wrong-sense starts keep their noise seed, the core's deck has
 room for its shortest cut (80 and 120 ns against 60 and 100 ns), bench p1db
 settles its reference for 260 ns, and the faulty core of q_dummies_on_tank
