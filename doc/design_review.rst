@@ -478,3 +478,21 @@ planned work, and each names the part that will close it.
        250 ns, after which the held LO moves by at most 0.006 MHz.
      - ``make search-error`` (design notes); ``make rx-if1``, recorded in
        the README.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - The state noise held the switching gates outright, so their bias
+       resistors' noise never reached the pairs.
+     - Gates held at their state's DC only, through 1 H.
+     - ``tests/test_blocks.py`` (gates free at the IF); bench model, nf
+       8.21 dB at tt (``.ci/run`` of bbdf698).
