@@ -201,11 +201,11 @@ coupling pairs: each state holds the gates at their DC only, so a gate
 carries its resistor's noise at 1 MHz (its 0.4 pF coupling MIM is about
 400 kohm there) and the pair turns that voltage into IF current. The
 reference is the source's own noise from :math:`f_{LO} \pm f_{IF}` through
-the RF path. The noise figure is the total
-IF noise over the reference. Bench model in the ``.ci/run`` of bbdf698 reads
-8.21 dB at tt, and 7.57 and 8.78 dB at ss_cold and ff_hot, against the
-specification's 12 dB at typical; the pairs, their gate-bias resistors and
-the loads give 0.78 of the IF noise at tt (``nf_pairs_share``).
+the RF path. The noise figure is the total IF noise over the reference.
+Bench model in the ``.ci/run`` of bbdf698 reads 8.21 dB at tt, and 7.57 and
+8.78 dB at ss_cold and ff_hot, against the specification's 12 dB at
+typical; the pairs, their gate-bias resistors and the loads give 0.78 of the
+IF noise at tt (``nf_pairs_share``).
 
 Phase noise estimate
 --------------------

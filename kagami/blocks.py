@@ -398,7 +398,7 @@ def receiver_instance(op, suffix="", rf_ac=False, held=None, choked=False, gm_of
     for net, value in (held or {}).items():
         node = f"{name}.xcore.{net}" if net in GATES else f"{name}.{net}"
         if choked and net in GATES:
-            # hold the gate's DC only; at the LO it follows its own network
+            # hold the gate's DC only; at the frequency read it follows its own network
             text += f"vf{net}{suffix} x{net}{suffix} 0 dc {value:.6f}\nlc{net}{suffix} {node} x{net}{suffix} 1\n"
         else:
             text += f"vf{net}{suffix} {node} 0 dc {value:.6f}\n"
@@ -586,9 +586,9 @@ def noise_over_states(name, text, site, states, source, frequency, nets=HELD):
 
 
 def state_noise(site, op, oscillator_run, frequency):
-    # IF noise current of the pairs, coupling pairs and loads at each state, M1 off, tails fed noiselessly
-    # The gates are held at DC through 1 H chokes, so that the noise of their bias resistors
-    # reaches the pairs, which carry a gate's low-frequency voltage to the IF as they do when running.
+    # IF noise current of the pairs, coupling pairs, their gate-bias resistors and the loads at each
+    # state, M1 off, tails fed noiselessly. The gates are choked, as in tank_noise, since the pairs
+    # carry a gate's low-frequency voltage to the IF.
     states = oscillator_run["states"]
     held = {net: states[0][net] for net in TANK_NODES + GATES}
     text = prelude("model block: frozen switching states, IF noise", site)

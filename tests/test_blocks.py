@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from kagami import blocks
+from kagami import blocks, model
 from kagami.records import MeasurementError
 
 F_LO = 2.44e9
@@ -472,9 +472,12 @@ def gate_holds(deck, frequency):
         for gate in blocks.GATES:
             if f"xdut.xcore.{gate}" in fields[1:3]:
                 kind = fields[0][0].lower()
-                value = 0.0 if kind == "v" else spice_number(fields[3])
-                impedance = {"v": 0.0, "l": 2 * math.pi * frequency * value, "r": value,
-                             "c": 1 / (2 * math.pi * frequency * value) if value else math.inf}[kind]
+                if kind == "v":
+                    impedance = 0.0
+                else:
+                    value = spice_number(fields[3])
+                    impedance = {"l": 2 * math.pi * frequency * value, "r": value,
+                                 "c": 1 / (2 * math.pi * frequency * value)}[kind]
                 holds[gate] = min(holds.get(gate, math.inf), impedance)
     return holds
 
@@ -489,13 +492,13 @@ def check_gates_free(deck, frequency):
 def test_state_noise_leaves_the_gates_free_at_the_if(monkeypatch, tmp_path):
     # The pairs carry their gates' low-frequency noise to the IF, so the state noise must let the
     # gate-bias resistors' noise reach the gates
-    deck = first_deck(monkeypatch, tmp_path, blocks.state_noise, 1e6)
-    check_gates_free(deck, 1e6)
+    deck = first_deck(monkeypatch, tmp_path, blocks.state_noise, model.F_SPEC_IF)
+    check_gates_free(deck, model.F_SPEC_IF)
 
 
 def test_tank_noise_leaves_the_gates_free_at_the_offset(monkeypatch, tmp_path):
-    deck = first_deck(monkeypatch, tmp_path, blocks.tank_noise, 1e6)
-    check_gates_free(deck, F_LO + 1e6)
+    deck = first_deck(monkeypatch, tmp_path, blocks.tank_noise, model.OFFSET)
+    check_gates_free(deck, F_LO + model.OFFSET)
 
 
 def test_gate_held_by_a_voltage_source_is_refused():
