@@ -7,7 +7,7 @@ BENCHES := rx s11 lo startup latch cmfb off p1db model
 PYTHON_EXE ?= python3
 
 .PHONY: test pytest signoff pending datasheet convergence lock-loss if5 s11-sweep plots layout layout-png $(BENCHES) model-predict \
-	search-error rx-if1 p1db-cause startup-settle
+	search-error rx-if1 p1db-cause startup-settle powerup
 
 # run one bench at one corner, without mismatch samples
 $(BENCHES): layout
@@ -135,4 +135,14 @@ startup-settle: layout
 	  --at first_a=400e-9 --at last_a=400e-9 --out $(STARTUP_SETTLE_OUT); \
 	status=$$?; echo "startup-settle, commit $$commit:"; \
 	python3 -m study.startup_settle $(STARTUP_SETTLE_OUT)/spec/startup || status=1; \
+	exit $$status
+
+# power-up from 0 V with en low at ss_cold: when the gate hold has settled, and the first start from en then
+# The commit is taken before the run, because signoff empties the folder first.
+POWERUP_OUT ?= build/powerup
+powerup: layout
+	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes'); \
+	signoff sim signoff/dev_powerup.toml powerup --corner ss_cold --samples 0 -j 1 --out $(POWERUP_OUT); \
+	status=$$?; echo "$$commit" > $(POWERUP_OUT)/commit.txt; echo "powerup at ss_cold, commit $$commit:"; \
+	cat $(POWERUP_OUT)/spec/powerup/ss_cold/post.log; \
 	exit $$status
