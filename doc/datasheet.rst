@@ -121,7 +121,8 @@ Ports
    * - en
      - input
      - 0 or vdd
-     - enable, high is on; raise it once vdd is up (see Enable)
+     - enable, high is on; hold it low for at least 42 us after vdd is up
+       before the first edge (see Enable)
    * - iref
      - input
      - 50 uA into the pin
@@ -216,16 +217,28 @@ amplifiers and releases the gate hold. The tanks start from the noise and
 lock in quadrature within the time that row osc_start gives, counted from
 the en edge (bench startup).
 
-Raise en only once vdd is within its operating range, because osc_start
-counts from that edge. With en tied to vdd the receiver starts, but it locks
-later than osc_start: the internal delayed enable is high from the first
-instant, so neither the vgp pulse nor the gate hold acts.
+After power-up, hold en low with vdd within its operating range for at
+least 42 us before the first en edge. Over that wait the gate hold charges
+the M1 gates and the amplifier outputs from 0 V through its 500 kohm feed.
+At ss_cold, after a 1 ns supply ramp, they come within 5 mV of their hold
+value 41.5 us after vdd is full, and a start from en at 42 us locks 135.4 ns
+after the edge, where osc_start reads 136.5 ns (``make powerup``, run of
+5014fa5). osc_start counts from an en edge after that wait. An earlier edge
+leaves the common-mode amplifiers to slew those nodes up from far below
+their bias, and the receiver locks much later than osc_start. The study ran
+only ss_cold with a 1 ns ramp, neither the other corners nor slower ramps.
 
-osc_start holds for an en edge after the IP has been off long enough for its
-bias to discharge. After a low time of a few tens of ns the bias nodes are
-still charged when the vgp pulse fires again, the LO overshoots, and the
-lock comes later than osc_start. No bench characterises the restart after a
-short low time.
+With en tied to vdd the receiver starts, but it locks later than osc_start:
+the internal delayed enable is high from the first instant, so neither the
+vgp pulse nor the gate hold acts.
+
+osc_start holds for an en edge out of the settled off state: after the
+power-up wait above, or after en has been low long enough for the bias to
+discharge. Right after power-up the bias is discharged but the gate hold has
+not yet charged its nodes, so that state is not yet the settled one. After a
+low time of a few tens of ns the bias nodes are still charged when the vgp
+pulse fires again, the LO overshoots, and the lock comes later than
+osc_start. No bench characterises the restart after a short low time.
 
 LO at the IF pins
 -----------------

@@ -496,3 +496,8 @@ Findings after the reviews
      - Gates held at their state's DC only, through 1 H.
      - ``tests/test_blocks.py`` (gates free at the IF); bench model, nf
        8.21 dB at tt (``.ci/run`` of bbdf698).
+   * - K2
+     - The datasheet let en rise once vdd was up, but after power-up the gate
+       hold needs 41.5 us at ss_cold to charge its nodes.
+     - The Enable section gives a 42 us wait with en low.
+     - ``make powerup`` at ss_cold (5014fa5).

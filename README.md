@@ -180,6 +180,9 @@ model and then bench rx at the specification's 1 MHz IF at the model's code,
 `make search-error` holds bench rx's searched code for 400 ns at every corner
 against the search's reading, and `make model-settle` and `make model-terms`
 repeat the model's settling study and the study of the terms it leaves out.
+`make powerup` powers the receiver up from 0 V with en low at ss_cold, reads
+when the gate hold has settled and starts it from en then (datasheet,
+Enable).
 Bench rx takes `--at code=N` to run its main run at bank code N whatever its
 search chooses. After a sign-off run,
 `make plots` redraws the datasheet's plots and `make datasheet` its results
