@@ -71,15 +71,8 @@ def read_ascii_raw(path):
 
 
 def node_voltages(values):
-    # The node voltages among a plot's vectors, by node name, without branch currents
-    nodes = {}
-    for name, value in values.items():
-        if name.startswith("v(") and name.endswith(")"):
-            nodes[name[2:-1]] = value
-        elif "#" not in name and "(" not in name and name not in HOLD_NODES + ("time", "last", "giw", "gqw",
-                                                                               "biw", "bqw"):
-            nodes[name] = value
-    return nodes
+    # The node voltages among a plot's vectors, which ngspice names v(node), by node name
+    return {name[2:-1]: value for name, value in values.items() if name.startswith("v(") and name.endswith(")")}
 
 
 def held_nodes(off_path, state_path):

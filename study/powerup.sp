@@ -101,7 +101,8 @@ write powerup_state.raw
 
 * run 2: the start from en, as run a of bench startup (en rising at 5 ns, the benches' 10 ps step),
 * from the state after the wait. A 10 ps step over the 42 us of the wait would take hours, so run 2
-* is a deck of its own that study.powerup writes from this one: it holds every node that the wait
+* is a deck of its own that study.powerup writes from this one, which signoff writes into the run
+* folder as run.sp with the corner's models and parameters: it holds every node that the wait
 * leaves more than 1 mV from the settled off state at its value there, and solves the rest.
 * 405 ns is the longest record of run a at ss_cold.
 shell PYTHONPATH=$ROOT python3 -m study.powerup deck run.sp powerup_off.raw powerup_state.raw $sigma_seed powerup_start.sp
