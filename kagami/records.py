@@ -108,6 +108,14 @@ def check_span(wave, path, t_stop=None):
             f"{path}: truncated, ends at {time[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
 
 
+def write_number_raw(path, title, plot, name, kind, value):
+    # One number in an ASCII raw file that a deck loads, since ngspice reads no other numbers from a file
+    with open(path, "w") as handle:
+        handle.write(f"Title: {title}\nDate: none\nPlotname: {plot}\nFlags: real\n"
+                     f"No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\t{name}\t{kind}\n"
+                     f"Values:\n0\t{value}\n")
+
+
 def signoff_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

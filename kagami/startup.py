@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from kagami import spectra
-from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run
+from kagami.records import MeasurementError, check_span, progress, read_scalars, read_wave, run, write_number_raw
 from kagami.rx import IF_NODES, TANKS, SWING_LIMIT, check_operating_point, tanks
 
 WAVE = ("time",) + TANKS + IF_NODES
@@ -161,11 +161,7 @@ def measure_latch(folder):
 
 
 def write_decision(path, settled):
-    # An ASCII raw file that the deck loads, since ngspice reads no other numbers from a file
-    with open(path, "w") as handle:
-        handle.write("Title: start-up record decision\nDate: none\nPlotname: decision\nFlags: real\n"
-                     "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tsettled\tvoltage\n"
-                     f"Values:\n0\t{int(settled)}\n")
+    write_number_raw(path, "start-up record decision", "decision", "settled", "voltage", int(settled))
 
 
 def decide(wave_path, begin, decision_path):

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from kagami import startup
-from kagami.records import MeasurementError, column_names, progress, check_span, read_scalars, read_wave, run
+from kagami.records import (MeasurementError, check_span, column_names, progress, read_scalars, read_wave, run,
+                            write_number_raw)
 
 HOLD_NODES = ("gi", "gq", "bi", "bq")
 # The wait is the settling time rounded up to a whole microsecond, the figure that the datasheet gives
@@ -116,14 +117,6 @@ def write_start_deck(run_deck, off_path, state_path, sigma, out_path):
     return held, solved
 
 
-def write_wait(path, wait):
-    # An ASCII raw file that the deck loads, since ngspice reads no other numbers from a file
-    with open(path, "w") as handle:
-        handle.write("Title: power-up wait\nDate: none\nPlotname: wait\nFlags: real\n"
-                     "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\twait\ttime\n"
-                     f"Values:\n0\t{wait:.6e}\n")
-
-
 def decide_wait(off_path, hold_path, ramp, band, wait_path):
     if os.path.exists(wait_path):
         os.remove(wait_path)
@@ -132,7 +125,7 @@ def decide_wait(off_path, hold_path, ramp, band, wait_path):
     wait = math.ceil(slowest / WAIT_GRAIN) * WAIT_GRAIN
     progress(f"powerup: slowest hold node settled {slowest * 1e6:.2f} us after vdd is full, "
              f"en rises {wait * 1e6:.0f} us after it")
-    write_wait(wait_path, wait)
+    write_number_raw(wait_path, "power-up wait", "wait", "wait", "time", f"{wait:.6e}")
 
 
 def measure(folder):
