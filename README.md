@@ -233,7 +233,10 @@ took 136 CPU s on bbdf698 just before the run and 149 CPU s right after it,
 so the whole run costs 101 to 110 such runs. The `.ci/run` of 070490d, on
 the same design with the power-up study and its documents added, took 40.8
 minutes and 270 CPU minutes, with the rx run at 148 CPU s before it and 153
-CPU s after it, 106 to 109 such runs. The `.ci/run` of 3ab5336, on
+CPU s after it, 106 to 109 such runs, and the `.ci/run` of cbd8594 (one
+helper for the raw files that decks load, written byte for byte as before)
+took 39.1 minutes and 261 CPU minutes, with the rx run at 153 CPU s before
+it and 131 CPU s after it, 103 to 120 such runs. The `.ci/run` of 3ab5336, on
 the same design on an earlier day, took 44.7 minutes and 300 CPU minutes,
 with the rx run at 150 to 182 CPU s, 99 to 120 such runs.
 Alone, or with one other run beside it, a run took: rx 136 to 182 CPU s,
@@ -243,7 +246,7 @@ s11 348 CPU s (the deck of 3ab5336, whose comments only differ from the timed on
 wall time (50dc17b).
 
 CI is therefore over both of its budgets, 30 minutes and 85 rx runs, by
-about 8 to 11 minutes and 16 to 25 rx runs. The clone of 3aad042 took 33.5
+about 8 to 11 minutes and 16 to 35 rx runs. The clone of 3aad042 took 33.5
 minutes and 236 CPU minutes on the machine of 3ab5336, about 87 rx runs.
 Against it, in the run of 3ab5336, the sign-off's records of the start now run on until their locks have
 settled, the wrong-sense starts keep their noise seed, the core's deck has
